@@ -1,0 +1,33 @@
+# cupel-blocks
+
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
+
+CELLS := ring_sub_test ring_nwell_test pair_id_test
+GDS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all layouts signoff test klvs clean
+
+all: klvs signoff
+
+include cells/netlist.mk
+
+layouts: $(GDS)
+
+build/gds/%.gds: cells/%/layout.py $(wildcard cupel/*.py)
+	$(PYTHON) cells/$*/layout.py $@
+
+# The kit's KLayout LVS deck, beside the sign-off LVS (Magic and Netgen)
+klvs: layouts netlists
+	$(PYTHON) -m cupel.klvs --run-dir build/klvs $(foreach c,$(CELLS),--cell $(c) --layout build/gds/$(c).gds --netlist build/netlist/$(c).cdl)
+
+signoff: layouts netlists
+	signoff run signoff/primitives.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,107 @@
+"""Small drawing helpers in microns on top of klayout.db."""
+
+import klayout.db as db
+
+from cupel import kit
+
+# Design rules used by our own wiring (kit rule names)
+CONT = 0.16          # Cnt.a
+CONT_SPACE = 0.18    # Cnt.b
+CONT_IN_ACTIV = 0.07  # Cnt.c
+CONT_IN_POLY = 0.07  # Cnt.d
+CONT_POLY_TO_ACTIV = 0.14  # Cnt.e
+POLY_SPACE = 0.18    # Gat.b
+POLY_TO_ACTIV = 0.07  # Gat.d
+M1_WIDTH = 0.16      # M1.a
+M1_SPACE = 0.18      # M1.b
+M1_SPACE_WIDE = 0.22  # M1.e
+M1_END = 0.05        # M1.c1
+VIA1 = 0.19          # V1.a
+VIA1_SPACE = 0.22    # V1.b
+VIA1_IN_M1 = 0.01    # V1.c
+VIA1_END = 0.05      # V1.c1
+VIA1_IN_M2 = 0.005   # M2.c
+M2_WIDTH = 0.20      # M2.a
+M2_SPACE = 0.21      # M2.b
+M2_SPACE_WIDE = 0.24  # M2.e
+ACTIV_SPACE = 0.21   # Act.b
+PSD_ENCLOSURE = 0.03  # pSD.c1
+NWELL_ENCLOSURE_PTAP = 0.31  # NW.c
+NWELL_ENCLOSURE_NTAP = 0.24  # NW.e
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(x1, y1, x2, y2):
+    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+class Painter:
+    """Draws boxes, polygons and labels on kit layers into one cell."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def layer(self, name):
+        return kit.layer(self.layout, name)
+
+    def rect(self, name, shape):
+        self.cell.shapes(self.layer(name)).insert(shape)
+
+    def region(self, name, region):
+        self.cell.shapes(self.layer(name)).insert(region)
+
+    def label(self, metal, text, shape):
+        """Port label as the kit's decks read it: pin shape and text on 'pin', text on 'text'."""
+        center = shape.center()
+        self.cell.shapes(self.layer(f"{metal}.pin")).insert(shape)
+        self.cell.shapes(self.layer(f"{metal}.pin")).insert(db.DText(text, db.DTrans(center)))
+        self.cell.shapes(self.layer(f"{metal}.text")).insert(db.DText(text, db.DTrans(center)))
+
+    def contact_row(self, layer_name, x1, x2, y, size, space):
+        """Cuts of the given size centred on y, spread evenly between x1 and x2."""
+        count = int((x2 - x1 - size) // (size + space)) + 1
+        if count < 1:
+            return 0
+        pitch = (x2 - x1 - size) / (count - 1) if count > 1 else 0.0
+        start = x1 if count > 1 else (x1 + x2 - size) / 2
+        for index in range(count):
+            left = snap(start + index * pitch)
+            self.rect(layer_name, box(left, snap(y - size / 2), left + size, snap(y - size / 2) + size))
+        return count
+
+    def contact_column(self, layer_name, y1, y2, x, size, space):
+        count = int((y2 - y1 - size) // (size + space)) + 1
+        if count < 1:
+            return 0
+        pitch = (y2 - y1 - size) / (count - 1) if count > 1 else 0.0
+        start = y1 if count > 1 else (y1 + y2 - size) / 2
+        for index in range(count):
+            bottom = snap(start + index * pitch)
+            self.rect(layer_name, box(snap(x - size / 2), bottom, snap(x - size / 2) + size, bottom + size))
+        return count
+
+    def via1(self, x, y):
+        """One Via1 with Metal1 and Metal2 landing pads that meet the end rules."""
+        half = VIA1 / 2
+        self.rect("Via1.drawing", box(snap(x - half), snap(y - half), snap(x - half) + VIA1, snap(y - half) + VIA1))
+        pad1 = half + VIA1_END
+        self.rect("Metal1.drawing", box(snap(x - pad1), snap(y - pad1), snap(x + pad1), snap(y + pad1)))
+        pad2 = half + VIA1_END
+        self.rect("Metal2.drawing", box(snap(x - pad2), snap(y - pad2), snap(x + pad2), snap(y + pad2)))
+
+
+def to_microns(layout, region_box):
+    return region_box.to_dtype(layout.dbu)
+
+
+def dregion(layout, *boxes):
+    region = db.Region()
+    for item in boxes:
+        region.insert(item.to_itype(layout.dbu))
+    return region

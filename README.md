@@ -1,0 +1,51 @@
+# cupel-blocks
+
+Layout primitives for IHP SG13G2 and the square-law detector of a 3.1 to
+5.3 GHz energy-detection OOK receiver built from them. Every primitive is a
+Python generator that places the kit's SG13_dev PCells with klayout.db and
+draws its own wiring, taps, rings and pins. Each has a test cell with an xschem
+schematic, taken through DRC, LVS and extraction on its own before a block
+uses it.
+
+## Commands
+
+Build every layout and netlist from source and run sign-off:
+
+    make
+
+Run the tests:
+
+    make test
+
+`.ci/run` does both on a clean clone, after installing what they use.
+
+## Tools
+
+The project needs these on PATH, with the ihp-sg13g2 kit under `PDK_ROOT`
+(default `/opt/pdk`):
+
+| tool | used for |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction and the specification rows |
+| KLayout 0.30 (Python module `klayout`) | layout generators, the kit's KLayout LVS deck |
+| xschem 3.4 | schematics and netlists |
+| ngspice 45 | benches |
+| Magic, Netgen | used by `signoff` |
+
+Python packages are listed in `requirements.txt`. Every package that was
+asked for was served.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list
+(`signoff/pending`), which `.ci/run` prints at the end.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `cupel/` | kit access, drawing helpers and the generators |
+| `cells/` | test cells: layout script and xschem schematic each |
+| `benches/` | ngspice benches |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest suite, own cases in `tests/cases/`, outside files in `tests/fixtures/` |
+| `doc/` | design notes in reStructuredText |
