@@ -26,7 +26,7 @@ klvs: layouts netlists
 signoff: layouts netlists
 	signoff run signoff/primitives.toml
 
-test:
+test: layouts netlists
 	$(PYTHON) -m pytest -q tests
 
 clean:
