@@ -68,7 +68,7 @@ Most of the covering tests belong to the squarer and are not written yet. Each r
      - No bench sets the kit's NQS switch (rfmode=1), and an extracted netlist holds only geometry, so sign-off simulates quasi-statically. At L = 0.5 um the NQS model already takes 2.2 % of the shift at 3.1 GHz and 4.7 % at 5.3 GHz, and channel delay grows with the square of L. A quad at L of 1 um or more can therefore pass ``shift_4g2`` and ``hf_ratio`` quasi-statically and miss them in silicon.
      - Medium
      - Every RF bench and every sizing run sets rfmode=1 on M1 to M4, and so do the extracted netlists through the kpex adapter. A run fails if any of these devices is missing it.
-     - Not written yet, because those benches, the sizing runs and the extraction step do not exist. The rule is written on each of their pending rows. The kit's KLayout LVS deck compares rfmode and extracts it as 1 only for a gate inside a tap ring that carries the text ``rfnmos`` (layer 63/0), so the squarer's layout row also carries that rule.
+     - Not written yet, because those benches, the sizing runs and the extraction step do not exist. The rule is written on each of their pending rows. The kit's KLayout LVS deck compares rfmode and extracts it as 1 only for a gate inside a tap ring that carries the text ``rfnmos`` (layer 63/0), so the squarer's layout row also carries that rule. A single-device study (Channel delay and the square-law shift) found that rfmode=1 lowers the shift by 12 % at 40 x 1 um from a 50 ohm source, nearly flat from 3.1 to 5.3 GHz. The loss comes through the gate input impedance and does not grow as L squared, but it is large enough that the rule stands.
    * - 12
      - The Statement of work (requirements) calls for DRC and LVS on the kit's KLayout decks, but in cupel-blocks architecture (Extraction) the sign-off LVS gate is Magic and netgen. The KLayout LVS deck ran only inside kpex on the squarer, and no step read its match result, so the primitives were never judged by it.
      - Medium
