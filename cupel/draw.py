@@ -1,5 +1,7 @@
 """Small drawing helpers in microns on top of klayout.db."""
 
+import math
+
 import klayout.db as db
 
 from cupel import kit
@@ -65,7 +67,7 @@ class Painter:
 
     def contact_row(self, layer_name, x1, x2, y, size, space):
         """Cuts of the given size centred on y, spread evenly between x1 and x2."""
-        count = int((x2 - x1 - size) // (size + space)) + 1
+        count = math.floor((x2 - x1 - size) / (size + space) + 1e-6) + 1
         if count < 1:
             return 0
         pitch = (x2 - x1 - size) / (count - 1) if count > 1 else 0.0
@@ -76,7 +78,7 @@ class Painter:
         return count
 
     def contact_column(self, layer_name, y1, y2, x, size, space):
-        count = int((y2 - y1 - size) // (size + space)) + 1
+        count = math.floor((y2 - y1 - size) / (size + space) + 1e-6) + 1
         if count < 1:
             return 0
         pitch = (y2 - y1 - size) / (count - 1) if count > 1 else 0.0

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -82,6 +83,12 @@ def run_deck(layout, netlist, cell, run_dir):
         path.unlink(missing_ok=True)
     for path in run_dir.glob("lvs_run_*.log"):
         path.unlink()
+
+    # The deck names its results after the layout file, not the top cell
+    if layout.stem != cell:
+        copy = run_dir / f"{cell}{layout.suffix}"
+        shutil.copyfile(layout, copy)
+        layout = copy
 
     # The deck gets no time-out from us. A fixed limit in seconds is not
     # allowed in our scripts, so make or CI bounds the run instead.

@@ -146,19 +146,19 @@ schematic figures come from
      -
    * - extracted netlist, seeds 1 to 40 (sign-off)
      - 40
-     - -0.34
-     - 1.81
-     - -3.64 to 3.55
+     - 0.09
+     - 1.99
+     - -5.35 to 3.93
    * - schematic, seeds 1 to 40
      - 40
-     - -0.38
-     - 1.48
-     - -2.93 to 2.65
+     - 0.26
+     - 2.02
+     - -4.12 to 4.02
    * - schematic, seeds 1 to 300
      - 300
-     - -0.03
-     - 2.00
-     - -5.62 to 5.41
+     - 0.03
+     - 1.95
+     - -4.80 to 4.82
 
 The same seeds give different draws on the two netlists, because the extracted
 netlist holds one device for every finger (W = 2 um each, twelve in all) and
@@ -166,8 +166,8 @@ each device draws its own mismatch terms. The area terms come out the same,
 since four fingers of 2 um2 average to the sigma of one 8 um2 device. The
 absolute W and L terms do not. Each finger draws 4 nm and 2 nm of its own, so
 four fingers give half the L term of one device and twice the W term, which
-changes the total by less than 1 %. The row ``pair_id_offset_sigma`` (stretch, at most
-3.0 mV) reads 1.81 mV in sign-off.
+changes the total by less than 1 %. The row ``pair_id_offset_sigma`` (stretch,
+at most 3.0 mV) reads 1.99 mV in sign-off.
 
 Without mismatch the offset is below 3e-9 mV at all three corners, on both
 netlists. The binding row ``pair_id_systematic_offset`` holds it below
@@ -178,19 +178,124 @@ differ in size or wiring fails even when its sigma still looks normal.
 Comparison
 ----------
 
-Over 300 samples the Monte Carlo sigma is 2.00 mV, within 2 % of the hand value.
-The 40 schematic samples read 1.48 mV, which is 24 % low, and the 40 extracted
-samples read 1.81 mV, 8 % low. This is the spread of a 40-sample estimate,
-whose own sigma is about 11 %, not a fault in the bench. The seven blocks of
-40 seeds from 1 to 280 on the schematic give sigmas from 1.48 mV to 2.32 mV,
-and seeds 1 to 40 are the lowest block.
+Over 300 samples the Monte Carlo sigma on the schematic is 1.95 mV, within 1 %
+of the hand value. The 40 schematic samples read 2.02 mV and the 40 extracted
+samples 1.99 mV. Both are within the spread of a 40-sample estimate, whose own
+sigma is about 11 %. The seven blocks of 40 seeds from 1 to 280 on the
+schematic give sigmas from 1.62 mV to 2.23 mV.
 
 As a check of the hand model, we read the drawn ``delvto``, ``factuo``, W and L
-of both devices back from standalone ngspice runs of the same deck for seeds 1
-to 300, which give the same offsets as signoff. Each term spreads as the kit's
+of both devices back from standalone ngspice runs of the same deck on the
+schematic for seeds 1 to 300. Those runs were made on an earlier version of the
+schematic netlist, whose seeds drew other values than the table above, and
+their driver is not kept in the project. Each term spreads as the kit's
 formula says, within the scatter of 300 draws. A linear fit of the offsets to
 the drawn terms matches every sample within 0.3 uV. It gives a weight of 1.00
 on the threshold difference and 0.060 V on the mobility term, which is
 1/(gm/ID) as assumed. The width term weighs 0.071 V, and the length term only
 0.021 V, a third of 1/(gm/ID). The hand value for the length term is therefore
 pessimistic, but both terms are too small to change the result.
+
+
+Common-centroid pair
+--------------------
+
+The test cell ``pair_cc_test`` holds a larger pair drawn in common centroid.
+M1 and M2 (``sg13_lv_nmos``, W = 16 um in eight fingers, L = 1 um) are placed
+in two rows, ABBA over BAAB, where A and B stand for units of two fingers of M1
+and M2. Each row has two dummy gates at each end, which are the dummies MD1 to
+MD4 of the schematic (W = 4 um in two fingers each, gate on VSS, drain and
+source on S). The ports are those of ``pair_id_test``.
+
+The testbench ``pair_cc_offset`` is ``pair_offset`` with a 40 uA tail, so each
+device carries 20 uA at balance and runs at the current density of
+``pair_id_test``. An ``.op`` of that bias at tt gives gm/ID = 16.7 /V, VGS =
+VDS = 0.347 V and VDSsat = 0.134 V, the same as for the interdigitated pair.
+The sign convention and the figures (``vos_mv``, ``vos_abs_mv``) are also the
+same.
+
+With twice the area per device, the area terms fall by sqrt(2), while the
+absolute L term stays as it is::
+
+    threshold   sqrt(2) * 3.9 mV / sqrt(16)               = 1.379 mV
+    mobility    sqrt(2) * 0.5 % / sqrt(16) = 0.177 %  / 16.7 = 0.106 mV
+    width       sqrt(2) * 4 nm / 16 um     = 0.035 %  / 16.7 = 0.021 mV
+    length      sqrt(2) * 2 nm / 1 um      = 0.283 %  / 16.7 = 0.169 mV
+
+    sigma(vos) = sqrt(1.379^2 + 0.106^2 + 0.021^2 + 0.169^2) = 1.39 mV
+
+In the extracted netlist each device is eight fingers of 2 um, so the width
+and length terms become 0.060 mV each, and the total is 1.39 mV again.
+
+The figures below come from a scratch sign-off configuration that holds
+``pair_cc_test``, ``quad_test`` and ``mirror_test`` with their benches and the
+rows proposed below (``CONFIG`` in the commands). ``signoff run
+signoff/primitives.toml`` has not been run with these rows yet. The sign-off figure
+comes from ``signoff run CONFIG --only drc,lvs,pex,spec -v``, the other
+extracted one from ``signoff sim CONFIG pair_cc_offset --samples 300``, and
+the schematic ones from ``signoff sim CONFIG pair_cc_offset --schematic
+--samples 40`` (and ``--samples 300``). Means, sigmas and ranges were read from
+the run logs of every sample.
+
+.. list-table:: Input offset voltage of pair_cc_test at tt, 27 C, 1.2 V
+   :header-rows: 1
+
+   * - Source
+     - Samples
+     - Mean (mV)
+     - Sigma (mV)
+     - Range (mV)
+   * - hand calculation
+     -
+     -
+     - 1.39
+     -
+   * - extracted netlist, seeds 1 to 40 (sign-off)
+     - 40
+     - -0.21
+     - 1.51
+     - -3.16 to 2.57
+   * - extracted netlist, seeds 1 to 300
+     - 300
+     - 0.00
+     - 1.36
+     - -4.26 to 3.50
+   * - schematic, seeds 1 to 40
+     - 40
+     - -0.08
+     - 1.35
+     - -2.82 to 2.85
+   * - schematic, seeds 1 to 300
+     - 300
+     - -0.02
+     - 1.41
+     - -3.76 to 3.70
+
+Over 300 samples both netlists agree with the hand value within 2 %. The
+40-sample sign-off figure is 9 % high, inside the spread of a 40-sample sigma.
+Doubling the area brought the sigma down by the expected sqrt(2), from 1.96 mV
+to 1.39 mV by hand.
+
+Without mismatch the offset is below 3e-9 mV at all three corners, on both
+netlists (``signoff sim CONFIG pair_cc_offset --schematic --samples 0`` and the
+sign-off run). With wiring resistance in the extraction (``parasitics = "rc"``, same
+scratch run otherwise) it is 0.010 mV at every corner.
+
+.. list-table:: Specification rows of pair_cc_test
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Kind
+   * - ``pair_cc_systematic_offset``
+     - ``pair_cc_offset.vos_abs_mv`` at every corner, no mismatch
+     - at most 0.2 mV
+     - binding
+   * - ``pair_cc_offset_sigma``
+     - sigma of ``pair_cc_offset.vos_mv`` over seeds 1 to 40 at tt
+     - at most 2.8 mV
+     - stretch
+
+The systematic row uses the same 0.2 mV as ``pair_id_systematic_offset``. The
+sigma row allows twice the hand value.

@@ -52,16 +52,15 @@ Interdigitated pair
 
 ``devices.pair(layout, device, finger_width, length, fingers, dummies, ring)``
 draws a differential pair of ``sg13_lv_nmos`` or ``sg13_lv_pmos`` in one
-diffusion row, made by a single kit PCell with 2 x ``fingers`` + 2 x ``dummies``
-gates. Each unit of device A or B is two fingers with its drain in the middle,
-so neighbouring units share a source strip and the default pattern is ABAB.
-Gates of A are joined by a contacted poly bar above the row and gates of B by
-one below it. Three Metal2 buses run along the row, D1 at the top, S in the
-middle and D2 at the bottom, and every source and drain strip reaches its bus
-through a Via1. The finger width must leave room for the three buses, which
-takes at least 1.29 um. With ``ring=True`` a substrate ring (nmos) or n-well
-ring (pmos) surrounds the row 0.6 um away, and the dummy gate bars are strapped
-to it in Metal1.
+diffusion row with the pattern ABAB. It is one case of the matched-group
+generator (see Matched groups), which also gives the common-centroid pair, the
+squarer's quad and the ratioed mirror. Each unit of A or B is two fingers with
+its drain in the middle, so neighbouring units share a source strip. Drain and
+source buses run along the row on Metal2, and every unit's gates are joined by
+a contacted poly bar and taken to a Metal2 gate track, A above the row and B
+below it. With ``ring=True`` a substrate ring (nmos) or n-well ring (pmos)
+surrounds the row 0.6 um away, and the dummy gate bars are strapped to it in
+Metal1.
 
 .. list-table:: Ports returned by ``devices.pair``
    :header-rows: 1

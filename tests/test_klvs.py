@@ -10,7 +10,8 @@ from cupel import klvs
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "klvs"
-CELLS = ("ring_sub_test", "ring_nwell_test", "pair_id_test")
+CELLS = ("ring_sub_test", "ring_nwell_test", "pair_cc_test", "quad_test", "mirror_test", "resarray_test",
+         "caparray_test", "pair_id_test")
 
 # Planted schematic netlists of pair_id_test and a word each verdict must hold
 PLANTED = {
@@ -245,3 +246,15 @@ def test_deck_exit_code(tmp_path, monkeypatch):
     verdict = klvs.check("pair_id_test", layout, netlist, tmp_path)
     assert verdict.state == "error"
     assert "exited with 3" in verdict.line() and "deck broke" in verdict.line()
+
+
+# The deck names its results after the layout file, so a copy under another
+# name once read as a missing lvsdb.
+def test_layout_under_another_name_matches(tmp_path):
+    layout, netlist = built("ring_sub_test")
+    renamed = tmp_path / "other_name.gds"
+    renamed.write_bytes(layout.read_bytes())
+    result = command("--run-dir", tmp_path / "runs", "--cell", "ring_sub_test", "--layout", renamed,
+                     "--netlist", netlist, env=environment())
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "klvs ring_sub_test: match" in result.stdout

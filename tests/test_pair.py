@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from cupel import devices, kit
+from test_groups import Nets, check_pattern
 
 
 def gates(flat, cell):
@@ -102,3 +103,24 @@ def test_rejected_pair_leaves_layout_alone(layout):
     with pytest.raises(devices.DeviceError):
         devices.pair(layout, device="nfet")
     assert layout.cells() == before
+
+
+# wiring
+
+@pytest.mark.parametrize("pattern, ring, length, dummies", [
+    (None, True, 0.5, 2), ("ABBA", False, 0.5, 2), ("BAAB", True, 0.5, 2), (None, True, 0.13, 1), (None, False, 0.13, 1)])
+def test_pattern_from_geometry(layout, flat, pattern, ring, length, dummies):
+    cell, ports = devices.pair(layout, length=length, pattern=pattern, ring=ring, dummies=dummies)
+    check_pattern(layout, flat, cell, ports, {"A": ("G1", "D1"), "B": ("G2", "D2")}, pattern or "ABAB",
+                  dummies=dummies, metal1=("RAIL", "G1", "G2"))
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_dummy_gates_of_both_ends_joined_without_ring(layout, flat, device):
+    cell, ports = devices.pair(layout, device, dummies=2, ring=False)
+    nets = Nets(layout, cell)
+    rail = nets.at("Metal1", ports["RAIL"].center())
+    inside = sorted(gates(flat, cell).each(), key=lambda polygon: polygon.bbox().left)
+    assert len(inside) == 12
+    for polygon in inside[:2] + inside[-2:]:
+        assert nets.at("GatPoly", polygon.bbox().center().to_dtype(layout.dbu)) == rail

@@ -7,6 +7,11 @@ PORTS = {
     "ring_sub_test": {"D", "G", "S", "VSS"},
     "ring_nwell_test": {"D", "G", "S", "VDD"},
     "pair_id_test": {"D1", "D2", "G1", "G2", "S", "VSS"},
+    "pair_cc_test": {"D1", "D2", "G1", "G2", "S", "VSS"},
+    "quad_test": {"OUTN", "OUTP", "GP", "GN", "GR", "TAIL", "VSS"},
+    "mirror_test": {"IN", "OUT", "VSS"},
+    "resarray_test": {"A1", "A2", "B1", "B2", "VSS"},
+    "caparray_test": {"TA", "BA", "TB", "BB", "VSS"},
 }
 CELLS = list(PORTS)
 

@@ -2,7 +2,7 @@ v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
-S {}
+S {*.matched pair mos M1 M2}
 E {}
 T {pair_id_test: interdigitated nmos pair M1 and M2, row-end dummies MD1 and MD2 on S with gates on VSS} -520 -200 0 0 0.3 0.3 {}
 N -380 -30 -380 -60 {lab=S}

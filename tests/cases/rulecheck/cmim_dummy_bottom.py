@@ -1,0 +1,4 @@
+# deliberate test bug: the frame unit below the second group column of caparray_test is removed
+from damage import main, remove_unit
+
+main(lambda flat: remove_unit(flat, 0, 2))
