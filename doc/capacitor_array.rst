@@ -34,12 +34,13 @@ Core rows alternate in orientation. An even row (counted from the bottom)
 sends its top plates up and its bottom plates down, and an odd row does the
 reverse. Two neighbouring rows therefore face each other across a channel
 with top-plate wiring only, and the next channel carries bottom-plate wiring
-only. A top-plate bus beside a bottom-plate bus couples the two, and with
-both kinds in every channel the extracted ``caparray_test`` had 3.23 fF from
-TA to the bottom plates but 2.87 fF from TB, a ratio error of 0.23 %, more
-than the mismatch sigma. Each channel holds one band of buses for the row
-below and one for the row above, and every other row reverses the order of
-its buses, so the stubs of A and B come out equally long in total.
+only. A top-plate bus beside a bottom-plate bus couples the two. A one-off
+trial layout with both kinds in every channel, whose configuration is not kept
+in the project, extracted 3.23 fF from TA to the bottom plates but 2.87 fF
+from TB, a ratio error of 0.23 %, more than the mismatch sigma. Each channel
+holds one band of buses for the row below and one for the row above, and every
+other row reverses the order of its buses, so the stubs of A and B come out
+equally long in total.
 
 The dummy units have no stubs. Neighbouring dummies are strapped together in
 Metal5 and in TopMetal1, and a TopVia1 in every strap ties the two plates.
@@ -130,10 +131,11 @@ The two LVS decks treat the units differently, and both match.
      - merged into one device with m = 4, on both sides
      - kept and merged into one device with m = 16, on both sides
 
-The KLayout deck is the reason for the dummies in the schematic. With the
-dummy lines taken out of the LVS netlist, ``cupel.klvs`` reports a mismatch
+The KLayout deck is the reason for the dummies in the schematic. In a one-off
+trial run with the dummy lines taken out of the LVS netlist, whose netlist and
+configuration are not kept in the project, ``cupel.klvs`` reported a mismatch
 on a layout device of m = 16 between VSS and VSS, while the Netgen run still
-passes.
+passed.
 
 
 Test cell
@@ -158,15 +160,18 @@ instances of the kit's ``cap_cmim`` symbol, and it declares
    * - VSS
      - the ring, and both plates of every dummy
 
-``signoff run`` passes DRC, LVS (24 devices and 5 ports) and extraction
-(71.6 fF of wiring), and ``cupel.klvs`` reports a match with 3 devices and
-5 nets. The MIM rules that shaped the layout are MIM.c (Metal5 0.6 um around
-the MIM), MIM.e (TopMetal1 0.6 um from a foreign MIM) and TM1.a and TM1.b for
-the stubs and trunks. The generator was also checked with the kit's DRC decks,
-run as ``signoff`` runs them, on eight other arrays (three capacitors, 2.4 um
-units, no frame, a frame of two, ``ABBA`` over ``BAAB`` with 12 um units,
-four rows, no ring, three rows of 4.37 um units), all without a violation.
-Those arrays had no LVS run, and the tests check their connectivity instead.
+``signoff run signoff/primitives.toml`` passes DRC, LVS (24 devices and
+5 ports) and extraction (71.6 fF of wiring), and ``cupel.klvs`` reports a
+match with 3 devices and 5 nets. The MIM rules that shaped the layout are
+MIM.c (Metal5 0.6 um around the MIM), MIM.e (TopMetal1 0.6 um from a foreign
+MIM) and TM1.a and TM1.b for the stubs and trunks.
+
+In a one-off trial run, whose configuration is not kept in the project, the
+kit's DRC decks (run as ``signoff`` runs them) found no violation on eight
+other arrays (three capacitors, 2.4 um units, no frame, a frame of two,
+``ABBA`` over ``BAAB`` with 12 um units, four rows, no ring, three rows of
+4.37 um units). Those arrays had no LVS run, and the tests check their
+connectivity instead.
 
 
 Testbench
@@ -263,22 +268,21 @@ of the two TB buses gains 2.0 x 1.64 x 3.23 + 2 x 1.64 x 31.2 = 0.113 fF,
 0.23 fF in all. On 163 fF this gives -0.14 %. The extraction gives 0.151 fF
 more from TB to VSS and -0.092 % in simulation. The estimate counts the whole
 edge term and leaves out that the TA trunk, next to the frame, couples more to
-VSS than the TB trunk, so it is 1.5 times high. Swapping the pattern to
-``BABA`` over ``ABAB`` leaves the difference at 0.151 fF, which confirms that
-it comes from the trunks and not from the units.
+VSS than the TB trunk, so it is 1.5 times high. A one-off trial with the
+pattern swapped to ``BABA`` over ``ABAB``, whose layout is not kept in the
+project, left the difference at 0.151 fF, which confirms that it comes from
+the trunks and not from the units.
 
 
 Results
 -------
 
-The sign-off figures come from ``signoff run CONFIG --only
-drc,lvs,pex,spec -v -j 3`` on a configuration that holds ``caparray_test``,
-the testbench and the two rows proposed for the primitives configuration
-(there the systematic row was binding, because a run needs one binding row).
-The primitives configuration itself has not been run with them. The other
-figures come from ``signoff sim CONFIG cap_ratio`` on the same configuration,
-with ``--schematic`` where it says so, and ``--samples 40`` or ``--samples
-300`` at tt. One sample takes about 0.4 s.
+The sign-off figures come from ``signoff run signoff/primitives.toml``. The
+other figures come from ``signoff sim signoff/primitives.toml cap_ratio``,
+with ``--schematic`` where the tables say so, and ``--samples 0`` for the
+corners or ``--samples 40`` and ``--samples 300`` (with ``--corner
+tt_27c_1v20`` on the extracted netlist) for the mismatch. Means and ranges were
+read from the run logs of every sample. One sample takes about 0.4 s.
 
 .. list-table:: Ratio error without mismatch, bottom plates driven
    :header-rows: 1
@@ -305,10 +309,10 @@ with ``--schematic`` where it says so, and ``--samples 40`` or ``--samples
      - -0.102
 
 On the schematic ``topdrive_err_pct`` is zero at every corner as well
-(``signoff sim CONFIG cap_ratio --schematic --samples 0``). The corner values
-of CA follow the kit's model: 4 x (41.25 + 0.8) fF = 168.2 fF at cap wcs and
-4 x (33.75 + 0.8) fF = 138.2 fF at cap bcs, before the small temperature
-term.
+(``signoff sim signoff/primitives.toml cap_ratio --schematic --samples 0``).
+The corner values of CA follow the kit's model: 4 x (41.25 + 0.8) fF =
+168.2 fF at cap wcs and 4 x (33.75 + 0.8) fF = 138.2 fF at cap bcs, before the
+small temperature term.
 
 .. list-table:: Ratio error over mismatch at tt, 27 C
    :header-rows: 1
@@ -349,9 +353,24 @@ and 4 % above it on the extracted netlist. The 40-sample figures lie within
 the 11 % spread of a 40-sample estimate. The sigma of CA alone reads 0.108 %
 (schematic, 300 samples) against 0.100 % by hand.
 
-The proposed rows are ``caparray_systematic_ratio`` (at most 0.05 %, a third
-of the hand-calculated sigma, so that wiring which loads one capacitor more
-than the other fails before the sigma row would hide it) and
-``caparray_ratio_sigma`` (at most 0.2 %, about 1.4 times the hand value). Both
-are stretch rows. The testbench has no supply, and signoff asks for a reason
-when a row's corners set one, so each row carries it.
+.. list-table:: Specification rows of caparray_test
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Kind
+   * - ``caparray_systematic_ratio``
+     - ``cap_ratio.ratio_err_abs_pct`` at every corner, no mismatch
+     - at most 0.05 %
+     - binding
+   * - ``caparray_ratio_sigma``
+     - sigma of ``cap_ratio.ratio_err_pct`` over seeds 1 to 40 at tt
+     - at most 0.2 %
+     - stretch
+
+The systematic limit is a third of the hand-calculated sigma, so that wiring
+which loads one capacitor more than the other fails before the sigma row would
+hide it. The sigma limit is about 1.4 times the hand value. The testbench has
+no supply, and signoff asks for a reason when a row's corners set one, so each
+row carries it.

@@ -103,9 +103,9 @@ grows, we take the mean of its values at the two ends of the step::
     ss   (0.540 - 0.433) V * (0.534 + 0.469)/2 /V =  5.4 %
     ff   (0.660 - 0.293) V * (0.518 + 0.328)/2 /V = 15.5 %
 
-The simulated values below come from ``signoff sim CONFIG mirror_ratio
---schematic --samples 0`` and from the sign-off run on the extracted netlist,
-both described under Mismatch.
+The simulated values below come from ``signoff sim signoff/primitives.toml
+mirror_ratio --schematic --samples 0`` and from ``signoff run
+signoff/primitives.toml`` on the extracted netlist.
 
 .. list-table:: Ratio error without mismatch (%)
    :header-rows: 1
@@ -134,8 +134,9 @@ both described under Mismatch.
 The hand values are within 4 % of the simulated ones. The large spread over
 corners comes from the step VDD/2 - v(IN), which is 0.107 V at ss and 0.367 V
 at ff, a factor of 3.4 apart. With equal VDS the error is below
-0.001 %. With wiring resistance in the extraction (``parasitics = "rc"`` on the
-three cells, same scratch run otherwise) it becomes 0.05 to 0.07 %.
+0.001 %. A one-off trial run with wiring resistance in the extraction
+(``parasitics = "rc"``), whose configuration is not kept in the project, gave
+0.05 to 0.07 %.
 A block that needs the ratio within a few percent must therefore hold OUT near
 v(IN), for example with a cascode.
 
@@ -160,15 +161,15 @@ M1, with a quarter of the area, brings 80 % of the threshold variance. In the
 extracted netlist, where each 2 um finger is its own device, the width and
 length terms become 0.158 % each, and the total stays at 2.90 %.
 
-The figures come from a scratch sign-off configuration that holds
-``pair_cc_test``, ``quad_test`` and ``mirror_test`` with their benches and the
-rows proposed below (``CONFIG`` in the commands). ``signoff run
-signoff/primitives.toml`` has not been run with these rows yet. The runs were:
+The Monte Carlo figures come from these runs:
 
-* extracted, seeds 1 to 40: ``signoff run CONFIG --only drc,lvs,pex,spec -v``
-* extracted, seeds 1 to 300: ``signoff sim CONFIG mirror_ratio --samples 300``
-* schematic: ``signoff sim CONFIG mirror_ratio --schematic --samples 40`` (and
-  ``--samples 300``)
+* extracted, seeds 1 to 40 (sign-off): ``signoff run signoff/primitives.toml``
+* extracted, seeds 1 to 300: ``signoff sim signoff/primitives.toml mirror_ratio
+  --samples 300 --corner tt_27c_1v20``
+* schematic: ``signoff sim signoff/primitives.toml mirror_ratio --schematic
+  --samples 40`` (and ``--samples 300``)
+
+Means and ranges were read from the run logs of every sample.
 
 .. list-table:: Ratio error with OUT at v(IN), tt, 27 C, 1.2 V
    :header-rows: 1

@@ -227,15 +227,13 @@ absolute L term stays as it is::
 In the extracted netlist each device is eight fingers of 2 um, so the width
 and length terms become 0.060 mV each, and the total is 1.39 mV again.
 
-The figures below come from a scratch sign-off configuration that holds
-``pair_cc_test``, ``quad_test`` and ``mirror_test`` with their benches and the
-rows proposed below (``CONFIG`` in the commands). ``signoff run
-signoff/primitives.toml`` has not been run with these rows yet. The sign-off figure
-comes from ``signoff run CONFIG --only drc,lvs,pex,spec -v``, the other
-extracted one from ``signoff sim CONFIG pair_cc_offset --samples 300``, and
-the schematic ones from ``signoff sim CONFIG pair_cc_offset --schematic
---samples 40`` (and ``--samples 300``). Means, sigmas and ranges were read from
-the run logs of every sample.
+The sign-off figure comes from ``signoff run signoff/primitives.toml``, which
+simulates the extracted netlist with seeds 1 to 40. The other extracted figure
+comes from ``signoff sim signoff/primitives.toml pair_cc_offset --samples 300
+--corner tt_27c_1v20``, and the schematic ones from ``signoff sim
+signoff/primitives.toml pair_cc_offset --schematic --samples 40`` (and
+``--samples 300``). Means and ranges were read from the run logs of every
+sample.
 
 .. list-table:: Input offset voltage of pair_cc_test at tt, 27 C, 1.2 V
    :header-rows: 1
@@ -277,9 +275,11 @@ Doubling the area brought the sigma down by the expected sqrt(2), from 1.96 mV
 to 1.39 mV by hand.
 
 Without mismatch the offset is below 3e-9 mV at all three corners, on both
-netlists (``signoff sim CONFIG pair_cc_offset --schematic --samples 0`` and the
-sign-off run). With wiring resistance in the extraction (``parasitics = "rc"``, same
-scratch run otherwise) it is 0.010 mV at every corner.
+netlists (``signoff sim signoff/primitives.toml pair_cc_offset --schematic
+--samples 0`` and the sign-off run). The sign-off extraction has wiring
+capacitance only. A one-off trial run with wiring resistance as well
+(``parasitics = "rc"``), whose configuration is not kept in the project, gave
+0.010 mV at every corner.
 
 .. list-table:: Specification rows of pair_cc_test
    :header-rows: 1

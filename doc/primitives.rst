@@ -123,9 +123,33 @@ Test cells
      - nmos pair, 4 fingers of 2 um x 1 um a device, 2 dummies a row end,
        substrate ring
      - D1, D2, G1, G2, S, VSS (the ring)
+   * - ``pair_cc_test``
+     - common-centroid nmos pair, ABBA over BAAB, 8 fingers of 2 um x 1 um a
+       device, substrate ring
+     - D1, D2, G1, G2, S, VSS
+   * - ``quad_test``
+     - the squarer's quad M1 to M4, ABCD over DCBA, 4 fingers of 2 um x 1 um
+       a device, substrate ring
+     - OUTN, OUTP, GP, GN, GR, TAIL, VSS
+   * - ``mirror_test``
+     - nmos mirror 1:4 from units of two 2 um x 1 um fingers, BBABB, substrate
+       ring
+     - IN, OUT, VSS
+   * - ``resarray_test``
+     - two rppd resistors of four units (w = 1 um, l = 6 um) in the pattern
+       ABABABAB, one dummy strip a row end, substrate ring
+     - A1, A2, B1, B2, VSS
+   * - ``caparray_test``
+     - two cap_cmim capacitors of four 5 um units, interleaved, a frame of
+       dummy units, substrate ring
+     - TA, BA, TB, BB, VSS
 
 The ring test cells are judged by DRC, LVS and extraction only, and have no
-bench. The pair has the offset bench described in the pair offset note.
+bench. Every other cell has a bench and a hand calculation, described in the
+notes on the pair offset, the quad offset, the mirror ratio, the resistor array
+and the capacitor array. The matched-group generator is described in its own
+note, and so is the rule check that looks for the ring and the dummies of every
+matched group.
 
 
 KLayout LVS

@@ -118,17 +118,15 @@ Monte Carlo result
 
 Each sample is one ngspice run with ``.option seed=N`` and the ``_mismatch``
 sections of the corner libraries, as described in the pair offset note. The
-figures come from a scratch sign-off configuration that holds
-``pair_cc_test``, ``quad_test`` and ``mirror_test`` with their benches and the
-rows proposed below (``CONFIG`` in the commands). ``signoff run
-signoff/primitives.toml`` has not been run with these rows yet. The runs were:
+runs were:
 
-* extracted, seeds 1 to 40: ``signoff run CONFIG --only drc,lvs,pex,spec -v``
-* extracted, seeds 1 to 300: ``signoff sim CONFIG quad_offset --samples 300``
-* schematic: ``signoff sim CONFIG quad_offset --schematic --samples 40`` (and
-  ``--samples 300``)
+* extracted, seeds 1 to 40 (sign-off): ``signoff run signoff/primitives.toml``
+* extracted, seeds 1 to 300: ``signoff sim signoff/primitives.toml quad_offset
+  --samples 300 --corner tt_27c_1v20``
+* schematic: ``signoff sim signoff/primitives.toml quad_offset --schematic
+  --samples 40`` (and ``--samples 300``)
 
-Means, sigmas and ranges were read from the run logs of every sample.
+Means and ranges were read from the run logs of every sample.
 
 .. list-table:: Input offset voltage at tt, 27 C, 1.2 V
    :header-rows: 1
@@ -171,11 +169,12 @@ and 7 % (schematic) high. A 40-sample sigma has a spread of its own of about
 factor of two that it has to catch.
 
 Without mismatch the offset is below 3e-9 mV at all three corners, on the
-schematic (``signoff sim CONFIG quad_offset --schematic --samples 0``) and on
-the extracted netlist (the sign-off run). The sign-off extraction has wiring
-capacitance only (``parasitics = "c"``). With wiring resistance as well
-(``parasitics = "rc"`` on the three cells, same scratch run otherwise) the
-offset becomes -0.017 mV at every corner, still a twelfth of the row's limit.
+schematic (``signoff sim signoff/primitives.toml quad_offset --schematic
+--samples 0``) and on the extracted netlist (the sign-off run). The sign-off
+extraction has wiring capacitance only (``parasitics = "c"``). A one-off trial
+run with wiring resistance as well (``parasitics = "rc"``), whose configuration
+is not kept in the project, gave -0.017 mV at every corner, still a twelfth of
+the row's limit.
 
 
 Specification rows

@@ -108,11 +108,13 @@ The two LVS runs treat the dummies differently, and both accept them.
 
 - Sign-off LVS (Magic and Netgen) drops devices whose terminals are all on one
   net, on both sides. It therefore matches with or without the dummies in the
-  schematic. A schematic without them still passes there (checked with a
-  planted netlist).
+  schematic.
 - The kit's KLayout deck keeps them. It merges the two dummies in parallel into
-  one device with m = 2, on both sides, so the schematic must hold them. The
-  same planted netlist without dummies fails the KLayout deck.
+  one device with m = 2, on both sides, so the schematic must hold them.
+
+In a one-off trial run with a planted schematic netlist without dummies, whose
+netlist and configuration are not kept in the project, sign-off LVS still
+passed and the KLayout deck failed.
 
 Leaving dummies unconnected was not tried in either LVS run.
 
@@ -129,9 +131,10 @@ the test cell is compared as one ``rppd`` of w = 1 um and l = 24 um.
   by summing l over units of equal w, b, ps and m, and shows one device of
   l = 24 um for each resistor on both sides.
 
-A schematic with three units in RA in place of four fails both runs (sign-off
-reports RA as L = 18 in the schematic against L = 24 in the layout, KLayout
-reports the same lengths), so the merge still checks the unit count.
+In a one-off trial run, whose configuration is not kept in the project, a
+schematic with three units in RA in place of four failed both runs (sign-off
+reported RA as L = 18 in the schematic against L = 24 in the layout, KLayout
+reported the same lengths), so the merge still checks the unit count.
 
 The ``rppd`` symbol of the kit gives the instance value as an ``expr_eng(...)``
 expression. xschem 3.4.7 copies it unevaluated into the LVS netlist, which the
@@ -165,15 +168,17 @@ of every instance on VSS. It declares the matched group once::
    * - VSS
      - the ring, the dummies and the body of every strip
 
-DRC, LVS and extraction pass in a scratch sign-off configuration that holds
-``resarray_test``, the bench below and the two proposed rows
-(``signoff run CONFIG --only drc,lvs,pex,spec -v``), and
-``python3 -m cupel.klvs`` reports a match with 3 devices and 5 nets. Extraction
-gives 17.7 fF of wiring capacitance. Four other arrays from the generator
-(three resistors of three units with two dummies a side, w = l = 0.5 um at a
-space of 0.82 um without a ring, the pattern AABBBBAA at a space of 0.36 um and
-ring space 0.34 um, and five units without a ring) pass the same DRC
-(``signoff run CONFIG --only drc`` on a second scratch configuration).
+``signoff run signoff/primitives.toml`` passes DRC, LVS and extraction, and
+``python3 -m cupel.klvs`` reports a match with 3 devices and 5 nets. The
+configuration extracts ``resarray_test`` with wiring resistance
+(``parasitics = "rc"``), which gives 17.7 fF of wiring capacitance and
+70 wiring resistors.
+
+In a one-off trial run, whose configuration is not kept in the project, four
+other arrays from the generator passed the same DRC. They were three resistors
+of three units with two dummies a side, w = l = 0.5 um at a space of 0.82 um
+without a ring, the pattern AABBBBAA at a space of 0.36 um and ring space
+0.34 um, and five units without a ring.
 
 
 Testbench
@@ -184,8 +189,9 @@ B2 and VSS at ground, and reads both terminal voltages from one DC point. It
 prints both resistances (``ra_kohm``, ``rb_kohm``), the ratio error
 ``ratio_err_pct`` = 100 (RA/RB - 1) and its magnitude ``ratio_err_abs_pct``. A
 positive ratio error means RA came out the larger one. The DC sweep runs on a
-spare source, because a sweep of the current source itself read a ratio error
-of 1e-5 % on the schematic, where the two resistors are identical.
+spare source. In a one-off trial, a version of the bench that swept the current
+source itself (not kept in the project) read a ratio error of 1e-5 % on the
+schematic, where the two resistors are identical.
 
 The cell has no supply, so the corners change the resistance only through the
 sheet resistance and the temperature. Without mismatch both resistors come out
@@ -195,31 +201,26 @@ equal at every corner.
    :header-rows: 1
 
    * - Corner
-     - RA = RB, extracted with "c" (kOhm)
-     - RA = RB, extracted with "rc" (kOhm)
-     - Ratio error, "c" (%)
-     - Ratio error, "rc" (%)
+     - RA = RB, schematic (kOhm)
+     - RA = RB, extracted (kOhm)
+     - Ratio error, extracted (%)
    * - tt_27c_1v20
      - 6.446
      - 6.507
-     - 5.0e-12
      - 5.2e-12
    * - ss_m40c_1v08_rcwcs
      - 7.015
      - 7.074
-     - 1.0e-13
      - 6.5e-12
    * - ff_85c_1v32_rcbcs
      - 5.876
      - 5.939
-     - 1.7e-12
      - 5.9e-12
 
-The columns come from ``signoff sim CONFIG res_ratio --samples 0`` on the scratch
-configuration, once with the default extraction and once with
-``parasitics = "rc"`` for ``resarray_test``. The "rc" extraction adds about
-61 Ohm (0.9 %) of wiring to each resistor, the same to both. The schematic reads
-0 at every corner.
+The schematic column comes from ``signoff sim signoff/primitives.toml res_ratio
+--schematic --samples 0``, where the ratio error is 0 at every corner, and the
+extracted columns from ``signoff run signoff/primitives.toml``. The extraction
+adds about 61 Ohm (0.9 %) of wiring to each resistor, the same to both.
 
 Three trial layouts of the same schematic show what the wiring is worth. The
 first gave the inner track to RA at both ends, so RB carried six Metal1 stubs
@@ -228,8 +229,8 @@ more, and read a ratio error of 0.013 % to 0.015 % over the three corners with
 bars, so RA took four Via1 cuts and RB two, and read 0.25 % to 0.30 %. The
 third is ABBAABBA as the generator now draws it, with every join on a track,
 and reads 0.010 % to 0.012 %, which is the 2.4 um of Metal2 that RA has more.
-Each trial passed DRC and LVS and ran in a scratch configuration that points at
-its GDS.
+Each trial layout passed DRC and LVS. They were one-off trial runs, and their
+configurations are not kept in the project.
 
 
 Mismatch in the kit
@@ -264,11 +265,11 @@ parameters and the drawn size.
 
 Note that the kit draws each number as ``gauss(1, 1, ...)``, whose mean is 1,
 not 0. Every unit is therefore shifted by one sigma of every term on average, and
-``mm_ok = 0`` leaves that shift in place instead of removing it. A standalone
-ngspice run of one unit in ``res_typ_mismatch`` reads 1617.3 Ohm with
-``mm_ok = 0`` against 1611.5 Ohm without mismatch. The shift is the same for
-equal units, so it cancels in the ratio, but absolute values under mismatch
-read about 0.36 % high.
+``mm_ok = 0`` leaves that shift in place instead of removing it. A one-off
+standalone ngspice run of one unit in ``res_typ_mismatch``, whose deck is not
+kept in the project, read 1617.3 Ohm with ``mm_ok = 0`` against 1611.5 Ohm
+without mismatch. The shift is the same for equal units, so it cancels in the
+ratio, but absolute values under mismatch read about 0.36 % high.
 
 For a row with ``samples = N``, signoff loads the ``_mismatch`` section of every
 corner library and runs one ngspice process a sample with ``.option seed=1`` to
@@ -295,11 +296,13 @@ The mean shift above predicts +0.611 - 0.403 + 0.166 = +0.374 % of the body, or
 Monte Carlo result
 ------------------
 
-The extracted rows come from ``signoff sim CONFIG res_ratio --samples N`` on the
-scratch configuration, with ``parasitics = "rc"`` for ``resarray_test`` as
-proposed below or with the default "c", and the schematic rows from the same
-command with ``--schematic``. The row with seeds 1 to 40 on the "rc" netlist is
-the figure that the proposed sigma row reads. One sample takes about 0.3 s.
+The extracted figures come from ``signoff run signoff/primitives.toml`` for
+seeds 1 to 40 and from ``signoff sim signoff/primitives.toml res_ratio
+--samples 300 --corner tt_27c_1v20`` for seeds 1 to 300, both on the "rc"
+extraction. The schematic figures come from ``signoff sim
+signoff/primitives.toml res_ratio --schematic --samples 40`` (and
+``--samples 300``). Means and ranges were read from the run logs of every
+sample. One sample takes about 0.3 s.
 
 .. list-table:: Ratio error ratio_err_pct at tt, 27 C
    :header-rows: 1
@@ -314,47 +317,38 @@ the figure that the proposed sigma row reads. One sample takes about 0.3 s.
      -
      - 0.508
      -
-   * - extracted netlist "rc", seeds 1 to 40
+   * - extracted netlist, seeds 1 to 40 (sign-off)
      - 40
      - 0.147
      - 0.439
      - -0.759 to 1.082
-   * - extracted netlist "c", seeds 1 to 40
-     - 40
-     - 0.148
-     - 0.443
-     - -0.766 to 1.092
    * - schematic, seeds 1 to 40
      - 40
      - 0.030
      - 0.526
      - -1.015 to 0.878
-   * - extracted netlist "rc", seeds 1 to 300
+   * - extracted netlist, seeds 1 to 300
      - 300
      - 0.014
      - 0.502
      - -1.792 to 1.349
-   * - extracted netlist "c", seeds 1 to 300
-     - 300
-     - 0.014
-     - 0.507
-     - -1.808 to 1.361
    * - schematic, seeds 1 to 300
      - 300
      - 0.031
      - 0.522
      - -1.462 to 1.548
 
-Over 300 samples the sigma is within 3 % of the hand value on every netlist.
-The 40-sample figures differ from it by -14 % to +4 %, which is the spread of a
-40-sample estimate (about 11 %). The seven blocks of 40 seeds from 1 to 280 give
-0.375 % to 0.590 % on the "rc" netlist and 0.444 % to 0.596 % on the schematic.
-The same seed gives different draws on the extracted netlist and the schematic,
-because Magic lists the units in another order. The wiring of the "rc" netlist
-lowers the sigma by its 0.9 % share of each resistor. Each resistor on its own
-spreads by 0.360 % (RA) and 0.391 % (RB) over the 300 "rc" samples, against
-0.359 % by hand, and its mean is 6.531 kOhm against 6.507 kOhm without
-mismatch, which is the +0.37 % shift that the kit's draw predicts.
+Over 300 samples the sigma is within 3 % of the hand value on both netlists.
+The 40-sample figures differ from it by -14 % and +4 %, which is the spread of
+a 40-sample estimate (about 11 %). The seven blocks of 40 seeds from 1 to 280
+give 0.375 % to 0.590 % on the extracted netlist and 0.444 % to 0.596 % on the
+schematic. The same seed gives different draws on the extracted netlist and
+the schematic, because Magic lists the units in another order. The wiring of
+the extracted netlist lowers the sigma by its 0.9 % share of each resistor.
+Each resistor on its own spreads by 0.360 % (RA) and 0.391 % (RB) over the
+300 extracted samples, against 0.359 % by hand, and its mean is 6.531 kOhm
+against 6.507 kOhm without mismatch, which is the +0.37 % shift that the kit's
+draw predicts.
 
 No per-term check (a fit of the ratio to the drawn terms, as in the pair offset
 note) was run.
@@ -363,20 +357,30 @@ note) was run.
 Specification rows
 ------------------
 
-We propose two stretch rows for the primitives' sign-off. The sigma row is bound
-at 1.0 %, about twice the hand value, so it fails once the mismatch grows to
-about twice the kit's, while the 40-sample scatter (at most 0.60 % over the seven
-blocks above) stays well below it. The systematic row holds the ratio error
-without mismatch below 0.05 % at every corner, a tenth of the hand sigma, so
-wiring that loads one resistor more than the other fails even when the sigma
-looks normal. Of the trials above it fails the one whose resistors differ by two
-Via1 cuts, by a factor of five, and passes those that differ by a few squares of
-metal. The row needs ``parasitics = "rc"`` for ``resarray_test`` to see the
-wiring at all. Both rows carry a reason, because the bench never uses the supply
-voltage.
+.. list-table::
+   :header-rows: 1
 
-In the scratch configuration the systematic row had to be binding, since signoff
-fails a spec run in which no binding row is measured. On a copy of
-``signoff/primitives.toml`` with both rows and the "rc" setting added,
-``signoff sim CONFIG res_ratio`` gave the same figures. A full ``signoff run``
-with the rows in place was not made.
+   * - Row
+     - Figure
+     - Limit
+     - Kind
+   * - ``resarray_systematic_ratio``
+     - ``res_ratio.ratio_err_abs_pct`` at every corner, no mismatch
+     - at most 0.05 %
+     - binding
+   * - ``resarray_ratio_sigma``
+     - sigma of ``res_ratio.ratio_err_pct`` over seeds 1 to 40 at tt
+     - at most 1.0 %
+     - stretch
+
+The systematic row holds the ratio error without mismatch below a tenth of the
+hand sigma at every corner, so wiring that loads one resistor more than the
+other fails even when the sigma looks normal. Of the trial layouts above it
+fails the one whose resistors differ by two Via1 cuts, by a factor of five,
+and passes those that differ by a few squares of metal. It sees the wiring only
+because ``resarray_test`` is extracted with ``parasitics = "rc"``. The sigma
+row is bound at about twice the hand value, so it fails once the mismatch
+grows to about twice the kit's, while the 40-sample scatter (at most 0.60 %
+over the seven blocks above) stays well below it. Both rows carry a reason,
+because the bench never uses the supply voltage. In sign-off they read
+6.5e-12 % and 0.439 %.
