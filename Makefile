@@ -8,11 +8,30 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirror_test resarray_test caparray_test
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts signoff test klvs rulecheck clean
+.PHONY: all layouts benches signoff test klvs rulecheck gmid size clean
 
 all: klvs signoff
 
+NETLIST_CELLS := $(CELLS) squarer
+
 include cells/netlist.mk
+
+# Testbenches of the squarer, netlisted as top levels into plain ngspice decks
+BENCHES     := cw law supply
+BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
+
+benches: $(BENCH_DECKS)
+
+# The benches find the squarer's symbol through the cells folder
+build/benches/%.spice: benches/%.sch cells/squarer/squarer.sym cells/squarer/squarer.sch
+	@mkdir -p "$(HOME)/.xschem" $(@D)
+	@rm -f $@
+	PDK=$(NETLIST_PDK) PDK_ROOT=$(PDK_ROOT) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells \
+	  $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 0' \
+	  -o $(CURDIR)/$(@D) -N $(@F) $< </dev/null
+	@head -n 1 $@ | grep -q '[^[:space:]]' || { echo "benches: $@ has no title line" >&2; rm -f $@; exit 1; }
+	@grep -Eqi '^x[^ ]*( [^ ]+)+ squarer *$$' $@ || { echo "benches: $@ does not instantiate squarer" >&2; rm -f $@; exit 1; }
+	@grep -qi '^\.end *$$' $@ || { echo "benches: $@ has no .end" >&2; rm -f $@; exit 1; }
 
 layouts: $(GDS)
 
@@ -29,11 +48,23 @@ RULECHECK_CELLS := pair_id_test pair_cc_test quad_test mirror_test resarray_test
 rulecheck: klvs
 	$(PYTHON) -m cupel.rulecheck $(RULECHECK_CELLS)
 
-signoff: layouts netlists klvs
+signoff: layouts netlists klvs $(BENCH_DECKS)
 	signoff run signoff/primitives.toml
+	signoff run signoff/squarer.toml
 
 test: layouts netlists rulecheck
 	$(PYTHON) -m pytest -q tests
+
+# gm/ID table of the LV devices, committed as cupel/data/gmid.csv
+GMID_JOBS ?= 2
+
+gmid:
+	$(PYTHON) -m cupel.gmid -j $(GMID_JOBS)
+
+# Squarer sizes, schematic and report from the gm/ID table and the ci specification
+size:
+	$(PYTHON) -m cupel.sizing
+	$(PYTHON) -m cupel.squarer_schematic
 
 clean:
 	rm -rf build

@@ -1,0 +1,224 @@
+"""Figures of the squarer's RF testbenches, from the settled windows that their runs write."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from cupel import rfcheck
+
+FLATNESS = 0.02
+# A dead detector shifts by nothing, and 2 % of nothing is below the solver's
+# noise, so the flatness bound never drops under 1 uV. Such a run then prints
+# its zero shift and fails its row, rather than failing as unsettled.
+FLATNESS_FLOOR_V = 1e-6
+RATIO_FLOOR_V = 1e-5
+MIN_SAMPLES = 100
+COLUMNS = ("time", "vout", "i(vdd)", "i(vref)")
+
+
+class PostError(RuntimeError):
+    pass
+
+
+@dataclass
+class Shift:
+    figure: str
+    file: str
+
+
+@dataclass
+class Ratio:
+    figure: str
+    numerator: str
+    denominator: str
+
+
+@dataclass
+class Bench:
+    zero: str = ""
+    shifts: tuple = ()
+    ratios: tuple = ()
+    supply: tuple = ()
+
+
+BENCHES = {
+    "cw": Bench(
+        zero="cw_zero.txt",
+        shifts=(Shift("shift_3g1_mv", "cw_3g1.txt"), Shift("shift_4g2_mv", "cw_4g2.txt"),
+                Shift("shift_5g3_mv", "cw_5g3.txt")),
+        ratios=(Ratio("ratio_5g3_3g1", "shift_5g3_mv", "shift_3g1_mv"),),
+    ),
+    "law": Bench(
+        zero="law_zero.txt",
+        shifts=(Shift("shift_15_mv", "law_15.txt"), Shift("shift_30_mv", "law_30.txt")),
+        ratios=(Ratio("ratio", "shift_30_mv", "shift_15_mv"),),
+    ),
+    "supply": Bench(supply=("supply_zero.txt", "supply_4g2.txt")),
+}
+
+
+# Waveforms
+
+def read_waveform(path):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as {name: [values]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"{path.name} not found in {path.parent}")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"{path.name} cannot be read ({error})") from None
+    if not lines or tuple(lines[0].split()) != COLUMNS:
+        raise PostError(f"{path.name}: header is not '{' '.join(COLUMNS)}'")
+
+    columns = {name: [] for name in COLUMNS}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(COLUMNS):
+            raise PostError(f"{path.name} line {number}: {len(words)} values, expected {len(COLUMNS)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise PostError(f"{path.name} line {number}: unparsed value in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise PostError(f"{path.name} line {number}: value is not finite")
+        for name, value in zip(COLUMNS, values):
+            columns[name].append(value)
+
+    times = columns["time"]
+    if len(times) < MIN_SAMPLES:
+        raise PostError(f"{path.name}: {len(times)} samples in the window, at least {MIN_SAMPLES} needed")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise PostError(f"{path.name}: time does not increase")
+    return columns
+
+
+def _integral(times, values, start, stop):
+    """Trapezoidal integral of the piecewise-linear waveform from start to stop."""
+    total = 0.0
+    for index in range(len(times) - 1):
+        t0, t1 = times[index], times[index + 1]
+        low, high = max(t0, start), min(t1, stop)
+        if high <= low:
+            continue
+        slope = (values[index + 1] - values[index]) / (t1 - t0)
+        v_low = values[index] + slope * (low - t0)
+        v_high = values[index] + slope * (high - t0)
+        total += 0.5 * (v_low + v_high) * (high - low)
+    return total
+
+
+def window_means(times, values):
+    """Mean over the whole window, and over its first and second halves."""
+    start, stop = times[0], times[-1]
+    middle = 0.5 * (start + stop)
+    first = _integral(times, values, start, middle) / (middle - start)
+    second = _integral(times, values, middle, stop) / (stop - middle)
+    return 0.5 * (first + second), first, second
+
+
+def check_flat(name, first, second, reference, what):
+    """Fail when the window's halves differ by more than FLATNESS of reference."""
+    bound = max(FLATNESS * abs(reference), FLATNESS_FLOOR_V)
+    if abs(second - first) > bound:
+        raise PostError(f"{name}: not settled, the halves of the window differ by {abs(second - first) * 1e3:.4g} mV "
+                        f"against {bound * 1e3:.4g} mV allowed ({FLATNESS:.0%} of {what})")
+
+
+# Figures
+
+def shifts(folder, bench):
+    """DC shift of each run of the bench against its zero-input run, in V."""
+    zero = read_waveform(folder / bench.zero)
+    zero_mean, zero_first, zero_second = window_means(zero["time"], zero["vout"])
+
+    values = {}
+    for item in bench.shifts:
+        wave = read_waveform(folder / item.file)
+        mean, first, second = window_means(wave["time"], wave["vout"])
+        values[item.figure] = mean - zero_mean
+        check_flat(item.file, first, second, values[item.figure], f"the shift {values[item.figure] * 1e3:.4g} mV")
+
+    smallest = min(abs(value) for value in values.values())
+    check_flat(bench.zero, zero_first, zero_second, smallest, f"the smallest shift {smallest * 1e3:.4g} mV")
+    return values
+
+
+def ratios(bench, values):
+    result = {}
+    for item in bench.ratios:
+        for name in (item.numerator, item.denominator):
+            if values[name] < RATIO_FLOOR_V:
+                raise PostError(f"{name} is {values[name] * 1e3:.4g} mV, below the {RATIO_FLOOR_V * 1e3:g} mV "
+                                f"that {item.figure} needs")
+        result[item.figure] = values[item.numerator] / values[item.denominator]
+    return result
+
+
+def supply_current(folder, bench):
+    """-(mean I(VDD) + mean I(VREF)) of each run in A, and the larger of them."""
+    currents = []
+    for name in bench.supply:
+        wave = read_waveform(folder / name)
+        drawn = [-(vdd + vref) for vdd, vref in zip(wave["i(vdd)"], wave["i(vref)"])]
+        mean, first, second = window_means(wave["time"], drawn)
+        if mean <= 0:
+            raise PostError(f"{name}: the supply and bias rails deliver {mean * 1e6:.4g} uA, a current into "
+                            "the rails (is the sign flipped?)")
+        check_flat(name, first, second, mean, f"the current {mean * 1e6:.4g} uA")
+        currents.append(mean)
+    return max(currents)
+
+
+def figures(bench_name, folder):
+    if bench_name not in BENCHES:
+        raise PostError(f"unknown bench '{bench_name}', expected one of {', '.join(BENCHES)}")
+    bench = BENCHES[bench_name]
+    folder = Path(folder)
+    result = {}
+    if bench.shifts:
+        values = shifts(folder, bench)
+        result.update({name: value * 1e3 for name, value in values.items()})
+        result.update(ratios(bench, values))
+    if bench.supply:
+        result["idd_ua"] = supply_current(folder, bench) * 1e6
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m cupel.post",
+        description="Check the rfmode rule, then print the figures of one run of a squarer testbench.",
+    )
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder with the waveforms (default $SIGNOFF_DIR)")
+    parser.add_argument("--netlist", help=f"netlist of the run (default {rfcheck.CELLS_FILE} in the run folder)")
+    options = parser.parse_args(argv)
+
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    netlist = Path(options.netlist) if options.netlist else Path(folder) / rfcheck.CELLS_FILE
+
+    try:
+        devices = rfcheck.check_file(netlist)
+        result = figures(options.bench, folder)
+    except rfcheck.RfcheckError as error:
+        print(f"post: rfmode rule failed: {error}", file=sys.stderr)
+        return 1
+    except PostError as error:
+        print(f"post: {options.bench}: {error}", file=sys.stderr)
+        return 1
+
+    print(f"post: rfmode=1 on {' '.join(devices)}", file=sys.stderr)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

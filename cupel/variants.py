@@ -1,0 +1,153 @@
+"""Scratch variants of one sign-off run of a squarer testbench, for second simulations."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from cupel import post, rfcheck
+
+QUAD_LINE = re.compile(r"^(X\S+\s+\S+\s+(\S+)\s+\S+\s+\S+\s+sg13_lv_nmos\b.*?\brfmode=)1\b", re.I | re.M)
+TONE_STEP = "1/(20*"
+WINDOW = " 100n 80n "
+LATE_WINDOW = " 220n 200n "
+STEPS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
+
+
+class VariantError(RuntimeError):
+    pass
+
+
+# Rewrites
+
+def quasi_static(cells):
+    """Cell netlist with the quad devices (gate on GP, GN or GR) on rfmode=0."""
+    count = 0
+
+    def swap(match):
+        nonlocal count
+        if match.group(2).upper() not in rfcheck.RF_NETS:
+            return match.group(0)
+        count += 1
+        return match.group(1) + "0"
+
+    text = QUAD_LINE.sub(swap, cells)
+    if count == 0:
+        raise VariantError("no quad device with rfmode=1 in the cell netlist")
+    return text
+
+
+def fine_step(deck):
+    """Deck with 100 points per carrier period in place of 20."""
+    if TONE_STEP not in deck:
+        raise VariantError(f"the deck has no tone step '{TONE_STEP}'")
+    return deck.replace(TONE_STEP, "1/(100*")
+
+
+def late_window(deck):
+    """Deck whose window runs from 200 ns to 220 ns."""
+    if WINDOW not in deck:
+        raise VariantError(f"the deck has no window '{WINDOW.strip()}'")
+    return deck.replace(WINDOW, LATE_WINDOW)
+
+
+def counted(deck):
+    """Deck that reports the time points of every transient."""
+    text, count = re.subn(r"^(wrdata .*)$", r"\1\nrusage tranpoints", deck, flags=re.M)
+    if count == 0:
+        raise VariantError("the deck writes no waveform")
+    return text
+
+
+def step_count(log):
+    counts = [int(value) for value in STEPS.findall(log)]
+    if not counts:
+        raise VariantError("the log reports no transient time points")
+    return counts
+
+
+VARIANTS = {
+    "qs": ("cells", quasi_static),
+    "fine": ("deck", fine_step),
+    "late": ("deck", late_window),
+    "steps": ("deck", counted),
+}
+
+
+# Runs
+
+def prepare(source, target, variant, spiceinit):
+    if target.exists():
+        shutil.rmtree(target)
+    target.mkdir(parents=True)
+    deck = (source / "run.sp").read_text()
+    cells = (source / rfcheck.CELLS_FILE).read_text()
+    part, rewrite = VARIANTS[variant]
+    if part == "deck":
+        deck = rewrite(deck)
+    else:
+        cells = rewrite(cells)
+    (target / "run.sp").write_text(deck)
+    (target / rfcheck.CELLS_FILE).write_text(cells)
+    shutil.copy(spiceinit, target / ".spiceinit")
+
+
+def simulate(folder):
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
+        raise VariantError(f"ngspice failed in {folder}, see run.log")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m cupel.variants",
+        description="Rerun one sign-off run of a squarer testbench in variants and compare the figures.",
+    )
+    parser.add_argument("bench", choices=sorted(post.BENCHES))
+    parser.add_argument("source", type=Path, help="run folder of signoff (holds run.sp and cells.spice)")
+    parser.add_argument("build", type=Path, help="folder for the variant runs")
+    parser.add_argument("--variants", default=",".join(VARIANTS), help="comma-separated list of " + ", ".join(VARIANTS))
+    parser.add_argument("--spiceinit", type=Path, help="ngspice init file (default: the one of the sign-off run)")
+    parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice processes at once (default 3)")
+    options = parser.parse_args(argv)
+
+    names = [name for name in options.variants.split(",") if name]
+    unknown = [name for name in names if name not in VARIANTS]
+    if unknown or not names:
+        print(f"variants: unknown variant {', '.join(unknown) or '(none)'}", file=sys.stderr)
+        return 1
+    spiceinit = options.spiceinit or options.source.parents[2] / "spice" / ".spiceinit"
+    if not spiceinit.is_file():
+        print(f"variants: no ngspice init file at {spiceinit}", file=sys.stderr)
+        return 1
+
+    try:
+        reference = post.figures(options.bench, options.source)
+        folders = {name: options.build / name for name in names}
+        for name, folder in folders.items():
+            prepare(options.source, folder, name, spiceinit)
+        with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+            list(pool.map(simulate, folders.values()))
+
+        print(f"source {options.source}: " + " ".join(f"{key} = {value:.6g}" for key, value in reference.items()))
+        for name, folder in folders.items():
+            if name == "steps":
+                counts = step_count((folder / "run.log").read_text())
+                print(f"steps: {' + '.join(map(str, counts))} = {sum(counts)} time points")
+                continue
+            figures = post.figures(options.bench, folder)
+            print(f"{name}: " + " ".join(f"{key} = {value:.6g} ({100 * (value / reference[key] - 1):+.3f} %)"
+                                         for key, value in figures.items()))
+    except (VariantError, post.PostError, OSError) as error:
+        print(f"variants: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

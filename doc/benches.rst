@@ -1,0 +1,347 @@
+Testbenches of the squarer
+==========================
+
+The squarer turns the power of an RF tone into a DC shift of V(OUTP) -
+V(OUTN). Three testbenches measure that shift and the current the cell draws:
+``cw`` over the band, ``law`` at two amplitudes, and ``supply`` with and
+without a tone. Each is an xschem schematic in ``benches/`` that instantiates
+the cell through its symbol ``cells/squarer/squarer.sym`` (instance ``xdut``)
+and is netlisted to a plain ngspice deck in ``build/benches/``. Sign-off runs
+the decks from ``signoff/squarer.toml`` at every corner, and a Python script
+computes the figures from the waveforms each run writes.
+
+.. list-table:: Pins of the squarer symbol, in netlist order
+   :header-rows: 1
+
+   * - Pin
+     - Bench connection
+   * - INP, INN
+     - the two source halves, each through 50 ohm
+   * - OUTP, OUTN
+     - 1 pF to ground each
+   * - IBIAS
+     - ideal 10 uA source from the bench rail VREF
+   * - VDD
+     - source ``VDD`` at {vdd}
+   * - VSS
+     - ground
+
+
+Stimulus
+--------
+
+The RF source is two halves driven in antiphase. Each half is a sine source in
+series with 50 ohm, so the pair looks like a 100 ohm differential source. The
+amplitude vp is the peak differential open-circuit voltage, so each half
+carries vp/2 (``VINP`` is sin(0 vp/2 freq) and ``VINN`` is sin(0 -vp/2 freq)).
+The available power is vp^2 / (8 x 100 ohm), which puts 30 mV at -29.5 dBm.
+The source has no DC level, because the cell couples its inputs through CCP
+and CCN.
+
+The reference current comes from an ideal 10 uA source fed from ``VREF``, a
+rail of its own at {vdd}. Its current therefore does not appear in I(VDD), and
+the supply figure adds the two rails.
+
+Every tone and amplitude runs from its own operating point. The ``.control``
+block of each deck sets the parameters ``vp`` and ``freq`` with
+``alterparam``, calls ``reset`` and starts a new transient, so no run inherits
+charge on the coupling capacitors from the one before. Each run saves only the
+window from 80 ns to 100 ns and writes it with ``wrdata`` into the folder
+ngspice runs in, which sign-off makes the run folder (columns ``time``, ``vout`` = V(OUTP) - V(OUTN), ``i(vdd)`` and ``i(vref)``).
+
+.. list-table:: Runs of each testbench
+   :header-rows: 1
+
+   * - Testbench
+     - Runs (file written)
+   * - ``cw``
+     - zero input (``cw_zero.txt``), 30 mV at 3.1 GHz (``cw_3g1.txt``),
+       4.2 GHz (``cw_4g2.txt``) and 5.3 GHz (``cw_5g3.txt``)
+   * - ``law``
+     - zero input (``law_zero.txt``), 15 mV (``law_15.txt``) and 30 mV
+       (``law_30.txt``) at 4.2 GHz
+   * - ``supply``
+     - zero input (``supply_zero.txt``), 30 mV at 4.2 GHz (``supply_4g2.txt``)
+
+
+Time step and window
+--------------------
+
+The tone runs use a fixed step of one twentieth of the carrier period (16.1 ps
+at 3.1 GHz, 11.9 ps at 4.2 GHz, 9.4 ps at 5.3 GHz), given as both the print
+step and the largest step. The zero-input runs use 0.1 ns, because nothing
+moves in them.
+
+The window opens 80 ns after the tone starts. The slowest time constants are
+the output, RL (1 pF + about 0.25 pF of drain and wiring), and the gate
+network, RB (CC + Cgate). With the present sizes (RL = 7.5 kohm, RB (CC +
+Cgate) = 2.5 ns, see Squarer sizing) the output is 9.4 ns nominal and about
+10.4 ns with res wcs at 85 C, so seven time constants take 73 ns. An output
+time constant above 11.4 ns needs a later window. That is a nominal RL of
+about 8.2 kohm, which reaches 9.1 kohm at res wcs and 85 C.
+
+The window is 20 ns long. Each half of it (10 ns) holds a whole number of
+carrier periods at all three carriers (31, 42 and 53), so the ripple at twice
+the carrier averages out of both halves.
+
+
+Figures
+-------
+
+A DC shift is the mean of V(OUTP) - V(OUTN) over the window of a tone run,
+minus the same mean over the window of the zero-input run. The shift is
+positive when the cell works, because OUTP rises and OUTN falls with input
+power.
+
+.. list-table:: Figures printed by the post-processing
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Unit
+   * - ``cw.shift_3g1_mv``, ``cw.shift_4g2_mv``, ``cw.shift_5g3_mv``
+     - shift at 30 mV and 3.1, 4.2 and 5.3 GHz
+     - mV
+   * - ``cw.ratio_5g3_3g1``
+     - shift at 5.3 GHz over the shift at 3.1 GHz
+     -
+   * - ``law.shift_15_mv``, ``law.shift_30_mv``
+     - shift at 15 mV and 30 mV, 4.2 GHz
+     - mV
+   * - ``law.ratio``
+     - shift at 30 mV over the shift at 15 mV
+     -
+   * - ``supply.idd_ua``
+     - -(mean I(VDD) + mean I(VREF)) over the window, the larger of the
+       zero-input and the 30 mV run
+     - uA
+
+ngspice gives the current of a source that delivers power as negative, so the
+sum is negated and a working cell prints a positive current. The 10 uA of
+IBIAS is counted once, through VREF.
+
+
+Post-processing
+---------------
+
+Each bench entry in ``signoff/squarer.toml`` has a post script, for example
+``python3 -m cupel.post cw``. Sign-off starts it in the project root after
+each run, with ``SIGNOFF_DIR`` pointing at the run folder. The script prints
+the figures as ``name = value`` on its standard output and nothing else. When
+any check fails it prints a message on standard error, prints no figure and
+exits with 1, and sign-off reports the rows of that bench as not measured at
+that corner.
+
+The script works in this order:
+
+1. The RF model rule (``cupel.rfcheck``) reads ``cells.spice``, the cell
+   netlist that sign-off wrote into the run folder. Every ``sg13_lv_nmos`` in
+   the squarer, at any depth of hierarchy, whose gate is on GP, GN or GR must
+   carry ``rfmode=1``. A device without it, with any other value or with a
+   value that is not a number fails the run, and so does a netlist with no
+   such device, no ``squarer`` subcircuit or an unterminated subcircuit. The
+   quasi-static card misses the gate input impedance that the kit's RF card
+   gives, which moves the shift by 10 % or more at L = 1 um (see Channel
+   delay and the square-law shift).
+2. Each waveform file is read. A missing file, a header other than ``time
+   vout i(vdd) i(vref)``, a row with the wrong number of values, a value that
+   is not a finite number, time that does not increase, or fewer than 100
+   samples fails the run.
+3. Means are taken over the window by trapezoidal integration, so the uneven
+   steps that ngspice may take are weighted by their length.
+4. Flatness is checked on each tone run. The means of the two halves of the
+   window may differ by at most 2 % of that run's shift. The zero-input run
+   is held to 2 % of the smallest shift of its testbench, and a supply run to
+   2 % of its own current. The bound never falls below 1 uV, so a dead
+   detector prints a shift near zero and fails its row instead of failing as
+   unsettled.
+5. A ratio is formed only when both of its shifts are at least 0.01 mV.
+   Otherwise the run fails, because a ratio of two shifts near zero or of
+   either sign means nothing.
+6. A supply run whose mean drawn current is zero or negative fails, since that
+   is a reversed sign and not a small current.
+
+The limits themselves are judged by sign-off against the specification's
+rows. The script does not round or clip a figure, so 500.2 uA is printed as
+500.2.
+
+The tests in ``tests/test_post.py`` and ``tests/test_rfcheck.py`` run the
+script on synthetic run folders in ``tests/cases/post/``. They cover a drift
+of 1.9 % (passes) and 2.1 % (fails) of the shift, a waveform that is still
+charging toward its final value, a drifting zero-input run, a negative shift
+under a ratio, the supply figure with the larger current in either run, a
+current of 500.2 uA, a sign-flipped supply, missing, truncated and unparsed
+files, and netlists with one quad device lacking ``rfmode``, with
+``rfmode=0``, with an unparsed value and cut off before ``.ends``.
+
+
+Netlisting
+----------
+
+Each bench is netlisted with xschem as a top level (``set top_is_subckt 0``)
+into ``build/benches/NAME.spice``. The squarer's symbol is found through
+``XSCHEM_USER_LIBRARY_PATH``, which points at ``cells/``. The make rule checks
+that the deck has a title line (xschem's ``** sch_path:`` line), that it
+instantiates ``squarer`` by name and that it ends with ``.end``. xschem also
+writes the squarer's subcircuit from its schematic into the deck, and
+sign-off drops that copy and supplies the cell from the configuration.
+
+
+Cost
+----
+
+The step counts below come from ngspice's ``rusage tranpoints`` after each
+transient, in copies of the sign-off runs made by ``python3 -m cupel.variants
+BENCH RUN_FOLDER build/scratch/benches/variants/NAME --variants steps``. They
+are the same within a few points at tt_27c_1v20 and ff_85c_1v08_rcwcs, because
+the step is fixed.
+
+.. list-table:: Transient time points per corner
+   :header-rows: 1
+
+   * - Testbench
+     - Zero input
+     - Tone runs
+     - Total
+   * - ``cw``
+     - 1,029
+     - 6,225 + 8,424 + 10,623
+     - 26,301
+   * - ``law``
+     - 1,029
+     - 8,424 + 8,424
+     - 17,877
+   * - ``supply``
+     - 1,029
+     - 8,424
+     - 9,453
+   * - all three
+     -
+     -
+     - 53,631
+
+The three testbenches take about 54 k of the 300 k steps that each ci corner
+may spend (cupel-blocks architecture, Verification and CI). The whole
+``signoff run signoff/squarer.toml -v -j 3`` on the schematic took about 50 s of
+wall time for six corners.
+
+
+Results on the schematic
+------------------------
+
+These figures come from ``signoff run signoff/squarer.toml -v -j 3`` on the
+schematic netlist ``build/netlist/squarer.spice`` of the sizes in Squarer
+sizing (quad W = 24 um in 12 fingers, L = 1 um, RL = 7.5 kohm, CC = 2 pF,
+tail 1:9, RV = 28 kohm). The squarer has no layout yet, so sign-off holds every
+row on the schematic (items ``ROW/schematic``) and reports the rows themselves
+as open.
+Every run's post log shows ``rfmode=1 on XM1 XM2 XM3 XM4``.
+
+.. list-table:: Figures on the schematic, 30 mV unless stated
+   :header-rows: 1
+
+   * - Corner
+     - 3.1 GHz (mV)
+     - 4.2 GHz (mV)
+     - 5.3 GHz (mV)
+     - ratio_5g3_3g1
+     - 15 mV (mV)
+     - law ratio
+     - idd_ua
+   * - tt_27c_1v20
+     - 2.855
+     - 2.843
+     - 2.823
+     - 0.989
+     - 0.711
+     - 3.996
+     - 97.7
+   * - ss_m40c_1v08_rcwcs
+     - 4.171
+     - 4.117
+     - 4.066
+     - 0.975
+     - 1.030
+     - 3.996
+     - 94.4
+   * - ss_85c_1v08_rcbcs
+     - 1.854
+     - 1.857
+     - 1.851
+     - 0.999
+     - 0.465
+     - 3.997
+     - 96.3
+   * - ff_85c_1v08_rcbcs
+     - 1.962
+     - 1.962
+     - 1.953
+     - 0.995
+     - 0.491
+     - 3.997
+     - 100.2
+   * - ff_85c_1v08_rcwcs
+     - 2.298
+     - 2.287
+     - 2.270
+     - 0.988
+     - 0.572
+     - 3.996
+     - 102.2
+   * - ff_m40c_1v32
+     - 4.390
+     - 4.348
+     - 4.304
+     - 0.981
+     - 1.088
+     - 3.996
+     - 98.0
+
+The weakest shift_4g2 is 1.857 mV at ss_85c_1v08_rcbcs, against the
+specification's 1.0 mV. The supply figure splits into the tail through VDD
+(84.4 to 92.2 uA) and the 10.00 uA of VREF, and the run with the tone draws
+0.01 to 0.02 uA more than the zero-input run at every corner. With the 1:9
+mirror the tail would be 90 uA, and the mirror gives 2.5 % less at tt because
+MT sits at a lower VDS than the diode MR. The hand sum of 90 + 10 = 100 uA is
+therefore within 3 % of the 97.7 uA printed at tt.
+
+
+Step and window checks
+----------------------
+
+Two variants of the sign-off runs check the time step and the window. Both
+were made with ``python3 -m cupel.variants``, which copies a sign-off run
+folder, rewrites the deck and reruns ngspice with the same models and netlist.
+
+.. list-table:: cw variants against the sign-off run
+   :header-rows: 1
+
+   * - Variant
+     - Corner
+     - Largest change of a shift
+     - Change of ratio_5g3_3g1
+   * - 100 points per period (``fine``)
+     - tt_27c_1v20
+     - +0.067 % (5.3 GHz)
+     - +0.030 %
+   * - window from 200 to 220 ns (``late``)
+     - tt_27c_1v20
+     - -0.012 % (4.2 GHz)
+     - below 0.001 %
+   * - window from 200 to 220 ns (``late``)
+     - ff_85c_1v08_rcwcs
+     - -0.004 % (4.2 GHz)
+     - below 0.001 %
+
+The fine step moves the figures by less than a tenth of a percent, and the
+later window shows that the response has settled at 80 ns even at the corner
+with the slowest output.
+
+
+Not run
+-------
+
+No extracted netlist was simulated, because the squarer has no layout yet.
+The testbenches have only the short form that sign-off runs, and no longer
+form for make targets. Mismatch was not simulated in these testbenches. The
+planted faults were not run through them.

@@ -1,0 +1,354 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from cupel import sizing, squarer_schematic
+
+ROOT = Path(__file__).resolve().parents[1]
+XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return sizing.read_spec()
+
+
+@pytest.fixture(scope="module")
+def table():
+    return sizing.read_gmid()
+
+
+def passing(**changes):
+    values = dict(l_um=1.0, load_area_um2=80.0, gate_tau=2.5e-9, weakest_shift_mv=2.0, hf_ratio=0.9,
+                  rise_ns=18.0, headroom_v=0.02, supply_ua=98.0, typical_supply_ua=98.0)
+    values.update(changes)
+    return SimpleNamespace(**values)
+
+
+def point(offset, hf, rise, shift):
+    return SimpleNamespace(offset_mv=offset, hf_ratio=hf, rise_ns=rise, weakest_shift_mv=shift)
+
+
+# rules
+
+def test_rules_pass_a_good_point(spec):
+    assert sizing.check(passing(), spec) == []
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"l_um": 0.99}, "quad L"),
+    ({"load_area_um2": 39.9}, "load area"),
+    ({"gate_tau": 1.9e-9}, "RB (CC + Cgate)"),
+    ({"gate_tau": 3.1e-9}, "RB (CC + Cgate)"),
+    ({"weakest_shift_mv": 1.49}, "under 1.5 mV"),
+    ({"weakest_shift_mv": 3.01}, "over 3 mV"),
+    ({"hf_ratio": 0.749}, "hf ratio"),
+    ({"rise_ns": 20.1}, "rise"),
+    ({"headroom_v": -0.001}, "saturation"),
+    ({"typical_supply_ua": 100.1}, "budget"),
+    ({"supply_ua": 333.4}, "supply 333 uA"),
+])
+def test_rules_reject_just_past_each_limit(spec, changes, words):
+    failures = sizing.check(passing(**changes), spec)
+    assert len(failures) == 1
+    assert words in failures[0]
+
+
+@pytest.mark.parametrize("changes", [
+    {"l_um": 1.0}, {"load_area_um2": 40.0}, {"gate_tau": 2.0e-9}, {"gate_tau": 3.0e-9},
+    {"weakest_shift_mv": 1.5}, {"weakest_shift_mv": 3.0}, {"hf_ratio": 0.75}, {"rise_ns": 20.0},
+])
+def test_rules_keep_a_point_on_each_limit(spec, changes):
+    assert sizing.check(passing(**changes), spec) == []
+
+
+def test_limits_carry_the_margin(spec):
+    assert spec.shift_floor_mv == pytest.approx(1.5)
+    assert spec.hf_floor == pytest.approx(0.75)
+    assert spec.rise_ceiling_ns == pytest.approx(20.0)
+    assert spec.offset_limit_mv == pytest.approx(6.0)
+
+
+# Pareto front and pick
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_front_keeps_points_that_trade(order):
+    lower_offset = point(8.0, 0.90, 18.0, 2.0)
+    higher_hf = point(9.0, 0.95, 18.0, 2.0)
+    front = sizing.pareto([lower_offset, higher_hf][::order])
+    assert len(front) == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_front_drops_a_dominated_point(order):
+    better = point(8.0, 0.95, 17.0, 2.1)
+    worse = point(8.5, 0.95, 17.0, 2.1)
+    assert sizing.pareto([better, worse][::order]) == [better]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_front_reads_each_sense(order):
+    stronger = point(8.0, 0.95, 17.0, 2.2)
+    weaker = point(8.0, 0.95, 17.0, 2.1)
+    assert sizing.pareto([stronger, weaker][::order]) == [stronger]
+    faster = point(8.0, 0.95, 16.0, 2.1)
+    slower = point(8.0, 0.95, 17.0, 2.1)
+    assert sizing.pareto([faster, slower][::order]) == [faster]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_takes_least_offset_above_the_target(order):
+    strong_low = point(9.0, 0.95, 18.0, 2.05)
+    strong_high = point(10.0, 0.97, 18.0, 2.5)
+    weak = point(7.0, 0.99, 17.0, 1.8)
+    chosen, _ = sizing.pick([strong_low, strong_high, weak][::order])
+    assert chosen is strong_low
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_takes_the_strongest_below_the_target(order):
+    weaker = point(7.0, 0.99, 17.0, 1.6)
+    stronger = point(8.0, 0.98, 18.0, 1.8)
+    chosen, reason = sizing.pick([weaker, stronger][::order])
+    assert chosen is stronger
+    assert "strongest" in reason
+
+
+def test_pick_refuses_an_empty_front():
+    with pytest.raises(sizing.SizingError, match="no candidate"):
+        sizing.pick([])
+
+
+# rppd and the load fault
+
+def test_fault_fraction_counts_the_heads():
+    hand = (260 * 7.15 / 1.012 + 70) / (260 * 28.6 / 1.012 + 70)
+    assert sizing.fault_fraction(1.0, 28.6) == pytest.approx(hand, rel=1e-9)
+    assert round(sizing.fault_fraction(1.0, 28.6), 3) == 0.257
+
+
+def test_fault_fraction_from_the_sizes_file():
+    load = sizing.read_sizes()["load"]
+    assert load["quarter_l_um"] == pytest.approx(load["l_um"] / 4, abs=sizing.RPPD_GRID)
+    fraction = (sizing.rppd_unit(load["w_um"], load["quarter_l_um"]) / sizing.rppd_unit(load["w_um"], load["l_um"]))
+    assert fraction == pytest.approx(sizing.fault_fraction(load["w_um"], load["l_um"]))
+    assert 0.25 < fraction < 0.3
+
+
+def test_rppd_model_against_ngspice(tmp_path):
+    deck = tmp_path / "rppd.sp"
+    deck.write_text(
+        "rppd against the sizing model\n"
+        ".lib cornerRES.lib res_wcs\n"
+        "I1 0 a 10u\n"
+        "X1 a 0 0 rppd w=2e-6 l=14.24e-6 b=0 m=1\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "foreach t -40 27 85\n"
+        "  option temp=$t\n"
+        "  op\n"
+        "  print v(a)/10u\n"
+        "end\n"
+        ".endc\n"
+        ".end\n")
+    (tmp_path / ".spiceinit").write_text(
+        (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit")
+        .read_text())
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60,
+                          env=environment)
+    values = [float(value) for value in re.findall(r"v\(a\)/10u = (\S+)", done.stdout)]
+    assert len(values) == 3, done.stdout + done.stderr
+    for temp, value in zip((-40, 27, 85), values):
+        assert sizing.rppd_unit(2.0, 14.24, "wcs", temp) == pytest.approx(value, rel=1e-3)
+
+
+def test_rppd_length_lands_on_the_grid():
+    length = sizing.rppd_length(1875.0, 2.0)
+    assert round(length / sizing.RPPD_GRID, 6) == round(length / sizing.RPPD_GRID)
+    assert sizing.rppd_unit(2.0, length) == pytest.approx(1875.0, abs=2.0)
+
+
+def test_offset_terms_scale_with_area():
+    small = sizing.rppd_mismatch(1.0, 10.0, 1)
+    large = sizing.rppd_mismatch(4.0, 40.0, 1)
+    assert small == pytest.approx(0.0057 * (1 - 70 / sizing.rppd_unit(1.0, 10.0)), rel=0.02)
+    assert large < small / 4
+
+
+# models
+
+def test_single_pole_rise():
+    load, cap = 7e3, 1.25e-12
+    rise = sizing.step_rise(load, cap, 0.0, 0.0, 1e-12, 1e-18, 1e3)
+    assert rise == pytest.approx(math.log(9) * load * cap, rel=1e-3)
+
+
+def test_gate_feedback_slows_the_rise():
+    plain = sizing.step_rise(7e3, 1.25e-12, 1e-3, 1e-16, 2e-12, 5e-17, 1.2e3)
+    slow_gate = sizing.step_rise(7e3, 1.25e-12, 1e-3, 1e-16, 2e-12, 5e-17, 50e3)
+    assert slow_gate > plain
+
+
+def test_gate_amplitude_by_hand():
+    ratio, tau, _ = sizing.RF_INPUT[1.0][4.2e9]
+    cap = ratio * 0.2e-12
+    omega = 2 * math.pi * 4.2e9
+    resistance, reactance = tau / cap, 1 / (omega * cap)
+    coupling = 1 / (omega * 1e-12)
+    hand = math.hypot(resistance, reactance) / math.hypot(50 + resistance, reactance + coupling)
+    assert abs(sizing.gate_amplitude(4.2e9, 1e-12, 1e12, 0.2e-12, 1.0)) == pytest.approx(hand, rel=1e-6)
+    assert abs(sizing.gate_amplitude(4.2e9, 1e-12, 1e3, 0.2e-12, 1.0)) < hand
+
+
+def test_table_returns_a_grid_point(table):
+    row = next(row for row in table.sweep("sg13_lv_nmos", 1, "tt", 27, 1.0) if row["vgs_v"] == 0.3)
+    values = table.at_density("sg13_lv_nmos", 1, "tt", 27, 1.0, row["id_per_w"])
+    assert values["vgs_v"] == pytest.approx(0.3, abs=1e-6)
+    assert values["d2id_per_w"] == pytest.approx(row["d2id_per_w"], rel=1e-6)
+
+
+def test_table_refuses_a_density_outside_it(table):
+    with pytest.raises(sizing.OutsideTable, match="ff, 85 C"):
+        table.at_density("sg13_lv_nmos", 1, "ff", 85, 1.0, 1e-9)
+
+
+# inputs
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no specification file"):
+        sizing.read_spec(tmp_path / "none.toml")
+
+
+def test_garbled_spec_fails(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text("[[corner]\nname = 'tt'\n")
+    with pytest.raises(sizing.SizingError, match="not valid TOML"):
+        sizing.read_spec(path)
+
+
+def test_spec_without_a_row_fails(tmp_path):
+    text = (ROOT / "signoff" / "squarer-ci.limits.toml").read_text()
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace('name = "hf_ratio"', 'name = "hf_ratio_renamed"'))
+    with pytest.raises(sizing.SizingError, match="no \\[\\[spec\\]\\] row 'hf_ratio'"):
+        sizing.read_spec(path)
+
+
+def test_spec_with_a_bad_corner_fails(tmp_path):
+    text = (ROOT / "signoff" / "squarer-ci.limits.toml").read_text()
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace('res = "bcs"', 'res = "best"', 1))
+    with pytest.raises(sizing.SizingError, match="res 'best'"):
+        sizing.read_spec(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="no gm/ID table"):
+        sizing.read_gmid(tmp_path / "gmid.csv")
+
+
+def test_garbled_table_fails(tmp_path):
+    lines = (ROOT / "cupel" / "data" / "gmid.csv").read_text().splitlines()[:60]
+    lines[10] = lines[10].replace(",0.6,", ",zero,")
+    path = tmp_path / "gmid.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(sizing.SizingError, match="gm/ID table"):
+        sizing.read_gmid(path)
+
+
+def test_table_without_a_corner_fails(tmp_path, spec):
+    lines = (ROOT / "cupel" / "data" / "gmid.csv").read_text().splitlines()
+    kept = [line for line in lines if ",ss,85," not in line]
+    path = tmp_path / "gmid.csv"
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(sizing.SizingError, match="no sweep of sg13_lv_nmos rfmode=1 at ss, 85 C"):
+        sizing.check_table(sizing.read_gmid(path), spec)
+
+
+def test_main_reports_a_missing_table(tmp_path, capsys):
+    status = sizing.main(["--table", str(tmp_path / "gmid.csv"), "--sizes", str(tmp_path / "sizes.toml"),
+                          "--report", str(tmp_path / "sizing.rst"), "--front", str(tmp_path / "front.csv")])
+    assert status == 1
+    assert "no gm/ID table" in capsys.readouterr().err
+    assert not (tmp_path / "sizes.toml").exists()
+
+
+def test_garbled_sizes_fail(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text((ROOT / "cells" / "squarer" / "sizes.toml").read_text().replace("[load]", "[loads]"))
+    with pytest.raises(sizing.SizingError, match="no \\[load\\] section"):
+        sizing.read_sizes(path)
+    with pytest.raises(sizing.SizingError, match="no sizes file"):
+        sizing.read_sizes(tmp_path / "none.toml")
+
+
+# sizes into the schematic
+
+def netlist(schematic, folder, lvs=False):
+    tcl = "set undo_type memory; set top_is_subckt 1" + ("; set lvs_netlist 1" if lvs else "")
+    name = "squarer.cdl" if lvs else "squarer.spice"
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC), "--tcl", tcl, "-o", str(folder),
+                    "-N", name, str(schematic)], check=True, capture_output=True, timeout=120, env=environment,
+                   stdin=subprocess.DEVNULL)
+    return (folder / name).read_text()
+
+
+def test_sizes_round_trip_into_the_netlist(tmp_path, table, spec):
+    design = sizing.draw(sizing.Candidate(20.0, 2.0, 5500.0, 1.5e-12, 7), table, spec)
+    result = sizing.evaluate(design, table, spec)
+    sizes_path = tmp_path / "sizes.toml"
+    sizing.write_sizes(result, spec, sizes_path)
+    sizes = sizing.read_sizes(sizes_path)
+    cell = tmp_path / "squarer"
+    cell.mkdir()
+    (cell / "squarer.sch").write_text(squarer_schematic.schematic(sizes))
+    text = netlist(cell / "squarer.sch", tmp_path)
+
+    assert re.search(r"^\.subckt squarer INP INN OUTP OUTN IBIAS VDD VSS$", text, re.M)
+    for name in ("M1", "M2", "M3", "M4"):
+        assert re.search(rf"^X{name} \S+ \S+ TAIL VSS sg13_lv_nmos w=20u l=2u ng=10 m=1 rfmode=1$", text, re.M)
+    assert re.search(r"^XMT TAIL REF VSS VSS sg13_lv_nmos w=28u l=1u ng=14 m=1$", text, re.M)
+    load_l = sizes["load"]["l_um"]
+    assert load_l == pytest.approx(design.load_l_um)
+    assert len(re.findall(rf"^XRL[PN]\d \S+ \S+ VSS rppd w=2e-6 l={load_l:g}e-6 ", text, re.M)) == 8
+    side = sizes["coupling"]["unit_um"]
+    assert len(re.findall(rf"^XCC[PN]\d G[PN] IN[PN] cap_cmim w={side:g}e-6 l={side:g}e-6 m=1$", text, re.M)) == 8
+    assert len(re.findall(r"^XCR\d GR VSS cap_cmim", text, re.M)) == sizes["replica"]["units"]
+    gate_l = sizes["gate"]["l_um"]
+    assert len(re.findall(rf"^XRB\w+ G[PNR] IBIAS VSS rppd w=1e-6 l={gate_l:g}e-6 ", text, re.M)) == 4
+    assert "*.matched quad mos M1 M2 M3 M4" in text
+    assert "*.matched loads rppd RLP1 RLP2 RLP3 RLP4 RLN1 RLN2 RLN3 RLN4" in text
+    assert "*.matched coupling cmim CCP1 CCP2 CCP3 CCP4 CCN1 CCN2 CCN3 CCN4" in text
+
+
+def test_cell_has_no_ideal_element_and_no_multiplier(tmp_path):
+    text = netlist(ROOT / "cells" / "squarer" / "squarer.sch", tmp_path)
+    body = text.split(".subckt squarer", 1)[1].split(".ends", 1)[0]
+    devices = [line for line in body.splitlines()[1:] if line and not line.startswith(("*", "+", "."))]
+    assert devices
+    assert all(line.startswith("X") for line in devices)
+    assert all(re.search(r"\bm=1\b", line) for line in devices if " m=" in line)
+    lvs = netlist(ROOT / "cells" / "squarer" / "squarer.sch", tmp_path, lvs=True)
+    assert re.search(r"^MM1 OUTN GP TAIL VSS rfnmos ", lvs, re.M)
+    assert not re.search(r"expr_eng", lvs)
+
+
+def test_committed_schematic_is_written_from_the_committed_sizes():
+    text = squarer_schematic.schematic(sizing.read_sizes())
+    assert (ROOT / "cells" / "squarer" / "squarer.sch").read_text() == text
+
+
+def test_schematic_ports_match_the_symbol():
+    symbol = (ROOT / "cells" / "squarer" / "squarer.sym").read_text()
+    pins = re.findall(r"^B 5 .*\{name=(\w+) dir=", symbol, re.M)
+    schematic = (ROOT / "cells" / "squarer" / "squarer.sch").read_text()
+    ports = re.findall(r"^C \{(?:ipin|opin|iopin)\.sym\} .*lab=(\w+) sim_pinnumber=(\d+)\}", schematic, re.M)
+    assert [name for name, _ in sorted(ports, key=lambda port: int(port[1]))] == pins

@@ -19,6 +19,15 @@ Run the tests:
 
 `.ci/run` does both on a clean clone, after installing what they use.
 
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make klvs` | the kit's KLayout LVS deck on every test cell |
+| `make rulecheck` | ring and row-end dummies of every declared matched group (also run by `make test`) |
+| `make gmid` | regenerate the gm/ID table `cupel/data/gmid.csv` (committed) |
+| `make size` | rerun the squarer's sizing, which rewrites its sizes, schematic and report |
+
 ## Tools
 
 The project needs these on PATH, with the ihp-sg13g2 kit under `PDK_ROOT`
