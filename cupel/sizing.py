@@ -54,18 +54,29 @@ GAMMA = 0.23
 TWO_PHI_F = 0.836
 TABLE_VDS = 0.6
 
-# RF card at the carriers, per L: Cin/Cgg(10 MHz), Rin Cin and the gate-referred
-# shift ratio, from the channel-delay study at 20 uA (5 um fingers, tt, 27 C)
+# RF card at the carriers for the quad's 2 um fingers, per L and W: Cin over the
+# table's Cgg at the same current density, Rin Cin, and the shift over its
+# quasi-static value for the same gate amplitude. From ngspice runs of one device
+# at 20 uA, tt, 27 C, with 0.3 V from source to bulk and 0.6 V from drain to source.
+# The card's bulk resistance depends on the finger width alone and does not fall as
+# the device widens, so a wide device hides most of its gate-bulk capacitance behind
+# it at the carrier. That is why the figures depend on W, and a device with other
+# fingers needs figures of its own.
 RF_INPUT = {
-    0.5: {3.1e9: (50.4 / 51.3, 177.1 * 50.4e-15, 0.995),
-          4.2e9: (49.7 / 51.3, 174.7 * 49.7e-15, 0.992),
-          5.3e9: (48.8 / 51.3, 171.7 * 48.8e-15, 0.989)},
-    1.0: {3.1e9: (152.0 / 186.3, 210.7 * 152.0e-15, 0.989),
-          4.2e9: (136.7 / 186.3, 195.5 * 136.7e-15, 0.993),
-          5.3e9: (123.7 / 186.3, 180.5 * 123.7e-15, 0.995)},
-    2.0: {3.1e9: (154.1 / 265.1, 260.5 * 154.1e-15, 0.981),
-          4.2e9: (135.9 / 265.1, 229.7 * 135.9e-15, 0.994),
-          5.3e9: (122.2 / 265.1, 207.2 * 122.2e-15, 0.999)},
+    1.0: {
+        8: {3.1e9: (0.885, 24.4e-12, 0.984), 4.2e9: (0.825, 21.6e-12, 0.991), 5.3e9: (0.769, 19.1e-12, 0.999)},
+        16: {3.1e9: (0.821, 30.8e-12, 1.014), 4.2e9: (0.741, 26.0e-12, 1.027), 5.3e9: (0.670, 21.9e-12, 1.037)},
+        32: {3.1e9: (0.717, 35.3e-12, 1.048), 4.2e9: (0.623, 27.4e-12, 1.050), 5.3e9: (0.553, 21.7e-12, 1.048)},
+        64: {3.1e9: (0.588, 34.3e-12, 1.058), 4.2e9: (0.513, 25.1e-12, 1.047), 5.3e9: (0.465, 19.4e-12, 1.035)},
+        120: {3.1e9: (0.499, 30.8e-12, 1.046), 4.2e9: (0.449, 22.7e-12, 1.024), 5.3e9: (0.419, 18.1e-12, 1.000)},
+    },
+    2.0: {
+        8: {3.1e9: (0.628, 39.9e-12, 1.019), 4.2e9: (0.546, 30.6e-12, 1.040), 5.3e9: (0.485, 24.4e-12, 1.054)},
+        16: {3.1e9: (0.527, 44.5e-12, 1.052), 4.2e9: (0.443, 32.0e-12, 1.059), 5.3e9: (0.390, 24.5e-12, 1.060)},
+        32: {3.1e9: (0.419, 43.7e-12, 1.053), 4.2e9: (0.356, 30.3e-12, 1.043), 5.3e9: (0.319, 23.0e-12, 1.031)},
+        64: {3.1e9: (0.341, 40.0e-12, 1.025), 4.2e9: (0.300, 28.1e-12, 1.002), 5.3e9: (0.275, 21.9e-12, 0.978)},
+        120: {3.1e9: (0.295, 36.9e-12, 0.988), 4.2e9: (0.267, 27.1e-12, 0.950), 5.3e9: (0.250, 21.9e-12, 0.911)},
+    },
 }
 
 # fixed parts of the design
@@ -248,9 +259,18 @@ class Table:
         # three nearest points, quadratic in VGS
         start = min(max(index - 1 if fraction < 0.5 else index, 0), len(sweep) - 3)
         points = sweep[start:start + 3]
+        voltages = [row["vgs_v"] for row in points]
         values = {"vgs_v": vgs}
-        for column in ("gm_id", "gds_id", "cgg_per_w", "cgd_per_w", "d2id_per_w", "vth_v"):
-            values[column] = _quadratic([row["vgs_v"] for row in points], [row[column] for row in points], vgs)
+        for column in ("gm_id", "gds_id", "cgg_per_w", "cgd_per_w", "vth_v"):
+            values[column] = _quadratic(voltages, [row[column] for row in points], vgs)
+
+        # The curvature grows about exponentially in weak inversion, where a parabola
+        # through points 25 mV apart reads up to 2 % high, so its logarithm is fitted.
+        curvatures = [row["d2id_per_w"] for row in points]
+        if min(curvatures) > 0:
+            values["d2id_per_w"] = math.exp(_quadratic(voltages, [math.log(value) for value in curvatures], vgs))
+        else:
+            values["d2id_per_w"] = _quadratic(voltages, curvatures, vgs)
         return values
 
 
@@ -468,9 +488,9 @@ def draw(candidate, table, spec):
     return Design(candidate, load_l, side, gate_l, bias_l_um=0.5)
 
 
-def gate_amplitude(freq, coupling, gate_resistor, gate_cap, l_um):
+def gate_amplitude(freq, coupling, gate_resistor, gate_cap, l_um, w_um):
     """Complex gate voltage over the open-circuit source voltage of one half."""
-    ratio, tau, _ = rf_input(l_um, freq)
+    ratio, tau, _ = rf_input(l_um, w_um, freq)
     series_c = ratio * gate_cap
     series_r = tau / series_c
     omega = 2 * math.pi * freq
@@ -479,12 +499,23 @@ def gate_amplitude(freq, coupling, gate_resistor, gate_cap, l_um):
     return node / (SOURCE + 1 / (1j * omega * coupling) + node)
 
 
-def rf_input(l_um, freq):
+def rf_input(l_um, w_um, freq):
+    """RF input figures of one quad device, interpolated in log W between the characterized widths."""
     lengths = sorted(RF_INPUT)
     nearest = min(lengths, key=lambda length: abs(math.log(length / l_um)))
     if abs(math.log(nearest / l_um)) > 0.05:
-        raise SizingError(f"no RF input figures for L = {l_um:g} um (the study has {lengths})")
-    return RF_INPUT[nearest][freq]
+        raise SizingError(f"no RF input figures for L = {l_um:g} um (they cover {lengths})")
+    rows = RF_INPUT[nearest]
+    widths = sorted(rows)
+    if not widths[0] <= w_um <= widths[-1]:
+        raise SizingError(f"no RF input figures for W = {w_um:g} um at L = {nearest:g} um "
+                          f"(they cover {widths[0]:g} to {widths[-1]:g} um)")
+    index = max(i for i in range(len(widths)) if widths[i] <= w_um)
+    if widths[index] == w_um:
+        return rows[widths[index]][freq]
+    low, high = widths[index], widths[index + 1]
+    fraction = math.log(w_um / low) / math.log(high / low)
+    return tuple(a + fraction * (b - a) for a, b in zip(rows[low][freq], rows[high][freq]))
 
 
 def step_rise(load, output_cap, gm2, cgd2, gate_node, cgd, gate_resistor):
@@ -543,8 +574,8 @@ def evaluate(design, table, spec):
     unit_w, unit_l, _ = TAIL_UNIT
     typical = spec.typical
 
-    # RV keeps MT saturated at every corner. The cushion covers the table model,
-    # which puts TAIL up to 10 mV high against ngspice on the schematic.
+    # RV keeps MT saturated at every corner. The cushion covers the error of the
+    # table model in TAIL, which has reached 11 mV against ngspice on the schematic.
     needed = 0.0
     operating = {}
     for corner in spec.corners:
@@ -588,9 +619,9 @@ def evaluate(design, table, spec):
         curvature = quad["d2id_per_w"] * w
         shifts = {}
         for label, freq in CARRIERS.items():
-            gain = abs(gate_amplitude(freq, coupling, gate_resistor, gate_cap, design.l_um))
+            gain = abs(gate_amplitude(freq, coupling, gate_resistor, gate_cap, design.l_um, w))
             amplitude = gain * AMPLITUDE / 2
-            shifts[label] = effective * curvature * amplitude ** 2 / 2 * rf_input(design.l_um, freq)[2] * 1e3
+            shifts[label] = effective * curvature * amplitude ** 2 / 2 * rf_input(design.l_um, w, freq)[2] * 1e3
 
         gm = quad["gm_id"] * tail_current / 4
         rise = step_rise(effective, LOAD + OUTPUT_PARASITIC, 2 * gm, 2 * cgd, coupling + gate_cap - cgd, cgd,
@@ -692,7 +723,8 @@ def pick(front):
 
 
 def grid(table):
-    lengths = table.lengths(QUAD_DEVICE, 1)
+    # shorter lengths fail their rule and have no RF input figures
+    lengths = [length for length in table.lengths(QUAD_DEVICE, 1) if length >= MIN_L_UM]
     for l_um in lengths:
         for w_um in GRID_W_UM:
             for rl in GRID_RL_OHM:
@@ -872,6 +904,10 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
     slowest = max(chosen.corners, key=lambda result: result.rise_ns)
     caught = [result.corner.name for result in chosen.corners if result.fault_shift_mv < FAULT_CAUGHT_MV]
     v_gate = typical.v_tail + quad["vgs_v"] + body_effect(typical.v_tail)
+    ratio, tau, _ = rf_input(design.l_um, design.w_um, CARRIERS["4g2"])
+    input_cap = ratio * quad["cgg_per_w"] * design.w_um
+    gain = abs(gate_amplitude(CARRIERS["4g2"], design.coupling(), design.gate_resistor(),
+                              quad["cgg_per_w"] * design.w_um, design.l_um, design.w_um))
 
     lines = [
         ".. Generated by make size (python3 -m cupel.sizing). Do not edit.",
@@ -910,6 +946,10 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
         f"VG is the IBIAS pin, at {v_gate:.3f} V at tt, with TAIL at {typical.v_tail:.3f} V. RB (CC + Cgate) is",
         f"{chosen.gate_tau * 1e9:.2f} ns, which puts the high-pass corner of the gate network at",
         f"{1 / (2 * math.pi * chosen.gate_tau) / 1e6:.0f} MHz.",
+        "",
+        f"At 4.2 GHz and tt each quad gate takes {input_cap * 1e15:.0f} fF in series with {tau / input_cap:.0f} ohm, which is",
+        f"{ratio:.2f} of its Cgg of {quad['cgg_per_w'] * design.w_um * 1e15:.0f} fF, and the gate node gets {gain:.3f} of the",
+        "open-circuit voltage of its half of the source.",
         "",
         "Predicted figures per corner",
         "----------------------------",

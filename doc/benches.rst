@@ -74,9 +74,9 @@ moves in them.
 
 The window opens 80 ns after the tone starts. The slowest time constants are
 the output, RL (1 pF + about 0.25 pF of drain and wiring), and the gate
-network, RB (CC + Cgate). With the present sizes (RL = 7.5 kohm, RB (CC +
-Cgate) = 2.5 ns, see Squarer sizing) the output is 9.4 ns nominal and about
-10.4 ns with res wcs at 85 C, so seven time constants take 73 ns. An output
+network, RB (CC + Cgate). With the present sizes (RL = 4.0 kohm, RB (CC +
+Cgate) = 2.5 ns, see Squarer sizing) the output is 5.0 ns nominal and about
+5.5 ns with res wcs at 85 C, so seven time constants take 39 ns. An output
 time constant above 11.4 ns needs a later window. That is a nominal RL of
 about 8.2 kohm, which reaches 9.1 kohm at res wcs and 85 C.
 
@@ -142,7 +142,8 @@ The script works in this order:
    such device, no ``squarer`` subcircuit or an unterminated subcircuit. The
    quasi-static card misses the gate input impedance that the kit's RF card
    gives, which moves the shift by 10 % or more at L = 1 um (see Channel
-   delay and the square-law shift).
+   delay and the square-law shift). In the squarer at tt the quasi-static
+   card reads 14 to 16 % low (Second simulations of the squarer's shift).
 2. Each waveform file is read. A missing file, a header other than ``time
    vout i(vdd) i(vref)``, a row with the wrong number of values, a value that
    is not a finite number, time that does not increase, or fewer than 100
@@ -204,26 +205,26 @@ the step is fixed.
      - Tone runs
      - Total
    * - ``cw``
-     - 1,029
-     - 6,225 + 8,424 + 10,623
-     - 26,301
+     - 1,027
+     - 6,222 + 8,421 + 10,620
+     - 26,290
    * - ``law``
-     - 1,029
-     - 8,424 + 8,424
-     - 17,877
+     - 1,027
+     - 8,421 + 8,421
+     - 17,869
    * - ``supply``
-     - 1,029
-     - 8,424
-     - 9,453
+     - 1,027
+     - 8,421
+     - 9,448
    * - all three
      -
      -
-     - 53,631
+     - 53,607
 
 The three testbenches take about 54 k of the 300 k steps that each ci corner
-may spend (cupel-blocks architecture, Verification and CI). The whole
-``signoff run signoff/squarer.toml -v -j 3`` on the schematic took about 50 s of
-wall time for six corners.
+may spend (cupel-blocks architecture, Verification and CI). The ``cw`` run at
+ff_85c_1v08_rcwcs takes 26,287. The whole ``signoff run signoff/squarer.toml
+-v -j 3`` on the schematic spent 62 s of wall time on its six corners.
 
 
 Results on the schematic
@@ -231,11 +232,10 @@ Results on the schematic
 
 These figures come from ``signoff run signoff/squarer.toml -v -j 3`` on the
 schematic netlist ``build/netlist/squarer.spice`` of the sizes in Squarer
-sizing (quad W = 24 um in 12 fingers, L = 1 um, RL = 7.5 kohm, CC = 2 pF,
-tail 1:9, RV = 28 kohm). The squarer has no layout yet, so sign-off holds every
+sizing (quad W = 120 um in 60 fingers, L = 1 um, RL = 4.0 kohm, CC = 1.5 pF,
+tail 1:8, RV = 18 kohm). The squarer has no layout yet, so sign-off holds every
 row on the schematic (items ``ROW/schematic``) and reports the rows themselves
-as open.
-Every run's post log shows ``rfmode=1 on XM1 XM2 XM3 XM4``.
+as open. Every run's post log shows ``rfmode=1 on XM1 XM2 XM3 XM4``.
 
 .. list-table:: Figures on the schematic, 30 mV unless stated
    :header-rows: 1
@@ -249,61 +249,61 @@ Every run's post log shows ``rfmode=1 on XM1 XM2 XM3 XM4``.
      - law ratio
      - idd_ua
    * - tt_27c_1v20
-     - 2.855
-     - 2.843
-     - 2.823
-     - 0.989
-     - 0.711
-     - 3.996
-     - 97.7
+     - 3.505
+     - 3.353
+     - 3.186
+     - 0.909
+     - 0.843
+     - 3.977
+     - 87.3
    * - ss_m40c_1v08_rcwcs
-     - 4.171
-     - 4.117
-     - 4.066
-     - 0.975
-     - 1.030
-     - 3.996
-     - 94.4
+     - 5.420
+     - 5.163
+     - 4.886
+     - 0.902
+     - 1.302
+     - 3.967
+     - 83.3
    * - ss_85c_1v08_rcbcs
-     - 1.854
-     - 1.857
-     - 1.851
-     - 0.999
-     - 0.465
-     - 3.997
-     - 96.3
+     - 2.204
+     - 2.119
+     - 2.021
+     - 0.917
+     - 0.532
+     - 3.985
+     - 86.8
    * - ff_85c_1v08_rcbcs
-     - 1.962
-     - 1.962
-     - 1.953
-     - 0.995
-     - 0.491
-     - 3.997
-     - 100.2
+     - 2.259
+     - 2.164
+     - 2.055
+     - 0.910
+     - 0.543
+     - 3.985
+     - 90.4
    * - ff_85c_1v08_rcwcs
-     - 2.298
-     - 2.287
-     - 2.270
-     - 0.988
-     - 0.572
-     - 3.996
-     - 102.2
+     - 2.750
+     - 2.622
+     - 2.478
+     - 0.901
+     - 0.658
+     - 3.986
+     - 91.5
    * - ff_m40c_1v32
-     - 4.390
-     - 4.348
-     - 4.304
-     - 0.981
-     - 1.088
-     - 3.996
-     - 98.0
+     - 5.529
+     - 5.279
+     - 5.000
+     - 0.904
+     - 1.332
+     - 3.964
+     - 86.7
 
-The weakest shift_4g2 is 1.857 mV at ss_85c_1v08_rcbcs, against the
+The weakest shift_4g2 is 2.119 mV at ss_85c_1v08_rcbcs, against the
 specification's 1.0 mV. The supply figure splits into the tail through VDD
-(84.4 to 92.2 uA) and the 10.00 uA of VREF, and the run with the tone draws
-0.01 to 0.02 uA more than the zero-input run at every corner. With the 1:9
-mirror the tail would be 90 uA, and the mirror gives 2.5 % less at tt because
-MT sits at a lower VDS than the diode MR. The hand sum of 90 + 10 = 100 uA is
-therefore within 3 % of the 97.7 uA printed at tt.
+(73.3 to 81.5 uA) and the 10.00 uA of VREF, and the run with the tone draws
+0.01 to 0.03 uA more than the zero-input run at every corner. With the 1:8
+mirror the tail would be 80 uA, and the mirror gives 3.5 % less at tt because
+MT sits at a lower VDS (TAIL, 0.30 V) than the diode MR (0.36 V). The hand
+sum of 80 + 10 = 90 uA is therefore within 3.1 % of the 87.3 uA printed at tt.
 
 
 Step and window checks
@@ -322,20 +322,26 @@ folder, rewrites the deck and reruns ngspice with the same models and netlist.
      - Change of ratio_5g3_3g1
    * - 100 points per period (``fine``)
      - tt_27c_1v20
-     - +0.067 % (5.3 GHz)
-     - +0.030 %
+     - +0.31 % (5.3 GHz)
+     - +0.15 %
    * - window from 200 to 220 ns (``late``)
      - tt_27c_1v20
-     - -0.012 % (4.2 GHz)
-     - below 0.001 %
+     - +0.002 % (3.1 GHz)
+     - -0.003 %
    * - window from 200 to 220 ns (``late``)
      - ff_85c_1v08_rcwcs
-     - -0.004 % (4.2 GHz)
+     - -0.013 % (4.2 GHz)
      - below 0.001 %
 
-The fine step moves the figures by less than a tenth of a percent, and the
-later window shows that the response has settled at 80 ns even at the corner
-with the slowest output.
+The runs were made with ``python3 -m cupel.variants cw
+build/scratch/benches/signoff_real_run/spec/cw/tt_27c_1v20
+build/scratch/benches/variants/cw_tt`` and ``python3 -m cupel.variants cw
+build/scratch/benches/signoff_real_run/spec/cw/ff_85c_1v08_rcwcs
+build/scratch/benches/variants/cw_ff85wcs --variants late,steps``, where
+``build/scratch/benches/signoff_real_run`` is a copy of the sign-off run
+folder. The fine step moves the figures by about 0.3 % at most, and the later
+window shows that the response has settled at 80 ns even at the corner with
+the slowest output.
 
 
 Not run

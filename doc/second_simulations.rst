@@ -9,9 +9,9 @@ prediction with the ``cw`` testbench at every ci corner, and the RF card with
 the quasi-static card in an otherwise equal ``cw`` run at the typical corner.
 
 All runs below use the schematic netlist of the sizes in Squarer sizing (quad
-W = 24 um in 12 fingers, L = 1 um, RL = 7.5 kohm, CC = 2 pF, tail 1:9, RV =
-28 kohm). The
-testbench figures come from ``signoff run signoff/squarer.toml -v -j 3``.
+W = 120 um in 60 fingers, L = 1 um, RL = 4.0 kohm, CC = 1.5 pF, tail 1:8,
+RV = 18 kohm) unless they say otherwise. The testbench figures come from
+``signoff run signoff/squarer.toml -v -j 3``.
 
 
 Sizing prediction against the cw testbench
@@ -30,57 +30,143 @@ The testbench figures are those of the sign-off run at the same corners.
      - Difference
    * - tt_27c_1v20
      - shift at 3.1 GHz
-     - 2.83 mV
-     - 2.855 mV
-     - +0.9 %
+     - 3.32 mV
+     - 3.505 mV
+     - +5.7 %
    * - tt_27c_1v20
      - shift at 4.2 GHz
-     - 2.80 mV
-     - 2.843 mV
-     - +1.5 %
+     - 3.18 mV
+     - 3.353 mV
+     - +5.6 %
    * - tt_27c_1v20
      - shift at 5.3 GHz
-     - 2.77 mV
-     - 2.823 mV
-     - +1.9 %
+     - 3.01 mV
+     - 3.186 mV
+     - +6.0 %
    * - tt_27c_1v20
      - ratio_5g3_3g1
-     - 0.979
-     - 0.989
-     - +1.0 %
+     - 0.907
+     - 0.909
+     - +0.3 %
    * - ss_m40c_1v08_rcwcs
      - shift at 4.2 GHz
-     - 4.35 mV
-     - 4.117 mV
-     - -5.4 %
+     - 5.33 mV
+     - 5.163 mV
+     - -3.2 %
    * - ss_85c_1v08_rcbcs
      - shift at 4.2 GHz
-     - 1.79 mV
-     - 1.857 mV
-     - +3.8 %
+     - 2.02 mV
+     - 2.119 mV
+     - +4.8 %
    * - ff_85c_1v08_rcbcs
      - shift at 4.2 GHz
-     - 1.90 mV
-     - 1.962 mV
-     - +3.3 %
+     - 2.06 mV
+     - 2.164 mV
+     - +4.9 %
    * - ff_85c_1v08_rcwcs
      - shift at 4.2 GHz
-     - 2.31 mV
-     - 2.287 mV
-     - -1.0 %
+     - 2.58 mV
+     - 2.622 mV
+     - +1.7 %
    * - ff_m40c_1v32
      - shift at 4.2 GHz
-     - 4.24 mV
-     - 4.348 mV
-     - +2.5 %
+     - 4.93 mV
+     - 5.279 mV
+     - +7.0 %
 
-At tt the testbench reads 0.9 to 1.9 % above the prediction, and over the six
-corners the two stay within 5.4 % of each other, with both signs. The largest
-difference is cold (ss_m40c_1v08_rcwcs), where the prediction is high. The weakest corner is
-the same in both (ss_85c_1v08_rcbcs). The prediction loses a little more
-toward 5.3 GHz than the testbench does, so it puts the hf ratio 1 % low. A
-factor of 2, or a shift of the wrong sign, would stand out at once in this
-table.
+Over the six corners the testbench reads -3.2 to +7.0 % against the
+prediction, and the weakest corner is the same in both (ss_85c_1v08_rcbcs).
+The hf ratio agrees within 0.5 % at every corner (0.901 to 0.912 predicted,
+0.901 to 0.917 on the testbench). The largest difference is at ff_m40c_1v32,
+where the quad's ID'' in the cell lies furthest above the table's, which holds
+it only at VSB = 0 (Squarer circuit and sizing, Check against the schematic).
+
+
+Where the earlier model lost its shift
+--------------------------------------
+
+Before its RF input figures were replaced, the sizing code picked RL =
+5.25 kohm at the same W, L, CC and ratio, and read 16 to 27 % under the
+testbench. We split that error with one-off decks on that point's schematic
+(``build/scratch/sizingfix/exp1.py``, analysed by ``split2.py`` in the same
+folder with the sizing code of that time, none of them kept in the project).
+They run the ``cw`` stimulus at 4.2 GHz and take the fundamental of V(GP) -
+V(GN) over the window. The shift goes as the square of the gate amplitude, so
+the square of its ratio is the part of the error that the gate network
+explains.
+
+.. list-table:: Error of the earlier model at 4.2 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Predicted (mV)
+     - Testbench (mV)
+     - Gate amplitude, predicted / simulated
+     - From the gate amplitude
+     - Rest
+   * - tt_27c_1v20
+     - 3.18
+     - 4.188
+     - 0.707 / 0.793
+     - x 1.257
+     - x 1.049
+   * - ss_m40c_1v08_rcwcs
+     - 5.36
+     - 6.360
+     - 0.714 / 0.790
+     - x 1.225
+     - x 0.968
+   * - ss_85c_1v08_rcbcs
+     - 2.01
+     - 2.648
+     - 0.703 / 0.788
+     - x 1.259
+     - x 1.047
+   * - ff_85c_1v08_rcbcs
+     - 2.04
+     - 2.706
+     - 0.692 / 0.781
+     - x 1.274
+     - x 1.039
+   * - ff_85c_1v08_rcwcs
+     - 2.56
+     - 3.229
+     - 0.709 / 0.794
+     - x 1.254
+     - x 1.007
+   * - ff_m40c_1v32
+     - 4.87
+     - 6.625
+     - 0.697 / 0.787
+     - x 1.272
+     - x 1.069
+
+Almost all of the error was the gate amplitude. The model took the quad's gate
+input from the 40 x 1 um device of Channel delay and the square-law shift (5 um
+fingers, 20 uA, source on the bulk), which shows 0.73 of its Cgg at 4.2 GHz in
+series with 196 ohm. An AC run of one quad device at its operating point in
+the cell (``build/scratch/sizingfix/exp2.py``, tt) gives 201 fF in series with
+109 ohm, 0.47 of its 425 fF, where the model had 341 fF. Put into the model's
+own network of 50 ohm, CC and RB, that input gives a gate amplitude of 0.793,
+the simulated figure. We read the cause as the RF card's bulk resistance
+(``rbulko`` and ``rwello``, 0.002 ng/W each), which depends on the finger width
+alone and does not fall as the device gets wider. At 10 MHz in weak inversion
+the series resistance of the gate input reads about 800 ohm at every W from 4
+to 240 um (``exp4_run.py``), so a wide device hides its gate-bulk
+capacitance at the carrier. With 2 um fingers at 20 uA the share of Cgg left
+at 4.2 GHz falls from 0.83 at W = 8 um to 0.45 at W = 120 um (``char.py``),
+and the sizing code now holds these figures per L and W.
+
+The rest, -3 to +7 %, sits at the device, and it is what remains in the
+comparison above. The tables hold the quad only at VSB = 0 and VDS = 0.6 V.
+At its operating point in the cell, a DC sweep of one device (``exp5.py``)
+gives an ID'' 1 to 5 % above the one at VSB = 0 for the same current, and its
+gds/ID departs from the table's by -16 to +30 %. The single-device runs
+behind the new RF figures also put the shift at 4.2 GHz 2.4 % above its
+quasi-static value for a 120 um device, where the earlier figures took 0.7 %
+below it. The fit of ID'' between the table's VGS points read up to 1.8 % high
+in weak inversion against the same 1 mV sweep, and the code now fits its
+logarithm, which comes within 0.4 %.
 
 
 Quasi-static card against the RF card
@@ -92,13 +178,14 @@ else (the dummies, whose gates are on VSS, keep ``rfmode=1``). It was made
 with::
 
     python3 -m cupel.variants cw build/scratch/benches/signoff_real_run/spec/cw/tt_27c_1v20 \
-        build/scratch/benches/variants/cw_tt --variants qs
+        build/scratch/benches/variants/cw_tt
 
 where ``build/scratch/benches/signoff_real_run`` is a copy of the sign-off
-run folder ``build/signoff/squarer-ci``. The figures of the copy come from the
-same post-processing with the rfmode rule left out (``cupel.post.figures``).
-Run through ``python3 -m cupel.post cw``, the copy fails as it should, with
-``XM1 (gate GP) has rfmode=0`` and the same for XM2 to XM4.
+run folder ``build/signoff/squarer-ci``. The figures of the copy come from
+the same post-processing with the rfmode rule left out
+(``cupel.post.figures``). Run through ``python3 -m cupel.post cw``, the copy
+fails as it should, with ``XM1 (gate GP) has rfmode=0`` and the same for XM2
+to XM4.
 
 .. list-table:: cw at tt_27c_1v20, quasi-static card against the RF card
    :header-rows: 1
@@ -108,40 +195,37 @@ Run through ``python3 -m cupel.post cw``, the copy fails as it should, with
      - rfmode=0 (variant)
      - Change
    * - shift_3g1_mv
-     - 2.855
-     - 2.924
-     - +2.4 %
+     - 3.505
+     - 3.010
+     - -14.1 %
    * - shift_4g2_mv
-     - 2.843
-     - 2.894
-     - +1.8 %
+     - 3.353
+     - 2.853
+     - -14.9 %
    * - shift_5g3_mv
-     - 2.823
-     - 2.856
-     - +1.2 %
+     - 3.186
+     - 2.670
+     - -16.2 %
    * - ratio_5g3_3g1
-     - 0.989
-     - 0.977
-     - -1.2 %
+     - 0.909
+     - 0.887
+     - -2.4 %
 
-The quasi-static card reads 1.2 to 2.4 % high. That is far less than the 12 %
-of the single 40 x 1 um device driven straight from 50 ohm in Channel delay and
-the square-law shift. We read the difference as the effect of the coupling
-capacitor. With CC = 2 pF in series, the gate gets CC / (CC + Cgate) of the
-source voltage. With a quad device of about 0.1 pF (scaled from the 40 x 1 um
-device of that note), that share hardly depends on the gate input impedance
-that the RF card changes. In an early
-trial with a stand-in cell (40 x 1 um quad devices, CC = 0.4 pF), the RF card
-read 11 to 21 % higher than the quasi-static one, because its lower effective
-gate capacitance at the carrier raised the gate's share of the capacitive
-divider. The card therefore matters most where CC is small against Cgate,
-and the rule that every RF testbench runs the quad with ``rfmode=1`` stays.
+The quasi-static card reads 14 to 16 % low. It shows the whole of Cgg at the
+carrier (347 fF for one quad device at tt in ``exp2.py``), while the RF card
+hides most of the gate-bulk part behind its bulk resistance and shows 201 fF
+at 4.2 GHz, so the gate gets a larger share of the source through CC. At the
+earlier W = 24 um point the two cards came within 2.4 % of each other,
+because a device of 12 fingers hides far less. The card therefore matters
+most for a wide quad, and the rule that every RF testbench runs the quad with
+``rfmode=1`` stays.
 
 
 Not run
 -------
 
 Neither comparison was made on an extracted netlist, since the squarer has no
-layout yet. Only the tt corner was run with the quasi-static card. The
-stand-in trial used an ideal tail source and an ideal VG, and is not kept in
-the project.
+layout yet. Only the tt corner was run with the quasi-static card. The RF
+input figures of the sizing code come from single devices at tt, 27 C and
+20 uA, and they were not checked at the other corners except through the
+comparison with the testbench above.

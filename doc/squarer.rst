@@ -39,9 +39,11 @@ Circuit
 -------
 
 The quad devices are the kit's RF variant (symbol ``sg13_lv_rf_nmos``,
-``rfmode=1``, LVS model ``rfnmos``), because every RF bench runs them with the
-RF card. Their fingers are 2 um wide, the finger width of the gm/ID tables,
-since the RF card's capacitances depend on it.
+``rfmode=1``, LVS model ``rfnmos``), because every RF testbench runs them with
+the RF card. Their fingers are 2 um wide, the finger width of the gm/ID tables.
+The RF card's input at the carrier depends on the finger width and on the total
+width, so the sizing code holds its own figures for this finger (see How the
+sizes are chosen).
 
 The tail is a mirror of repeated units. MR is one unit (4 um in two fingers,
 L = 1 um), diode connected on the node REF, and MT is N units drawn as one
@@ -52,11 +54,12 @@ VG, the node that biases all three gate nodes through RB, must sit about 0.2 V
 above the quad's VGS, so that MT stays saturated. We place a series rppd RV
 above MR, so VG is the IBIAS pin itself, VGS(MR) plus 10 uA times RV. This
 costs no current beyond IBIAS, where a separate diode branch would take
-another 10 uA, and it lets the tail run at 90 uA within the 100 uA supply
-budget. The source that drives IBIAS must then work into about 0.55 to 0.75 V,
-which an ideal source on its own bench rail does. The sizing code takes RV as
-the least value, in steps of 1 kohm, that keeps MT 100 mV above its VDSAT at
-every ci corner, plus 20 mV for the error of its model.
+another 10 uA. With the 1:8 mirror the tail runs at about 78 uA, and the cell
+draws about 87 uA with IBIAS at tt. The source that drives IBIAS must work
+into 0.46 to 0.63 V over the ci corners, which an ideal source on its own
+testbench rail does. The sizing code takes RV as the least value, in steps of
+1 kohm, that keeps MT 100 mV above its VDSAT at every ci corner, plus 20 mV for
+the error of its model.
 
 GP and GN each reach VG through one RB, and GR through two RB in parallel. CR
 is twice CC. GR carries two gates, so this makes its node the image of GP and
@@ -102,20 +105,30 @@ How the sizes are chosen
 ------------------------
 
 The sizing code evaluates a grid of quad W (8 to 120 um) and L (the table's
-lengths), load values, coupling capacitors and tail ratios, at every corner
-of the ci set. For each point it biases the devices from the gm/ID tables and
-predicts the figures below.
+lengths of at least 1 um), load values, coupling capacitors and tail ratios,
+at every corner of the ci set. For each point it biases the devices from the
+gm/ID tables and predicts the figures below.
 
 * Shift. A sine of amplitude a on a gate adds ID'' a^2 / 4 to the device's
   mean current. With the tail fixed, the replica gives back what the pair
   gains, so the output moves by RL ID'' a^2 / 2, where RL is taken in
-  parallel with the quad's own output resistance (its gds/ID is about
-  0.5 /V at L = 1 um, which takes 10 to 15 % off the shift).
+  parallel with the quad's own output resistance. At the picked point gds/ID
+  is 0.65 to 0.79 /V, which takes 9 to 11 % off the shift. ID'' is read from
+  the tables at the device's current density by fitting its logarithm through
+  the three nearest VGS points, because it grows about exponentially in weak
+  inversion.
 * Gate amplitude. Each half is a 50 ohm source into CC in series with the
   gate node, which holds RB and the device. The device is a series R and C at
-  the carrier, scaled from the RF card's figures in the note on the channel
-  delay (20 uA, 5 um fingers), and the shift keeps that note's gate-referred
-  loss.
+  the carrier, taken per L and W from single-device runs of the RF card with
+  2 um fingers (20 uA, tt, 27 C, 0.3 V from source to bulk, made by the
+  one-off script ``build/scratch/sizingfix/char.py``). A test of the sizing
+  code repeats the AC run of the 120 um device. The card's bulk resistance
+  depends on the finger width alone and does not fall as the device gets
+  wider, so a wide device hides most of its gate-bulk capacitance at the
+  carrier. At 4.2 GHz and L = 1 um an 8 um
+  device shows 0.83 of its Cgg and a 120 um device 0.45. The shift is scaled by
+  the same runs' ratio of the shift at the carrier to its quasi-static value
+  for the same gate voltage, 0.91 to 1.06 over the grid.
 * Rise. A two-pole model of one half, with the output node (1 pF, the Cgd of
   two devices and a 0.25 pF allowance for drain, wiring and the loads) and the
   gate node coupled through Cgd, gives the 10-90 % rise for a step of
@@ -124,7 +137,7 @@ predicts the figures below.
   (0.5 % um, 4 nm of W and 2 nm of L per device) and the rppd mismatch of RLP
   against RLN, all referred to the output at the typical corner.
 * Fault. Every load strip at a quarter of its length with its heads kept,
-  0.257 of the load at 1 x 28.6 um.
+  0.277 of the load for the picked strips of 2 x 7.47 um.
 
 .. list-table:: Rules of the sizing code
    :header-rows: 1
@@ -157,81 +170,97 @@ takes the strongest.
 Check against the schematic
 ---------------------------
 
-The predictions were compared once with ngspice on the schematic netlist
-(``make build/netlist/squarer.spice``), in one-off decks that are not kept in
-the project. Each deck drives the cell from two 50 ohm halves in antiphase,
-30 mV peak differential open circuit, with 1 pF on each output and IBIAS from
-an ideal 10 uA source on its own rail. Every run starts from a fresh
-operating point, and the shift is the mean of V(OUTP) - V(OUTN) from 80 to
-100 ns minus the zero-input value, at 40 steps a carrier period. The two
-halves of the window agree within 0.02 %, and a run at 100 steps a period
-with ``reltol=1e-6`` moved the shift by less than 0.03 %. The zero-input
-output read under 3e-7 mV at every corner.
+The predictions were compared with the testbenches of sign-off on the
+schematic netlist, made by ``make build/netlist/squarer.spice
+build/benches/cw.spice build/benches/law.spice build/benches/supply.spice``
+and ``signoff run signoff/squarer.toml -j 3`` (Testbenches of the squarer).
+The gate amplitude and the operating point come from one-off decks on the same
+netlist (``build/scratch/sizingfix/final_check.py``), which run the ``cw``
+stimulus at 4.2 GHz and take the fundamental of V(GP) - V(GN) over the window.
+These decks are not kept in the project.
 
-.. list-table:: shift_4g2 (mV), sizing code against the schematic in ngspice
+.. list-table:: shift_4g2, sizing code against the cw testbench
    :header-rows: 1
 
    * - Corner
-     - Predicted
-     - Simulated
-     - Difference
+     - Predicted (mV)
+     - Testbench (mV)
+     - Prediction off by
+     - Gate amplitude, predicted / simulated
    * - tt_27c_1v20
-     - 2.80
-     - 2.84
-     - +1.6 %
+     - 3.18
+     - 3.353
+     - -5.3 %
+     - 0.788 / 0.795
    * - ss_m40c_1v08_rcwcs
-     - 4.35
-     - 4.12
-     - -5.4 %
+     - 5.33
+     - 5.163
+     - +3.3 %
+     - 0.794 / 0.792
    * - ss_85c_1v08_rcbcs
-     - 1.79
-     - 1.86
-     - +3.9 %
+     - 2.02
+     - 2.119
+     - -4.6 %
+     - 0.783 / 0.790
    * - ff_85c_1v08_rcbcs
-     - 1.90
-     - 1.96
-     - +3.4 %
+     - 2.06
+     - 2.164
+     - -4.6 %
+     - 0.775 / 0.783
    * - ff_85c_1v08_rcwcs
-     - 2.31
-     - 2.29
-     - -1.1 %
+     - 2.58
+     - 2.622
+     - -1.7 %
+     - 0.791 / 0.796
    * - ff_m40c_1v32
-     - 4.24
-     - 4.35
-     - +2.5 %
+     - 4.93
+     - 5.279
+     - -6.6 %
+     - 0.780 / 0.788
 
-The other figures agree as closely. At tt the hf ratio reads 0.979 predicted
-and 0.989 simulated, and 15 mV in place of 30 mV gives a ratio of 4.00 at tt,
-at ss -40 C and at ss 85 C. VG comes within 1.2 mV of the prediction at every
-corner, TAIL reads up to 11 mV lower than predicted (the reason for the 20 mV
-added to RV), and the supply current within 1.4 %. For the rise, a burst of
-30 mV at 4.2 GHz switched on at a zero crossing gives 14.5 ns at tt and
-15.2 ns at ff_85c_1v08_rcwcs. The code predicts 14.5 and 16.0 ns without the
-0.25 pF allowance, and 17.9 and 19.8 ns with it. The allowance stays until an
-extracted netlist replaces it.
+The gate amplitude is the share of the open-circuit source voltage of one
+half that reaches the gate, and the model comes within 1.1 % of it at every
+corner. The rest of the difference sits at the device, in figures that the
+tables hold only at VSB = 0 and VDS = 0.6 V. In the cell the quad sits 0.27 to
+0.33 V above its bulk, which raises ID'' by 1 to 5 % (DC sweeps of one device,
+``build/scratch/sizingfix/exp5.py``), and at a VDS of 0.57 to 0.90 V its
+gds/ID differs from the table's by -20 to +21 % (operating point of the decks
+above), which moves the shift by up to 2 %. The hf ratio is predicted within
+0.5 % (0.901 to 0.912 against 0.901 to 0.917 on the testbench). VG comes
+within 1.2 mV of the prediction at every corner, TAIL within 6.4 mV, and the
+tail current within 1.8 %.
+
+The burst rise was checked once with a transient of the schematic
+(``build/scratch/sizingfix/burst.py``): 30 mV at 4.2 GHz from the same source,
+switched on at a zero crossing, and the 10-90 % rise of V(OUTP) - V(OUTN)
+averaged over one carrier period. It reads 10.3 ns at tt_27c_1v20 and 11.1 ns
+at ff_85c_1v08_rcwcs. The code predicts 9.6 and 10.6 ns without the 0.25 pF
+allowance and 11.6 and 12.7 ns with it, so the schematic, whose devices and
+resistors carry some capacitance of their own, falls between the two. The
+allowance stays until an extracted netlist replaces it.
+
+Before the RF input figures were taken per W for the 2 um finger, the code
+picked RL = 5.25 kohm and read 16 to 27 % under the testbench. Its figures
+then came from the 40 x 1 um device of Channel delay and the square-law shift
+(5 um fingers), which shows 0.73 of its Cgg at 4.2 GHz, where the quad with 60
+fingers of 2 um shows 0.47. Second simulations of the squarer's shift (Where
+the earlier model lost its shift) splits that error into its parts.
 
 
 Where the chosen point stands
 -----------------------------
 
-The chosen point meets every rule, but its weakest shift (1.79 mV predicted,
-1.86 mV simulated) is under the 2 mV target, and its offset estimate of about
-12.6 mV misses the 6 mV stretch row by a factor of two. The threshold term is
-most of it.
-
-The grid stops at W = 24 um for L = 1 um because the tables begin at
-VGS = 0.2 V. At ff and 85 C, 0.2 V already carries 0.83 uA per um at
-L = 1 um, so a wider quad at 22 uA a device falls outside the table and is
-left out. A wider quad in weaker inversion gives more shift for the same
-offset. In a one-off trial with the sweep of the gm/ID generator started at
-VGS = 0.05 V (a table that is not kept in the project), the same code picked
-W = 120 um, L = 1 um, RL = 5.25 kohm, CC = 1.5 pF and a ratio of 1 : 8, with
-a weakest shift of 2.01 mV, an offset estimate of 5.41 mV, an hf ratio of
-0.939 and a rise of 16.2 ns. That point was not simulated.
+The chosen point (W = 120 um, L = 1 um, RL = 4.0 kohm, CC = 1.5 pF, 1:8)
+meets every rule. Its weakest shift is 2.02 mV predicted and 2.12 mV on the
+testbench, both at ss_85c_1v08_rcbcs, and its offset estimate of 4.31 mV meets
+the 6 mV stretch row, with the threshold term the largest part of it. The
+point sits at the widest W of the grid, which is also the widest width of the
+RF input figures. A wider quad can be expected to lower the offset further
+for the same shift, but it would need RF input figures of its own.
 
 The quarter-length load fault reads under 1 mV at the four corners at 27 and
 85 C, so sign-off catches it. At the two corners at -40 C the faulted shift
-stays above 1 mV.
+stays above 1 mV (1.60 and 1.48 mV predicted).
 
 
 Not run
@@ -241,6 +270,6 @@ Nothing here is extracted, since there is no layout yet, and the offset is a
 hand model with no Monte Carlo behind it. Only the six ci corners were
 predicted and checked, and the ngspice check covered the shift, hf ratio,
 square law, rise, bias and supply of the schematic. Noise and compression
-were not run. The RF input figures come from a single device at tt and 27 C
-with 5 um fingers, and the body effect of the quad is fitted to one run at
+were not run. The RF input figures come from single devices at tt and 27 C
+and at one current, and the body effect of the quad is fitted to one run at
 tt.

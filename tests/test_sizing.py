@@ -196,14 +196,80 @@ def test_gate_feedback_slows_the_rise():
 
 
 def test_gate_amplitude_by_hand():
-    ratio, tau, _ = sizing.RF_INPUT[1.0][4.2e9]
-    cap = ratio * 0.2e-12
+    ratio, tau, _ = sizing.RF_INPUT[1.0][120][4.2e9]
+    cap = ratio * 0.4e-12
     omega = 2 * math.pi * 4.2e9
     resistance, reactance = tau / cap, 1 / (omega * cap)
-    coupling = 1 / (omega * 1e-12)
+    coupling = 1 / (omega * 1.5e-12)
     hand = math.hypot(resistance, reactance) / math.hypot(50 + resistance, reactance + coupling)
-    assert abs(sizing.gate_amplitude(4.2e9, 1e-12, 1e12, 0.2e-12, 1.0)) == pytest.approx(hand, rel=1e-6)
-    assert abs(sizing.gate_amplitude(4.2e9, 1e-12, 1e3, 0.2e-12, 1.0)) < hand
+    assert abs(sizing.gate_amplitude(4.2e9, 1.5e-12, 1e12, 0.4e-12, 1.0, 120.0)) == pytest.approx(hand, rel=1e-6)
+    assert abs(sizing.gate_amplitude(4.2e9, 1.5e-12, 1e3, 0.4e-12, 1.0, 120.0)) < hand
+
+
+# RF input of the quad device
+
+def test_rf_input_at_a_characterized_width():
+    assert sizing.rf_input(1.0, 120.0, 4.2e9) == sizing.RF_INPUT[1.0][120][4.2e9]
+    assert sizing.rf_input(2.0, 8.0, 3.1e9) == sizing.RF_INPUT[2.0][8][3.1e9]
+
+
+def test_rf_input_interpolates_in_log_width():
+    low, high = sizing.RF_INPUT[1.0][64][5.3e9], sizing.RF_INPUT[1.0][120][5.3e9]
+    middle = sizing.rf_input(1.0, math.sqrt(64 * 120), 5.3e9)
+    for a, b, value in zip(low, high, middle):
+        assert value == pytest.approx((a + b) / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("l_um, w_um, words", [
+    (1.0, 7.9, "W = 7.9 um"),
+    (1.0, 120.1, "W = 120.1 um"),
+    (1.5, 64.0, "L = 1.5 um"),
+])
+def test_rf_input_refuses_a_size_just_outside(l_um, w_um, words):
+    with pytest.raises(sizing.SizingError, match=re.escape(words)):
+        sizing.rf_input(l_um, w_um, 4.2e9)
+
+
+def test_wide_quad_device_shows_less_of_its_gate_at_the_carrier():
+    for length in sizing.RF_INPUT:
+        ratios = [sizing.rf_input(length, width, 4.2e9)[0] for width in (8.0, 16.0, 32.0, 64.0, 120.0)]
+        assert ratios == sorted(ratios, reverse=True)
+
+
+def test_rf_input_against_ngspice(tmp_path, table):
+    deck = tmp_path / "input.sp"
+    deck.write_text(
+        "gate input of the quad device against the sizing figures\n"
+        ".lib cornerMOSlv.lib mos_tt\n"
+        "X1 d g s 0 sg13_lv_nmos w=120u l=1u ng=60 m=1 rfmode=1\n"
+        "Vg g 0 dc 0.5 ac 1\n"
+        "Vd d 0 0.9\n"
+        "Vs s 0 0.3\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "dc vg 0.4 0.7 0.5m\n"
+        "meas dc bias find v(g) when i(vd)=-20u\n"
+        "alter vg dc = $&bias\n"
+        "ac lin 1 4.2e9 4.2e9\n"
+        "let z = -1/i(vg)\n"
+        "let resistance = real(z)\n"
+        "let reactance = imag(z)\n"
+        "print resistance reactance\n"
+        ".endc\n"
+        ".end\n")
+    (tmp_path / ".spiceinit").write_text(
+        (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit")
+        .read_text())
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60,
+                          env=environment)
+    found = dict(re.findall(r"^(resistance|reactance) = (\S+)", done.stdout, re.M))
+    assert len(found) == 2, done.stdout + done.stderr
+    series_c = -1 / (2 * math.pi * 4.2e9 * float(found["reactance"]))
+    cgg = table.at_density("sg13_lv_nmos", 1, "tt", 27, 1.0, 20e-6 / 120)["cgg_per_w"] * 120
+    ratio, tau, _ = sizing.RF_INPUT[1.0][120][4.2e9]
+    assert series_c / cgg == pytest.approx(ratio, rel=0.01)
+    assert float(found["resistance"]) * series_c == pytest.approx(tau, rel=0.02)
 
 
 def test_table_returns_a_grid_point(table):
@@ -216,6 +282,34 @@ def test_table_returns_a_grid_point(table):
 def test_table_refuses_a_density_outside_it(table):
     with pytest.raises(sizing.OutsideTable, match="ff, 85 C"):
         table.at_density("sg13_lv_nmos", 1, "ff", 85, 1.0, 1e-9)
+
+
+def exponential_table(curvature_at=None):
+    """One synthetic sweep with ID = I0 exp(VGS / 40 mV), every column consistent with it."""
+    rows = []
+    for step in range(8):
+        vgs = 0.1 + 0.025 * step
+        current = 1e-9 * math.exp(vgs / 0.04)
+        curvature = current / 0.04 ** 2 if curvature_at is None else curvature_at(vgs)
+        rows.append({"device": "sg13_lv_nmos", "rfmode": 1, "process": "tt", "temp_c": 27, "l_um": 1.0,
+                     "vds_v": 0.6, "vgs_v": vgs, "id_per_w": current, "gm_id": 25.0, "gds_id": 0.5,
+                     "cgg_per_w": 3e-15, "cgd_per_w": 0.5e-15, "d2id_per_w": curvature, "vth_v": 0.3})
+    return sizing.Table(rows, "synthetic")
+
+
+def test_curvature_between_grid_points_follows_the_exponential():
+    vgs = 0.1 + 0.025 * 3.5
+    current = 1e-9 * math.exp(vgs / 0.04)
+    values = exponential_table().at_density("sg13_lv_nmos", 1, "tt", 27, 1.0, current)
+    assert values["vgs_v"] == pytest.approx(vgs, abs=1e-12)
+    assert values["d2id_per_w"] == pytest.approx(current / 0.04 ** 2, rel=1e-9)
+
+
+def test_curvature_through_zero_falls_back_to_a_parabola():
+    table = exponential_table(lambda vgs: 1e-3 * (vgs - 0.19))
+    vgs = 0.1 + 0.025 * 3.5
+    values = table.at_density("sg13_lv_nmos", 1, "tt", 27, 1.0, 1e-9 * math.exp(vgs / 0.04))
+    assert values["d2id_per_w"] == pytest.approx(1e-3 * (vgs - 0.19), rel=1e-9)
 
 
 # inputs
