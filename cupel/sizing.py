@@ -50,6 +50,7 @@ DL_SIGMA_UM = 2e-3
 # The tables hold VSB = 0 only. The body factor is fitted to one ngspice run of
 # the quad device at tt (VGS up by 34 mV at VSB = 0.29 V), because the card's
 # pocket doping makes it twice the value from the substrate doping alone.
+# Made by benches/study/body_factor.py
 GAMMA = 0.23
 TWO_PHI_F = 0.836
 TABLE_VDS = 0.6
@@ -62,6 +63,7 @@ TABLE_VDS = 0.6
 # the device widens, so a wide device hides most of its gate-bulk capacitance behind
 # it at the carrier. That is why the figures depend on W, and a device with other
 # fingers needs figures of its own.
+# Made by benches/study/rf_input.py
 RF_INPUT = {
     1.0: {
         8: {3.1e9: (0.885, 24.4e-12, 0.984), 4.2e9: (0.825, 21.6e-12, 0.991), 5.3e9: (0.769, 19.1e-12, 0.999)},
