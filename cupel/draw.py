@@ -38,6 +38,16 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+def _spread(low, high, size, space):
+    """Snapped start of each cut that fits between low and high at no less than size + space."""
+    count = math.floor((high - low - size) / (size + space) + 1e-6) + 1
+    if count < 1:
+        return []
+    pitch = (high - low - size) / (count - 1) if count > 1 else 0.0
+    start = low if count > 1 else (low + high - size) / 2
+    return [snap(start + index * pitch) for index in range(count)]
+
+
 def box(x1, y1, x2, y2):
     return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
@@ -67,26 +77,16 @@ class Painter:
 
     def contact_row(self, layer_name, x1, x2, y, size, space):
         """Cuts of the given size centred on y, spread evenly between x1 and x2."""
-        count = math.floor((x2 - x1 - size) / (size + space) + 1e-6) + 1
-        if count < 1:
-            return 0
-        pitch = (x2 - x1 - size) / (count - 1) if count > 1 else 0.0
-        start = x1 if count > 1 else (x1 + x2 - size) / 2
-        for index in range(count):
-            left = snap(start + index * pitch)
+        starts = _spread(x1, x2, size, space)
+        for left in starts:
             self.rect(layer_name, box(left, snap(y - size / 2), left + size, snap(y - size / 2) + size))
-        return count
+        return len(starts)
 
     def contact_column(self, layer_name, y1, y2, x, size, space):
-        count = math.floor((y2 - y1 - size) / (size + space) + 1e-6) + 1
-        if count < 1:
-            return 0
-        pitch = (y2 - y1 - size) / (count - 1) if count > 1 else 0.0
-        start = y1 if count > 1 else (y1 + y2 - size) / 2
-        for index in range(count):
-            bottom = snap(start + index * pitch)
+        starts = _spread(y1, y2, size, space)
+        for bottom in starts:
             self.rect(layer_name, box(snap(x - size / 2), bottom, snap(x - size / 2) + size, bottom + size))
-        return count
+        return len(starts)
 
     def via1(self, x, y):
         """One Via1 with Metal1 and Metal2 landing pads that meet the end rules."""
