@@ -357,3 +357,37 @@ def mirror(layout, device="nmos", unit_width=2.0, unit_length=1.0, ratio=4, dumm
     return matched_group(layout, device, unit_width, unit_length, devices, mirror_pattern(ratio), source=RAIL,
                          dummies=dummies, ring=ring, ring_space=ring_space,
                          name=name or f"mirror_{device}_1to{ratio}")
+
+
+# Interdigitated pair
+
+def _pair_pattern(pattern, units):
+    if pattern is None:
+        pattern = "AB" * units
+    pattern = pattern.upper()
+    if set(pattern) - {"A", "B"}:
+        raise DeviceError(f"pattern may hold only A and B, got '{pattern}'")
+    if pattern.count("A") != units or pattern.count("B") != units:
+        raise DeviceError(f"pattern '{pattern}' must hold {units} units of A and of B")
+    return pattern
+
+
+def pair(layout, device="nmos", finger_width=2.0, length=1.0, fingers=4, dummies=2, ring=True,
+         pattern=None, ring_space=0.6, name=None):
+    """Interdigitated differential pair in one diffusion row, the two-device case of a matched group.
+
+    Units of A and B (two fingers each) follow the pattern, ABAB by default, with the dummies at
+    both row ends. Returns (cell, ports): D1, D2 and S on Metal2, G1 and G2 on Metal1 at a gate
+    contact, and RAIL on Metal1 (the ring, or the dummy gates without one).
+    """
+    if fingers < 2 or fingers % 2:
+        raise DeviceError(f"fingers per device must be even and at least 2, got {fingers}")
+    if dummies < 0:
+        raise DeviceError(f"dummies per row end cannot be negative, got {dummies}")
+    pattern = _pair_pattern(pattern, fingers // 2)
+    cell, ports, metal1 = build(layout, device, finger_width, length, {"A": ("G1", "D1"), "B": ("G2", "D2")},
+                                pattern, source="S", dummies=dummies, ring=ring, ring_space=ring_space,
+                                name=name or f"pair_{device}")
+    ports["G1"] = metal1["G1"][0]
+    ports["G2"] = metal1["G2"][0]
+    return cell, ports

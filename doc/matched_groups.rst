@@ -157,7 +157,7 @@ rejected call leaves the layout as it was.
        dummies)
 
 RAIL is missing only when there is neither a ring nor a dummy nor a RAIL net.
-``devices.pair`` keeps its own ports: D1, D2 and S on Metal2, and G1 and G2 on
+``groups.pair`` keeps its own ports: D1, D2 and S on Metal2, and G1 and G2 on
 Metal1 at the first gate bar of A and of B.
 
 

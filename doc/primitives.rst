@@ -50,7 +50,7 @@ contact spacing whatever the box size is.
 Interdigitated pair
 -------------------
 
-``devices.pair(layout, device, finger_width, length, fingers, dummies, ring)``
+``groups.pair(layout, device, finger_width, length, fingers, dummies, ring)``
 draws a differential pair of ``sg13_lv_nmos`` or ``sg13_lv_pmos`` in one
 diffusion row with the pattern ABAB. It is one case of the matched-group
 generator (see Matched groups), which also gives the common-centroid pair, the
@@ -62,7 +62,7 @@ below it. With ``ring=True`` a substrate ring (nmos) or n-well ring (pmos)
 surrounds the row 0.6 um away, and the dummy gate bars are strapped to it in
 Metal1.
 
-.. list-table:: Ports returned by ``devices.pair``
+.. list-table:: Ports returned by ``groups.pair``
    :header-rows: 1
 
    * - Port

@@ -2,12 +2,12 @@
 
 import klayout.db as db
 
-from cupel import devices, testcell
+from cupel import groups, testcell
 
 
 def build(layout):
     top = layout.create_cell("pair_id_test")
-    pair, ports = devices.pair(layout, "nmos", finger_width=2.0, length=1.0, fingers=4, dummies=2,
+    pair, ports = groups.pair(layout, "nmos", finger_width=2.0, length=1.0, fingers=4, dummies=2,
                                ring=True, name="pair_id_test_pair")
     top.insert(db.DCellInstArray(pair.cell_index(), db.DTrans()))
     testcell.label_ports(layout, top, ports, {
