@@ -35,8 +35,8 @@ TRUNK_BOTTOM_SPACE = 0.60
 CHANNEL_MARGIN = 0.30
 RING_WIDTH = 0.36
 
-# The pads at the top of a TM1 stub must clear the next row's top plate by
-# TM1.b, and that plate may start 0.06 um outside its MIM.
+# The kit's top plate can start 0.06 um outside its MIM, and the pad on a
+# TM1 stub must still clear it by TM1.b.
 PAD_CLEARANCE = TM1_SPACE - (MIM_IN_M5 - 0.06) - (TM2_WIDTH - STUB_TOP) / 2
 
 
@@ -140,7 +140,7 @@ class _Grid:
             row = index + frame
             for column, letter in enumerate(text):
                 self.letters[(row, column + frame)] = letter
-            # every other row reverses its bus order, to even out the stub lengths
+            # bus order reversed on odd rows
             present = sorted(set(text))
             self.order[row] = present if index % 2 == 0 else present[::-1]
 
@@ -299,7 +299,7 @@ def cmim_array(layout, unit=5.0, units=4, capacitors=2, rows=2, pattern=None, fr
             top_buses[letter].add(grid.bus_y(top_channel, grid.side(row, top_channel), slot))
             bottom_buses[letter].add(grid.bus_y(bottom_channel, grid.side(row, bottom_channel), slot))
 
-    # trunks: top plates on TopMetal1 at the left, bottom plates on Metal5 at the right
+    # trunks, TopMetal1 left and Metal5 right
     last = frame + grid.core_columns - 1
     bus_start = grid.m5_plate(frame, frame).right - STUB_BOTTOM
     bus_end = top_plate(frame, last).left + STUB_TOP + (TM2_WIDTH - STUB_TOP) / 2
@@ -308,8 +308,7 @@ def cmim_array(layout, unit=5.0, units=4, capacitors=2, rows=2, pattern=None, fr
     bottom_low = min(min(ys) for ys in bottom_buses.values()) - BUS_BOTTOM / 2
     bottom_high = max(max(ys) for ys in bottom_buses.values()) + BUS_BOTTOM / 2
 
-    # The nearest TopMetal1 trunk keeps TM1.b from the first column's top
-    # plates, which start up to 0.06 um outside their MIM.
+    # nearest trunk clears the first column's plates by TM1.b
     trunk_right = snap(-(MIM_IN_M5 - 0.06) - TM1_SPACE)
     for index, letter in enumerate(letters):
         right = snap(trunk_right - index * (TRUNK_TOP + TM1_SPACE))
@@ -330,7 +329,7 @@ def cmim_array(layout, unit=5.0, units=4, capacitors=2, rows=2, pattern=None, fr
             painter.rect("Metal4.drawing", box(bus_start, y - BUS_BOTTOM / 2, trunk.right, y + BUS_BOTTOM / 2))
             _vias(painter, "Via4.drawing", trunk.left, trunk.right, y)
 
-    # frame: neighbouring dummies strapped on both plates, plates tied by TopVia1 in every strap
+    # dummy frame, both plates strapped and tied
     for row in range(grid.rows):
         for column in range(grid.columns):
             if not grid.is_frame(row, column):

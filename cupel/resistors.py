@@ -12,14 +12,14 @@ TRACK_PITCH = PAD + draw.M2_SPACE
 TERMINAL = TRACK_PITCH
 RING_WIDTH = 0.36
 
-# Each strip's pSD, SalBlock and EXTBlock reach 0.18 to 0.2 um past its poly.
-# Strips closer than SPACE_MERGED share these layers; from SPACE_APART on
-# they clear the SalBlock space (Sal.b) and pSD space; anything between fails.
+# Strip spacing has a forbidden band. Below SPACE_MERGED the strips share
+# their pSD, SalBlock and EXTBlock, and from SPACE_APART on they clear Sal.b
+# and the pSD space. Anything between fails DRC.
 SPACE_LEAST = draw.POLY_SPACE
 SPACE_MERGED = 0.36
 SPACE_APART = 0.82
 
-# The ring's pSD must stay 0.31 um from the strips' pSD and EXTBlock (pSD.b, EXTB.c)
+# Ring pSD to strip pSD and EXTBlock (pSD.b, EXTB.c)
 RING_SPACE_LEAST = 0.34
 
 
@@ -67,7 +67,7 @@ def _check(width, length, space, units, dummies, ring_space):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
             raise ResistorError(f"{what} must be a positive number of um, got {value!r}")
 
-    # The strip centre carries the vias, so half the width must be on the grid
+    # Half width on grid for the centre vias
     _grid(width, 2 * draw.GRID, "unit width")
     _grid(length, draw.GRID, "unit length")
     _whole(units, "units per resistor", 1)
@@ -142,7 +142,7 @@ def resistor_array(layout, width=1.0, length=6.0, units=4, resistors=None, patte
     def centre(column):
         return snap(column * pitch + width / 2)
 
-    # levels above the top heads and below the bottom heads
+    # track levels beyond the heads
     head_level = {"bottom": snap(bottom_head.center().y), "top": snap(top_head.center().y)}
     outward = {"bottom": -1, "top": 1}
 
@@ -154,11 +154,10 @@ def resistor_array(layout, width=1.0, length=6.0, units=4, resistors=None, patte
         if index > 0:
             painter.rect("Metal1.drawing", box(x - across / 2, head_level[end], x + across / 2, level(end, index)))
 
-    # Series joins run on Metal2 tracks, one level per resistor, and the
-    # order of the levels is reversed at the bottom. With two resistors
-    # starting at opposite ends, both then carry the same Metal1 stub length.
-    # Joins between neighbours take a track too, because a Via1 cut weighs
-    # about 9 Ohm and every join must carry the same two.
+    # Series joins on Metal2, one track level per resistor. The levels run in
+    # reverse order at the bottom, so two resistors that start at opposite
+    # ends carry the same stub length. Joins between neighbours take a track
+    # too, because each Via1 cut is about 9 ohm and every join must hold two.
     links, terminals = _links(pattern, dummies)
     count = len(dict.fromkeys(pattern))
     used = {}
@@ -208,8 +207,7 @@ def resistor_array(layout, width=1.0, length=6.0, units=4, resistors=None, patte
             else:
                 painter.rect("Metal1.drawing", box(bar.left, bar.bottom, metal.right, bar.top))
     elif groups:
-        # Without a ring, a Metal1 strap beside each outer dummy joins its top
-        # and bottom bars and drops to a Metal2 rail below the terminals.
+        # no ring: dummy straps to a Metal2 rail
         y = level("bottom", max(used["bottom"], 1) + 1)
         sides = ((0, bottom_head.left - PAD), ((strips - 1) * pitch, bottom_head.right))
         centres = []
