@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,12 +12,16 @@ from cupel import rfcheck
 
 FLATNESS = 0.02
 # A dead detector shifts by nothing, and 2 % of nothing is below the solver's
-# noise, so the flatness bound never drops under 1 uV. Such a run then prints
-# its zero shift and fails its row, rather than failing as unsettled.
+# noise, so the flatness bound never drops under 1 uV. Such a run passes the
+# flatness check and then fails on the ratio floor, because a ratio needs
+# both of its shifts at 0.01 mV or more.
 FLATNESS_FLOOR_V = 1e-6
 RATIO_FLOOR_V = 1e-5
 MIN_SAMPLES = 100
 COLUMNS = ("time", "vout", "i(vdd)", "i(vref)")
+DECK_FILE = "run.sp"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?(?:meg|[fpnumkgt])?", re.I)
 
 
 class PostError(RuntimeError):
@@ -34,6 +39,13 @@ class Ratio:
     figure: str
     numerator: str
     denominator: str
+
+
+@dataclass
+class Window:
+    start: float
+    stop: float
+    step: float  # the largest step of the run
 
 
 @dataclass
@@ -60,9 +72,137 @@ BENCHES = {
 }
 
 
+# Deck
+
+def _value(text):
+    """A number with an optional SPICE scale suffix, or None."""
+    if not NUMBER.fullmatch(text):
+        return None
+    suffix = re.search(r"(meg|[fpnumkgt])$", text, re.I)
+    number = text[: suffix.start()] if suffix else text
+    return float(number) * (SCALE[suffix.group(1).lower()] if suffix else 1.0)
+
+
+def evaluate(expression, variables):
+    """Value of a numeric let expression (numbers, earlier variables, + - * / and parentheses)."""
+    tokens = re.findall(NUMBER.pattern + r"|[A-Za-z_]\w*|[-+*/()]|\S", expression, re.I)
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else ""
+
+    def take():
+        nonlocal position
+        token = peek()
+        position += 1
+        return token
+
+    def atom():
+        token = take()
+        if token == "(":
+            value = total()
+            if take() != ")":
+                raise ValueError("unbalanced parenthesis")
+            return value
+        if token in ("-", "+"):
+            return -atom() if token == "-" else atom()
+        if token.lower() in variables and variables[token.lower()] is not None:
+            return variables[token.lower()]
+        value = _value(token)
+        if value is None:
+            raise ValueError(f"'{token}'")
+        return value
+
+    def product():
+        value = atom()
+        while peek() in ("*", "/"):
+            value = value * atom() if take() == "*" else value / atom()
+        return value
+
+    def total():
+        value = product()
+        while peek() in ("+", "-"):
+            value = value + product() if take() == "+" else value - product()
+        return value
+
+    value = total()
+    if position != len(tokens) or not math.isfinite(value):
+        raise ValueError("trailing text")
+    return value
+
+
+def deck_windows(path):
+    """The window, as {file: Window}, that each wrdata of the deck's control block writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"deck {path} not found, so the window of each waveform is unknown")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"deck {path} cannot be read ({error})") from None
+
+    variables, windows, current, inside = {}, {}, None, False
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        command = words[0].lower()
+        if command == ".control":
+            inside = True
+        elif command == ".endc":
+            inside = False
+        elif not inside:
+            continue
+        elif command == "let" and "=" in line:
+            name, expression = line.split(None, 1)[1].split("=", 1)
+            try:
+                variables[name.strip().lower()] = evaluate(expression, variables)
+            except (ValueError, ZeroDivisionError):
+                variables[name.strip().lower()] = None
+        elif command == "tran":
+            current = _tran(words[1:], variables, f"{path.name} line {number}")
+        elif command == "wrdata":
+            if len(words) < 2:
+                raise PostError(f"{path.name} line {number}: wrdata without a file")
+            if current is None:
+                raise PostError(f"{path.name} line {number}: wrdata {words[1]} before any tran")
+            if words[1] in windows:
+                raise PostError(f"{path.name} line {number}: {words[1]} is written twice")
+            windows[words[1]] = current
+    return windows
+
+
+def _tran(words, variables, where):
+    values = []
+    for word in words:
+        if word.lower() == "uic":
+            continue
+        if word.startswith("$&"):
+            value = variables.get(word[2:].lower())
+            if value is None:
+                raise PostError(f"{where}: tran uses {word}, which no numeric let before it sets")
+        else:
+            value = _value(word)
+            if value is None:
+                raise PostError(f"{where}: unparsed tran value '{word}'")
+        values.append(value)
+    if not 2 <= len(values) <= 4:
+        raise PostError(f"{where}: tran has {len(values)} values, expected step, stop, start and largest step")
+    step, stop = values[0], values[1]
+    start = values[2] if len(values) > 2 else 0.0
+    if not (step > 0 and 0 <= start < stop):
+        raise PostError(f"{where}: tran window from {start} s to {stop} s with a step of {step} s")
+
+    # ngspice's own largest step when the deck gives none
+    largest = values[3] if len(values) > 3 else min(step, (stop - start) / 50)
+    if largest <= 0:
+        raise PostError(f"{where}: tran has a largest step of {largest} s")
+    return Window(start, stop, largest)
+
+
 # Waveforms
 
-def read_waveform(path):
+def read_waveform(path, window):
     """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as {name: [values]}."""
     path = Path(path)
     if not path.is_file():
@@ -93,7 +233,18 @@ def read_waveform(path):
         raise PostError(f"{path.name}: {len(times)} samples in the window, at least {MIN_SAMPLES} needed")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise PostError(f"{path.name}: time does not increase")
+    check_span(path.name, times, window)
     return columns
+
+
+def check_span(name, times, window):
+    """Fail unless the samples span the deck's window, within one time step at each end."""
+    slack = window.step * (1 + 1e-9)
+    for end, time, asked in (("starts", times[0], window.start), ("ends", times[-1], window.stop)):
+        if abs(time - asked) > slack:
+            raise PostError(f"{name}: {end} at {time * 1e9:.6g} ns, but its deck asks for a window from "
+                            f"{window.start * 1e9:.6g} ns to {window.stop * 1e9:.6g} ns "
+                            f"(within one step, {window.step * 1e12:.4g} ps)")
 
 
 def _integral(times, values, start, stop):
@@ -130,14 +281,20 @@ def check_flat(name, first, second, reference, what):
 
 # Figures
 
-def shifts(folder, bench):
+def load(folder, windows, name):
+    if name not in windows:
+        raise PostError(f"the deck writes no {name}, so its window is unknown")
+    return read_waveform(folder / name, windows[name])
+
+
+def shifts(folder, windows, bench):
     """DC shift of each run of the bench against its zero-input run, in V."""
-    zero = read_waveform(folder / bench.zero)
+    zero = load(folder, windows, bench.zero)
     zero_mean, zero_first, zero_second = window_means(zero["time"], zero["vout"])
 
     values = {}
     for item in bench.shifts:
-        wave = read_waveform(folder / item.file)
+        wave = load(folder, windows, item.file)
         mean, first, second = window_means(wave["time"], wave["vout"])
         values[item.figure] = mean - zero_mean
         check_flat(item.file, first, second, values[item.figure], f"the shift {values[item.figure] * 1e3:.4g} mV")
@@ -158,11 +315,11 @@ def ratios(bench, values):
     return result
 
 
-def supply_current(folder, bench):
+def supply_current(folder, windows, bench):
     """-(mean I(VDD) + mean I(VREF)) of each run in A, and the larger of them."""
     currents = []
     for name in bench.supply:
-        wave = read_waveform(folder / name)
+        wave = load(folder, windows, name)
         drawn = [-(vdd + vref) for vdd, vref in zip(wave["i(vdd)"], wave["i(vref)"])]
         mean, first, second = window_means(wave["time"], drawn)
         if mean <= 0:
@@ -173,18 +330,19 @@ def supply_current(folder, bench):
     return max(currents)
 
 
-def figures(bench_name, folder):
+def figures(bench_name, folder, deck=None):
     if bench_name not in BENCHES:
         raise PostError(f"unknown bench '{bench_name}', expected one of {', '.join(BENCHES)}")
     bench = BENCHES[bench_name]
     folder = Path(folder)
+    windows = deck_windows(deck or folder / DECK_FILE)
     result = {}
     if bench.shifts:
-        values = shifts(folder, bench)
+        values = shifts(folder, windows, bench)
         result.update({name: value * 1e3 for name, value in values.items()})
         result.update(ratios(bench, values))
     if bench.supply:
-        result["idd_ua"] = supply_current(folder, bench) * 1e6
+        result["idd_ua"] = supply_current(folder, windows, bench) * 1e6
     return result
 
 
@@ -196,6 +354,9 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", help="run folder with the waveforms (default $SIGNOFF_DIR)")
     parser.add_argument("--netlist", help=f"netlist of the run (default {rfcheck.CELLS_FILE} in the run folder)")
+    parser.add_argument("--deck", help=f"deck of the run, which sets each waveform's window (default {DECK_FILE} "
+                                       "in the run folder)")
+    parser.add_argument("--sizes", type=Path, default=rfcheck.SIZES_FILE, help="sizes file with the [quad] table")
     options = parser.parse_args(argv)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")
@@ -205,8 +366,8 @@ def main(argv=None):
     netlist = Path(options.netlist) if options.netlist else Path(folder) / rfcheck.CELLS_FILE
 
     try:
-        devices = rfcheck.check_file(netlist)
-        result = figures(options.bench, folder)
+        devices = rfcheck.check_file(netlist, quad=rfcheck.read_quad(options.sizes))
+        result = figures(options.bench, folder, options.deck)
     except rfcheck.RfcheckError as error:
         print(f"post: rfmode rule failed: {error}", file=sys.stderr)
         return 1

@@ -1,16 +1,23 @@
 """RF model rule: the squarer's quad devices must run with the kit's rfmode=1 card."""
 
 import argparse
+import math
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 CELL = "squarer"
-RF_NETS = ("GP", "GN", "GR")
-MODEL = "sg13_lv_nmos"
+QUAD_ON_NET = {"GP": 1, "GN": 1, "GR": 2}
+RF_NETS = tuple(QUAD_ON_NET)
 CELLS_FILE = "cells.spice"
+SIZES_FILE = Path(__file__).resolve().parents[1] / "cells" / "squarer" / "sizes.toml"
+# Layout widths sit on the 5 nm grid, so 1 nm only absorbs rounding in the netlist
+WIDTH_TOLERANCE_UM = 0.001
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.I)
 
 
 class RfcheckError(RuntimeError):
@@ -27,8 +34,46 @@ class Subcircuit:
 @dataclass
 class Device:
     path: str
+    name: str
+    model: str
     gate: str
-    rfmode: str
+    nets: int
+    parameters: dict
+    line: int
+
+    @property
+    def rfmode(self):
+        return self.parameters.get("rfmode", "")
+
+
+@dataclass
+class Quad:
+    names: list
+    model: str
+    w_um: float
+
+
+# Quad sizes
+
+def read_quad(path=SIZES_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise RfcheckError(f"sizes file {path} not found")
+    try:
+        quad = tomllib.loads(path.read_text()).get("quad")
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise RfcheckError(f"sizes file {path} cannot be read ({error})") from None
+    if not isinstance(quad, dict):
+        raise RfcheckError(f"{path} has no [quad] table")
+    names, model, width = quad.get("names"), quad.get("device"), quad.get("w_um")
+    if not isinstance(names, list) or len(names) != sum(QUAD_ON_NET.values()) or not all(
+            isinstance(name, str) and name for name in names) or len(set(names)) != len(names):
+        raise RfcheckError(f"{path}: [quad] names must be {sum(QUAD_ON_NET.values())} distinct names, not {names!r}")
+    if not isinstance(model, str) or not model:
+        raise RfcheckError(f"{path}: [quad] has no device")
+    if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0:
+        raise RfcheckError(f"{path}: [quad] w_um is {width!r}, not a positive width")
+    return Quad(names, model, float(width))
 
 
 # Netlist reading
@@ -95,12 +140,11 @@ def _instance(words, source, number):
     return nodes[:-1], nodes[-1], parameters
 
 
-def devices_on_nets(subcircuits, cell=CELL, nets=RF_NETS, source="netlist"):
-    """Every MODEL device inside cell, flattened, whose gate is on one of the cell's nets."""
+def leaf_devices(subcircuits, cell=CELL, source="netlist"):
+    """Every X or M card inside cell that is not an instance of a subcircuit, flattened."""
     top = subcircuits.get(cell.lower())
     if top is None:
         raise RfcheckError(f"{source} has no subcircuit {cell}")
-    wanted = {net.upper() for net in nets}
     found = []
 
     def walk(subcircuit, mapping, prefix, depth):
@@ -119,46 +163,97 @@ def devices_on_nets(subcircuits, cell=CELL, nets=RF_NETS, source="netlist"):
                                        f"subcircuit {child.name} has {len(child.pins)} pins")
                 walk(child, dict(zip(child.pins, outer)), f"{prefix}{words[0].upper()}.", depth + 1)
                 continue
-            if model.lower() != MODEL:
-                continue
-            if len(nodes) != 4:
-                raise RfcheckError(f"{source} line {number}: {MODEL} {words[0]} has {len(nodes)} nets, expected 4")
-            if outer[1] in wanted:
-                found.append(Device(prefix + words[0].upper(), outer[1], parameters.get("rfmode", "")))
+            gate = outer[1] if len(outer) > 1 else ""
+            found.append(Device(prefix + words[0].upper(), words[0].upper(), model.lower(), gate, len(nodes),
+                                parameters, number))
 
     walk(top, {pin: pin for pin in top.pins}, "", 0)
     return found
 
 
-def _rfmode_value(text):
-    value = text.strip("{}'\" ")
-    try:
-        return float(value)
-    except ValueError:
+def net_name(net):
+    """Net of an extracted node, which sign-off's rc extraction writes as GP__piece and klayout-pex as GP.P0.GatPoly."""
+    return re.split(r"__|\.", net, maxsplit=1)[0]
+
+
+def _number(text):
+    match = NUMBER.fullmatch(text.strip("{}'\" "))
+    if not match:
         return None
+    value = float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    return value if math.isfinite(value) else None
 
 
-def check_text(text, cell=CELL, source="netlist"):
-    """Names of the devices that passed; raises RfcheckError on the first reason to fail."""
-    devices = devices_on_nets(parse_subcircuits(text, source), cell, RF_NETS, source)
-    if not devices:
-        raise RfcheckError(f"{source}: no {MODEL} in {cell} has its gate on {', '.join(RF_NETS)}")
-    lacking = []
+def _rfmode_problem(device, source):
+    if not device.rfmode:
+        return f"{device.path} (gate {device.gate}) has no rfmode"
+    value = _number(device.rfmode)
+    if value is None:
+        raise RfcheckError(f"{source}: {device.path} has an unparsed rfmode '{device.rfmode}'")
+    if value != 1:
+        return f"{device.path} (gate {device.gate}) has rfmode={device.rfmode}"
+    return None
+
+
+def _width_um(device, source):
+    width, multiplier = _number(device.parameters.get("w", "")), _number(device.parameters.get("m", "1"))
+    if width is None or multiplier is None:
+        raise RfcheckError(f"{source} line {device.line}: {device.path} has no width and multiplier that parse "
+                           f"(w={device.parameters.get('w', '')} m={device.parameters.get('m', '1')})")
+    return width * multiplier * 1e6
+
+
+def by_name(devices, quad, source):
+    """Problems of the quad devices found by name, or None when the netlist carries none of the names."""
+    wanted = {name: {name.upper(), "X" + name.upper()} for name in quad.names}
+    named = {name: [device for device in devices if device.name in cards] for name, cards in wanted.items()}
+    if not any(named.values()):
+        return None
+    problems = []
+    for name, found in named.items():
+        if not found:
+            problems.append(f"quad device {name} is missing")
+        elif len(found) > 1:
+            problems.append(f"quad device {name} matches {len(found)} cards ({' '.join(d.path for d in found)})")
+        elif found[0].model != quad.model:
+            problems.append(f"quad device {name} ({found[0].path}) is a {found[0].model}, not a {quad.model}")
+        elif problem := _rfmode_problem(found[0], source):
+            problems.append(problem)
+    return problems
+
+
+def by_net(devices, quad, source):
+    """Problems of the quad devices found by gate net, and the devices found."""
+    on_nets = [device for device in devices if device.model == quad.model and net_name(device.gate) in QUAD_ON_NET]
+    if not on_nets:
+        return [f"no {quad.model} in the cell has its gate on {', '.join(RF_NETS)}"], []
+    problems = [problem for device in on_nets if (problem := _rfmode_problem(device, source))]
+    for net, count in QUAD_ON_NET.items():
+        width = sum(_width_um(device, source) for device in on_nets if net_name(device.gate) == net)
+        expected = count * quad.w_um
+        if abs(width - expected) > WIDTH_TOLERANCE_UM:
+            problems.append(f"{quad.model} gates on {net} add up to {width:.6g} um, the quad has {expected:.6g} um "
+                            f"there ({count} x {quad.w_um:g} um)")
+    return problems, on_nets
+
+
+def check_text(text, cell=CELL, source="netlist", quad=None):
+    """Paths of the devices that passed; raises RfcheckError with every reason to fail."""
+    quad = quad or read_quad()
+    devices = leaf_devices(parse_subcircuits(text, source), cell, source)
     for device in devices:
-        if not device.rfmode:
-            lacking.append(f"{device.path} (gate {device.gate}) has no rfmode")
-            continue
-        value = _rfmode_value(device.rfmode)
-        if value is None:
-            raise RfcheckError(f"{source}: {device.path} has an unparsed rfmode '{device.rfmode}'")
-        if value != 1:
-            lacking.append(f"{device.path} (gate {device.gate}) has rfmode={device.rfmode}")
-    if lacking:
-        raise RfcheckError(f"{source}: " + "; ".join(lacking))
-    return [device.path for device in devices]
+        if device.model == quad.model and device.nets != 4:
+            raise RfcheckError(f"{source} line {device.line}: {quad.model} {device.path} has {device.nets} nets, "
+                               "expected 4")
+    named = by_name(devices, quad, source)
+    problems, on_nets = by_net(devices, quad, source)
+    problems = (named or []) + [problem for problem in problems if problem not in (named or [])]
+    if problems:
+        raise RfcheckError(f"{source}: " + "; ".join(problems))
+    return [device.path for device in on_nets]
 
 
-def check_file(path, cell=CELL):
+def check_file(path, cell=CELL, quad=None):
     path = Path(path)
     if not path.is_file():
         raise RfcheckError(f"netlist {path} not found")
@@ -166,7 +261,7 @@ def check_file(path, cell=CELL):
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise RfcheckError(f"netlist {path} cannot be read ({error})") from None
-    return check_text(text, cell, str(path))
+    return check_text(text, cell, str(path), quad)
 
 
 def default_netlist():
@@ -179,14 +274,16 @@ def default_netlist():
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m cupel.rfcheck",
-        description=f"Fail unless every {MODEL} of the cell with its gate on {', '.join(RF_NETS)} carries rfmode=1.",
+        description="Fail unless the quad devices of the cell, found by name and by gate net, carry rfmode=1 "
+                    "and add up to the quad's gate width on each of " + ", ".join(RF_NETS) + ".",
     )
     parser.add_argument("netlist", nargs="?", help=f"netlist of the run (default $SIGNOFF_DIR/{CELLS_FILE})")
     parser.add_argument("--cell", default=CELL, help=f"subcircuit to check (default {CELL})")
+    parser.add_argument("--sizes", default=SIZES_FILE, type=Path, help="sizes file with the [quad] table")
     options = parser.parse_args(argv)
     try:
         path = Path(options.netlist) if options.netlist else default_netlist()
-        passed = check_file(path, options.cell)
+        passed = check_file(path, options.cell, read_quad(options.sizes))
     except RfcheckError as error:
         print(f"rfcheck: FAIL {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -7,6 +8,7 @@ from cupel import post, variants
 
 CASES = Path(__file__).parent / "cases" / "post"
 VARIANTS = CASES / "variants"
+SIZES = ["--sizes", str(CASES / "rfcheck" / "sizes.toml")]
 
 
 def run_folder(tmp_path, bench, **replaced):
@@ -24,6 +26,33 @@ def run_folder(tmp_path, bench, **replaced):
 
 def printed(capsys):
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def rewrite(path, change):
+    """Apply change to the (time, rest of line) rows of a waveform file."""
+    lines = path.read_text().splitlines()
+    rows = [(float(line.split()[0]), line.split(None, 1)[1]) for line in lines[1:]]
+    path.write_text("\n".join([lines[0]] + [f" {time:.10e}  {rest}" for time, rest in change(rows)]) + "\n")
+
+
+def denser(path, parts):
+    """The same piecewise-linear waveform with parts samples in every interval."""
+    def split(rows):
+        result = []
+        for (t0, rest0), (t1, rest1) in zip(rows, rows[1:]):
+            v0, v1 = [float(word) for word in rest0.split()], [float(word) for word in rest1.split()]
+            for part in range(parts):
+                share = part / parts
+                values = [a + share * (b - a) for a, b in zip(v0, v1)]
+                result.append((t0 + share * (t1 - t0), "  ".join(f"{value:.10e}" for value in values)))
+        return result + rows[-1:]
+    rewrite(path, split)
+
+
+def cut(path, share):
+    """The waveform file cut at a line boundary after the given share of its samples."""
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: 1 + int(share * (len(lines) - 1))]) + "\n")
 
 
 # settled window
@@ -76,7 +105,7 @@ def test_drifting_zero_input_fails(tmp_path):
 
 def test_unsettled_run_prints_no_figure(tmp_path, capsys):
     folder = run_folder(tmp_path, "cw", cw_5g3="shift_charging")
-    assert post.main(["cw", "--dir", str(folder)]) == 1
+    assert post.main(["cw", "--dir", str(folder), *SIZES]) == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert "cw_5g3.txt: not settled" in output.err
@@ -87,6 +116,14 @@ def test_unsettled_run_prints_no_figure(tmp_path, capsys):
 def test_negative_shift_gives_no_ratio(tmp_path):
     with pytest.raises(post.PostError, match="shift_15_mv is -0.5 mV"):
         post.figures("law", run_folder(tmp_path, "law", law_15="shift_negative"))
+
+
+def test_dead_detector_fails_on_the_ratio_floor(tmp_path):
+    folder = run_folder(tmp_path, "cw")
+    for name in ("cw_3g1", "cw_4g2", "cw_5g3"):
+        shutil.copy(folder / "cw_zero.txt", folder / f"{name}.txt")
+    with pytest.raises(post.PostError, match="shift_5g3_mv is 0 mV, below the 0.01 mV that ratio_5g3_3g1 needs"):
+        post.figures("cw", folder)
 
 
 # supply
@@ -102,7 +139,7 @@ def test_supply_takes_the_larger_run_with_zero_input_larger(tmp_path):
 
 def test_supply_just_above_500_is_printed_as_it_is(tmp_path, capsys):
     folder = run_folder(tmp_path, "supply", supply_4g2="supply_4g2_500p2ua")
-    assert post.main(["supply", "--dir", str(folder)]) == 0
+    assert post.main(["supply", "--dir", str(folder), *SIZES]) == 0
     assert float(printed(capsys)["idd_ua"]) == pytest.approx(500.2)
 
 
@@ -115,7 +152,7 @@ def test_supply_with_flipped_sign_fails(tmp_path):
 
 def test_missing_waveform_fails(tmp_path, capsys):
     folder = run_folder(tmp_path, "supply", supply_4g2=None)
-    assert post.main(["supply", "--dir", str(folder)]) == 1
+    assert post.main(["supply", "--dir", str(folder), *SIZES]) == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert "supply_4g2.txt not found" in output.err
@@ -168,12 +205,142 @@ def test_nan_fails(tmp_path):
         post.figures("law", folder)
 
 
+# window of each waveform, from the run's deck
+
+def test_windows_come_from_the_deck():
+    windows = post.deck_windows(CASES / "cw" / "run.sp")
+    assert list(windows) == ["cw_zero.txt", "cw_3g1.txt", "cw_4g2.txt", "cw_5g3.txt"]
+    assert windows["cw_zero.txt"] == post.Window(pytest.approx(80e-9), pytest.approx(100e-9), pytest.approx(0.1e-9))
+    assert windows["cw_5g3.txt"].step == pytest.approx(1 / (20 * 5.3e9))
+
+
+def test_denser_waveform_gives_the_same_figures(tmp_path):
+    folder = run_folder(tmp_path, "cw")
+    denser(folder / "cw_5g3.txt", 20)
+    denser(folder / "cw_zero.txt", 2)
+    result = post.figures("cw", folder)
+    assert result["shift_5g3_mv"] == pytest.approx(1.7, abs=1e-6)
+    assert result["ratio_5g3_3g1"] == pytest.approx(0.85, abs=1e-6)
+
+
+def test_tone_run_cut_to_30_percent_fails(tmp_path):
+    """2,001 samples at 10 ps cut to their first 600, which end at 85.99 ns."""
+    folder = run_folder(tmp_path, "cw")
+    denser(folder / "cw_5g3.txt", 20)
+    cut(folder / "cw_5g3.txt", 0.30)
+    with pytest.raises(post.PostError, match="cw_5g3.txt: ends at 85.99 ns, but its deck asks for a window "
+                                             "from 80 ns to 100 ns"):
+        post.figures("cw", folder)
+
+
+def test_zero_input_cut_to_55_percent_fails(tmp_path):
+    """201 samples at 0.1 ns cut to their first 110, which end at 90.9 ns."""
+    folder = run_folder(tmp_path, "cw")
+    denser(folder / "cw_zero.txt", 2)
+    cut(folder / "cw_zero.txt", 0.55)
+    with pytest.raises(post.PostError, match="cw_zero.txt: ends at 90.9 ns"):
+        post.figures("cw", folder)
+
+
+@pytest.mark.parametrize("end, steps, passes", [
+    ("start", 0.99, True), ("start", 1.01, False), ("start", -1.01, False),
+    ("stop", -0.99, True), ("stop", -1.01, False), ("stop", 1.01, False),
+])
+def test_waveform_ends_within_one_step_of_the_window(tmp_path, end, steps, passes):
+    folder = run_folder(tmp_path, "cw")
+    step = 1 / (20 * 3.1e9)
+
+    def moved(rows):
+        index = 0 if end == "start" else -1
+        rows[index] = (rows[index][0] + steps * step, rows[index][1])
+        return rows
+
+    rewrite(folder / "cw_3g1.txt", moved)
+    if passes:
+        assert post.figures("cw", folder)["shift_3g1_mv"] == pytest.approx(2.0, rel=1e-3)
+    else:
+        with pytest.raises(post.PostError, match="cw_3g1.txt: (starts|ends) at"):
+            post.figures("cw", folder)
+
+
+def test_later_window_is_read_from_the_deck(tmp_path):
+    folder = run_folder(tmp_path, "law")
+    deck = folder / "run.sp"
+    deck.write_text(variants.late_window(deck.read_text()))
+    with pytest.raises(post.PostError, match="law_zero.txt: starts at 80 ns, but its deck asks for a window "
+                                             "from 200 ns to 220 ns"):
+        post.figures("law", folder)
+
+    for name in ("law_zero", "law_15", "law_30"):
+        rewrite(folder / f"{name}.txt", lambda rows: [(time + 120e-9, rest) for time, rest in rows])
+    assert post.figures("law", folder)["ratio"] == pytest.approx(4.0, abs=1e-5)
+
+
+def test_deck_given_on_the_command_line(tmp_path, capsys):
+    folder = run_folder(tmp_path, "supply")
+    deck = tmp_path / "elsewhere.sp"
+    (folder / "run.sp").rename(deck)
+    assert post.main(["supply", "--dir", str(folder), *SIZES]) == 1
+    assert "run.sp not found" in capsys.readouterr().err
+    assert post.main(["supply", "--dir", str(folder), "--deck", str(deck), *SIZES]) == 0
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("wrdata cw_4g2.txt vout i(vdd) i(vref)\n", "", "the deck writes no cw_4g2.txt"),
+    ("let step = 1/(20*3.1e9)\n", "", "tran uses $&step, which no numeric let before it sets"),
+    ("let step = 1/(20*3.1e9)\n", "let step = 1/(20*3.1x9)\n", "tran uses $&step, which no numeric let"),
+    ("tran 0.1n 100n 80n 0.1n", "tran 0.1n 100q 80n 0.1n", "unparsed tran value '100q'"),
+    ("tran 0.1n 100n 80n 0.1n", "tran 0.1n 80n 100n 0.1n", "tran window from"),
+    ("tran 0.1n 100n 80n 0.1n", "tran 0.1n", "tran has 1 values"),
+    ("wrdata cw_4g2.txt", "wrdata cw_3g1.txt", "cw_3g1.txt is written twice"),
+    ("set wr_vecnames\n", "set wr_vecnames\nwrdata early.txt vout\n", "wrdata early.txt before any tran"),
+    (".control\n", "", "the deck writes no cw_zero.txt"),
+])
+def test_garbled_deck_fails(tmp_path, old, new, words):
+    folder = run_folder(tmp_path, "cw")
+    deck = folder / "run.sp"
+    assert old in deck.read_text()
+    deck.write_text(deck.read_text().replace(old, new, 1))
+    with pytest.raises(post.PostError, match=re.escape(words)):
+        post.figures("cw", folder)
+
+
+@pytest.mark.parametrize("tran, largest", [
+    ("tran 0.1n 100n 80n 0.1n", 0.1e-9), ("tran 0.1n 100n 80n", 0.1e-9), ("tran 1n 100n 80n", 0.4e-9),
+    ("tran 1n 100n 80n 0.2n uic", 0.2e-9), ("tran 1n 10n", 0.2e-9),
+])
+def test_largest_step_of_a_tran(tmp_path, tran, largest):
+    deck = tmp_path / "run.sp"
+    deck.write_text(f"* deck\n.control\n{tran}\nwrdata a.txt vout\n.endc\n.end\n")
+    assert post.deck_windows(deck)["a.txt"].step == pytest.approx(largest)
+
+
+def test_missing_deck_fails(tmp_path):
+    folder = run_folder(tmp_path, "law")
+    (folder / "run.sp").unlink()
+    with pytest.raises(post.PostError, match="run.sp not found"):
+        post.figures("law", folder)
+
+
+@pytest.mark.parametrize("expression, value", [
+    ("1/(20*3.1e9)", 1 / 62e9), ("80n", 80e-9), ("-2*(1+.5)", -3.0), ("step*2", 2e-12), ("1meg/4", 2.5e5),
+])
+def test_let_expressions(expression, value):
+    assert post.evaluate(expression, {"step": 1e-12}) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("expression", ["v(outp) - v(outn)", "1/(2", "2 3", "1/0*0+foo", ""])
+def test_let_expressions_that_are_not_numbers(expression):
+    with pytest.raises((ValueError, ZeroDivisionError)):
+        post.evaluate(expression, {})
+
+
 # rfmode rule first
 
 def test_post_fails_on_a_netlist_without_rfmode(tmp_path, capsys):
     folder = run_folder(tmp_path, "cw")
     shutil.copy(CASES / "rfcheck" / "no_rfmode.spice", folder / "cells.spice")
-    assert post.main(["cw", "--dir", str(folder)]) == 1
+    assert post.main(["cw", "--dir", str(folder), *SIZES]) == 1
     output = capsys.readouterr()
     assert output.out == ""
     assert "XM3 (gate GR) has no rfmode" in output.err
@@ -182,13 +349,13 @@ def test_post_fails_on_a_netlist_without_rfmode(tmp_path, capsys):
 def test_post_fails_without_a_netlist(tmp_path, capsys):
     folder = run_folder(tmp_path, "law")
     (folder / "cells.spice").unlink()
-    assert post.main(["law", "--dir", str(folder)]) == 1
+    assert post.main(["law", "--dir", str(folder), *SIZES]) == 1
     assert capsys.readouterr().out == ""
 
 
 def test_post_prints_figures_of_a_clean_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(run_folder(tmp_path, "cw")))
-    assert post.main(["cw"]) == 0
+    assert post.main(["cw", *SIZES]) == 0
     figures = printed(capsys)
     assert list(figures) == ["shift_3g1_mv", "shift_4g2_mv", "shift_5g3_mv", "ratio_5g3_3g1"]
     assert float(figures["ratio_5g3_3g1"]) == pytest.approx(0.85)
