@@ -45,9 +45,11 @@ the supply figure adds the two rails.
 Every tone and amplitude runs from its own operating point. The ``.control``
 block of each deck sets the parameters ``vp`` and ``freq`` with
 ``alterparam``, calls ``reset`` and starts a new transient, so no run inherits
-charge on the coupling capacitors from the one before. Each run saves only the
-window from 80 ns to 100 ns and writes it with ``wrdata`` into the folder
-ngspice runs in, which sign-off makes the run folder (columns ``time``, ``vout`` = V(OUTP) - V(OUTN), ``i(vdd)`` and ``i(vref)``).
+charge on the coupling capacitors from the one before. Each run saves only its
+window, which the start and stop times of its ``tran`` line set, and writes it
+with ``wrdata`` into the folder ngspice runs in. Sign-off makes that folder
+the run folder. The columns are ``time``, ``vout`` (V(OUTP) - V(OUTN)),
+``i(vdd)`` and ``i(vref)``.
 
 .. list-table:: Runs of each testbench
    :header-rows: 1
@@ -127,64 +129,29 @@ Post-processing
 Each bench entry in ``signoff/squarer.toml`` has a post script, for example
 ``python3 -m cupel.post cw``. Sign-off starts it in the project root after
 each run, with ``SIGNOFF_DIR`` pointing at the run folder. The script prints
-the figures as ``name = value`` on its standard output and nothing else. When
-any check fails it prints a message on standard error, prints no figure and
-exits with 1, and sign-off reports the rows of that bench as not measured at
-that corner.
+the figures as ``name = value`` on its standard output. A run that fails any
+of its checks prints a message on standard error and no figure, and sign-off
+then reports the rows of that bench as not measured at that corner.
 
-The script works in this order:
-
-1. The RF model rule (``cupel.rfcheck``) reads ``cells.spice``, the cell
-   netlist that sign-off wrote into the run folder. Every ``sg13_lv_nmos`` in
-   the squarer, at any depth of hierarchy, whose gate is on GP, GN or GR must
-   carry ``rfmode=1``. A device without it, with any other value or with a
-   value that is not a number fails the run, and so does a netlist with no
-   such device, no ``squarer`` subcircuit or an unterminated subcircuit. The
-   quasi-static card misses the gate input impedance that the kit's RF card
-   gives, which moves the shift by 10 % or more at L = 1 um (see Channel
-   delay and the square-law shift). In the squarer at tt the quasi-static
-   card reads 14 to 16 % low (Second simulations of the squarer's shift).
-2. Each waveform file is read. A missing file, a header other than ``time
-   vout i(vdd) i(vref)``, a row with the wrong number of values, a value that
-   is not a finite number, time that does not increase, or fewer than 100
-   samples fails the run.
-3. Means are taken over the window by trapezoidal integration, so the uneven
-   steps that ngspice may take are weighted by their length.
-4. Flatness is checked on each tone run. The means of the two halves of the
-   window may differ by at most 2 % of that run's shift. The zero-input run
-   is held to 2 % of the smallest shift of its testbench, and a supply run to
-   2 % of its own current. The bound never falls below 1 uV, so a dead
-   detector prints a shift near zero and fails its row instead of failing as
-   unsettled.
-5. A ratio is formed only when both of its shifts are at least 0.01 mV.
-   Otherwise the run fails, because a ratio of two shifts near zero or of
-   either sign means nothing.
-6. A supply run whose mean drawn current is zero or negative fails, since that
-   is a reversed sign and not a small current.
-
-The limits themselves are judged by sign-off against the specification's
-rows. The script does not round or clip a figure, so 500.2 uA is printed as
-500.2.
-
-The tests in ``tests/test_post.py`` and ``tests/test_rfcheck.py`` run the
-script on synthetic run folders in ``tests/cases/post/``. They cover a drift
-of 1.9 % (passes) and 2.1 % (fails) of the shift, a waveform that is still
-charging toward its final value, a drifting zero-input run, a negative shift
-under a ratio, the supply figure with the larger current in either run, a
-current of 500.2 uA, a sign-flipped supply, missing, truncated and unparsed
-files, and netlists with one quad device lacking ``rfmode``, with
-``rfmode=0``, with an unparsed value and cut off before ``.ends``.
+Before it reads a waveform, the script checks that the quad runs on the kit's
+RF card (``rfmode=1`` on M1 to M4) in ``cells.spice``, the cell netlist that
+sign-off writes into the run folder. The quasi-static card misses the gate
+input impedance, which moves the shift by 10 % or more at L = 1 um (see
+Channel delay and the square-law shift), and in the squarer at tt it reads
+14 to 16 % low (Second simulations of the squarer's shift). The window of
+each waveform is taken from the run's own deck, so the benches can move their
+window without a change to the script. The limits are judged by sign-off
+against the specification's rows, and the script does not round or clip a
+figure.
 
 
 Netlisting
 ----------
 
 Each bench is netlisted with xschem as a top level (``set top_is_subckt 0``)
-into ``build/benches/NAME.spice``. The squarer's symbol is found through
-``XSCHEM_USER_LIBRARY_PATH``, which points at ``cells/``. The make rule checks
-that the deck has a title line (xschem's ``** sch_path:`` line), that it
-instantiates ``squarer`` by name and that it ends with ``.end``. xschem also
-writes the squarer's subcircuit from its schematic into the deck, and
+into ``build/benches/NAME.spice`` by ``make benches``. The squarer's symbol is
+found through ``XSCHEM_USER_LIBRARY_PATH``, which points at ``cells/``. xschem
+also writes the squarer's subcircuit from its schematic into the deck, and
 sign-off drops that copy and supplies the cell from the configuration.
 
 
@@ -235,7 +202,11 @@ schematic netlist ``build/netlist/squarer.spice`` of the sizes in Squarer
 sizing (quad W = 120 um in 60 fingers, L = 1 um, RL = 4.0 kohm, CC = 1.5 pF,
 tail 1:8, RV = 18 kohm). The squarer has no layout yet, so sign-off holds every
 row on the schematic (items ``ROW/schematic``) and reports the rows themselves
-as open. Every run's post log shows ``rfmode=1 on XM1 XM2 XM3 XM4``.
+as open. Every run's post log shows ``rfmode=1 on XM1 XM2 XM3 XM4``. A later
+``signoff run signoff/squarer.toml -v -j 2``, made after the post began to
+read each window from the run's deck and to check the quad by name and by gate
+width, printed the same figures at all six corners and ended with
+``SIGNOFF OPEN``, with only the pending rows open.
 
 .. list-table:: Figures on the schematic, 30 mV unless stated
    :header-rows: 1
@@ -347,7 +318,8 @@ the slowest output.
 Not run
 -------
 
-No extracted netlist was simulated, because the squarer has no layout yet.
-The testbenches have only the short form that sign-off runs, and no longer
-form for make targets. Mismatch was not simulated in these testbenches. The
-planted faults were not run through them.
+No extracted netlist was simulated, because the squarer has no layout yet, so
+the RF card rule has been run on extracted netlists only in the form of
+synthetic cases. The testbenches have only the short form that sign-off runs,
+and no longer form for make targets. Mismatch was not simulated in these
+testbenches. The planted faults were not run through them.
