@@ -42,11 +42,10 @@ build/gds/%.gds: cells/%/layout.py $(wildcard cupel/*.py)
 klvs: layouts netlists
 	$(PYTHON) -m cupel.klvs --run-dir build/klvs $(foreach c,$(CELLS),--cell $(c) --layout build/gds/$(c).gds --netlist build/netlist/$(c).cdl)
 
-# Guard ring and row-end dummies of the matched groups declared in the schematics
-RULECHECK_CELLS := pair_id_test pair_cc_test quad_test mirror_test resarray_test caparray_test
-
+# Guard ring and row-end dummies of the matched groups, in every cell whose
+# schematic declares one (a cell without a layout needs its signoff/pending row)
 rulecheck: klvs
-	$(PYTHON) -m cupel.rulecheck $(RULECHECK_CELLS)
+	$(PYTHON) -m cupel.rulecheck --all
 
 signoff: layouts netlists klvs $(BENCH_DECKS)
 	signoff run signoff/primitives.toml

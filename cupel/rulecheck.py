@@ -160,6 +160,44 @@ def read_netlist(path):
     return parse_declarations(text, path.name), parse_devices(text)
 
 
+def ring_kind(group, devices):
+    """The tap ring a group needs, as (ring kind, what needs it): n-well for pmos, substrate for the rest.
+
+    devices are the netlist devices as {name without prefix: NetlistDevice}. A group of mos devices
+    takes its ring from the models of its devices, and may not mix nmos and pmos.
+    """
+    models = {}
+    for name in group.devices:
+        device = devices.get(name.upper())
+        if device is None:
+            raise RulecheckError(f"group {group.name}: device {name} is not in the schematic netlist")
+        models[name] = device.model
+    if group.kind == "mos":
+        polarity = {}
+        for name, model in models.items():
+            if "pmos" in model:
+                polarity[name] = "pmos"
+            elif "nmos" in model:
+                polarity[name] = "nmos"
+            else:
+                raise RulecheckError(f"group {group.name}: device {name} has the model '{model}', "
+                                     "which names neither nmos nor pmos")
+        if len(set(polarity.values())) > 1:
+            first = next(name for name in polarity if polarity[name] == "nmos")
+            second = next(name for name in polarity if polarity[name] == "pmos")
+            raise RulecheckError(f"group {group.name} mixes nmos and pmos devices ({first} is {models[first]}, "
+                                 f"{second} is {models[second]})")
+        wanted = "n-well" if set(polarity.values()) == {"pmos"} else "substrate"
+    else:
+        model = {"rppd": "rppd", "cmim": "cap_cmim"}[group.kind]
+        for name, found in models.items():
+            if found != model:
+                raise RulecheckError(f"group {group.name}: device {name} is a {found or 'device without a model'}, "
+                                     f"not a {group.kind} device")
+        wanted = "substrate"
+    return wanted, f"{'/'.join(sorted(set(models.values())))} devices"
+
+
 # Device location through the lvsdb
 
 @dataclass
@@ -370,8 +408,12 @@ def _closed_around(region, inside):
     return sorted(loops, key=lambda item: item[0])
 
 
-def check_ring(geometry, inside, max_gap=MAX_CONTACT_GAP):
-    """Problems of the ring around the region inside, and the kind of ring found."""
+def check_ring(geometry, inside, max_gap=MAX_CONTACT_GAP, wanted=None, needs="the group"):
+    """Problems of the ring around the region inside, and the kind of ring found.
+
+    The innermost closed ring is judged. With wanted ('substrate' or 'n-well') it must be of that kind,
+    and needs says whose devices need it, for the message.
+    """
     taps = {
         "substrate": ((geometry["activ"] & geometry["psd"]) - geometry["nwell"]) - geometry["poly"],
         "n-well": ((geometry["activ"] & geometry["nwell"]) - geometry["psd"]) - geometry["poly"],
@@ -393,6 +435,11 @@ def check_ring(geometry, inside, max_gap=MAX_CONTACT_GAP):
         return [f"R1 no closed ring of tap Activ and Metal1 around the group ({reason})"], None
 
     _, kind, polygon = min(loops, key=lambda item: item[0])
+    if wanted is not None and kind != wanted:
+        closes = any(item[1] == wanted for item in loops)
+        further = f" ({_article(wanted)} {wanted} ring closes further out)" if closes else ""
+        return [f"R1 the innermost ring around the group is {_article(kind)} {kind} ring, where {needs} "
+                f"need {_article(wanted)} {wanted} ring{further}"], kind
     band = db.Region(polygon)
     contacts = geometry["contact"] & band
     half = int(round(max_gap / 2 / geometry.dbu))
@@ -400,6 +447,10 @@ def check_ring(geometry, inside, max_gap=MAX_CONTACT_GAP):
     problems = [f"R2 {kind} ring runs over {max_gap:g} um without a contact at {geometry.where(piece.bbox())}"
                 for piece in bare.each()]
     return problems, kind
+
+
+def _article(kind):
+    return {"n-well": "an", "substrate": "a"}[kind]
 
 
 # Rules 3 to 5: dummies
@@ -417,27 +468,59 @@ def _row_axis(island, gates):
     return 0 if along[0] > along[1] else 1
 
 
+def _gate_size(gate, axis):
+    return f"L {gate.extent(axis):.2f} x W {gate.extent(1 - axis):.2f} um"
+
+
 def check_mos(geometry, gates, group):
-    problems = []
-    rows = 0
+    """R3: beyond the group's outermost gate at each end of every diffusion row, the next gate is a free
+    gate of the group's L and finger width at the row's pitch."""
+    rows = []
     for island in geometry["activ"].each():
         area = db.Region(island)
         inside = [gate for gate in gates if not (db.Region(gate.polygon) & area).is_empty()]
         ours = [gate for gate in inside if gate.group == group.name]
-        if not ours:
-            continue
-        rows += 1
-        axis = _row_axis(island, ours)
-        first = min(ours, key=lambda gate: gate.center(axis))
-        last = max(ours, key=lambda gate: gate.center(axis))
-        before = [gate for gate in inside if not gate.group and gate.center(axis) < first.center(axis)]
-        after = [gate for gate in inside if not gate.group and gate.center(axis) > last.center(axis)]
+        if ours:
+            axis = _row_axis(island, ours)
+            rows.append((island, axis, sorted(inside, key=lambda gate: gate.center(axis)), ours))
+
+    # The pitch an end gate sees on its inner side; a row with one group gate takes those of the other rows
+    def inner_pitch(members, index, step, axis):
+        return abs(members[index + step].center(axis) - members[index].center(axis))
+
+    pitches = {}
+    for row, (_, axis, members, ours) in enumerate(rows):
+        indices = [index for index, gate in enumerate(members) if gate in ours]
+        if len(indices) > 1:
+            pitches[row] = (inner_pitch(members, indices[0], 1, axis), inner_pitch(members, indices[-1], -1, axis))
+    shared = sorted({round(pitch, 3) for pair in pitches.values() for pitch in pair})
+
+    problems = []
+    for row, (island, axis, members, ours) in enumerate(rows):
+        indices = [index for index, gate in enumerate(members) if gate in ours]
         where = geometry.where(island.bbox())
-        if not before:
-            problems.append(f"R3 no dummy gate {SIDES[axis][0]} {first.device} in the diffusion row {where}")
-        if not after:
-            problems.append(f"R3 no dummy gate {SIDES[axis][1]} {last.device} in the diffusion row {where}")
-    return problems, _plural(rows, "row")
+        ends = ((SIDES[axis][0], indices[0], members[:indices[0]][::-1], 0),
+                (SIDES[axis][1], indices[-1], members[indices[-1] + 1:], 1))
+        for side, index, beyond, end in ends:
+            gate = members[index]
+            if not any(not item.group for item in beyond):
+                problems.append(f"R3 no dummy gate {side} {gate.device} in the diffusion row {where}")
+                continue
+            nearest = beyond[0]
+            distance = abs(nearest.center(axis) - gate.center(axis))
+            allowed = [pitches[row][end]] if row in pitches else shared
+            if nearest.group:
+                problems.append(f"R3 the gate {side} {gate.device} in the diffusion row {where} "
+                                f"belongs to group {nearest.group}")
+            elif (abs(nearest.extent(axis) - gate.extent(axis)) > TOLERANCE
+                  or abs(nearest.extent(1 - axis) - gate.extent(1 - axis)) > TOLERANCE):
+                problems.append(f"R3 the gate {side} {gate.device} in the diffusion row {where} is "
+                                f"{_gate_size(nearest, axis)}, the group's {_gate_size(gate, axis)}")
+            elif allowed and all(abs(distance - pitch) > TOLERANCE for pitch in allowed):
+                pitch = " or ".join(f"{pitch:.2f}" for pitch in allowed)
+                problems.append(f"R3 the nearest gate {side} {gate.device} in the diffusion row {where} is "
+                                f"{distance:.2f} um from it centre to centre, off the row's pitch of {pitch} um")
+    return problems, _plural(len(rows), "row")
 
 
 def _clusters(items, axis):
@@ -549,6 +632,7 @@ class Result:
     problems: list = field(default_factory=list)
     error: str = ""
     summary: str = ""
+    not_judged: str = ""
 
     @property
     def passed(self):
@@ -557,6 +641,8 @@ class Result:
     def line(self):
         if self.error:
             return f"rulecheck {self.cell}: ERROR, {self.error}"
+        if self.not_judged:
+            return f"rulecheck {self.cell}: not judged, {self.not_judged}"
         if self.problems:
             return f"rulecheck {self.cell} {self.group}: FAIL, " + ", ".join(self.problems)
         return f"rulecheck {self.cell} {self.group}: pass, {self.summary}"
@@ -571,6 +657,7 @@ def check_cell(cell, layout, netlist, lvsdb):
         groups, devices = read_netlist(netlist)
         geometry = Geometry(layout, cell)
         units = locate(lvsdb, cell, groups, devices, geometry.dbu)
+        rings = {group.name: ring_kind(group, devices[0]) for group in groups}
         features = {kind: geometry.features(kind) for kind in {group.kind for group in groups}}
         claimed = {}
         for group in groups:
@@ -587,7 +674,8 @@ def check_cell(cell, layout, netlist, lvsdb):
                 inside += unit.region
         for item in claimed[group.name]:
             inside.insert(item.polygon)
-        problems, ring = check_ring(geometry, inside.merged())
+        wanted, needs = rings[group.name]
+        problems, ring = check_ring(geometry, inside.merged(), wanted=wanted, needs=needs)
 
         check = {"mos": check_mos, "rppd": check_rppd, "cmim": check_cmim}[group.kind]
         found, lines = check(geometry, features[group.kind], group)
@@ -600,6 +688,78 @@ def check_cell(cell, layout, netlist, lvsdb):
     return results
 
 
+# Cells without a layout
+
+PENDING = "signoff/pending"
+PENDING_KEY = re.compile(r"[^:\s]+:[^:\s]+(:\S+)?$")
+
+
+def layout_row(cell):
+    """The key of the pending row that stands for a cell's missing layout."""
+    return f"unbuilt:cell:{cell}_layout"
+
+
+def read_pending(path):
+    """Rows of the pending list as {key: reason}, read as signoff reads them, with every key checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise RulecheckError(f"no pending list at {path}")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise RulecheckError(f"unreadable pending list {path} ({error.__class__.__name__})") from None
+    rows = {}
+    for number, line in enumerate(text.split("\n"), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split(None, 1)
+        key, reason = words[0], (words[1] if len(words) > 1 else "").strip(" \t\r|#")
+        if not PENDING_KEY.match(key):
+            raise RulecheckError(f"{path} line {number}: '{key}' is not a key NAME:CHECK or NAME:CHECK:ITEM")
+        if key in rows:
+            raise RulecheckError(f"{path} line {number}: the row {key} is listed twice")
+        rows[key] = reason
+    return rows
+
+
+def unbuilt(cell, layout, netlist, pending):
+    """The result of a cell whose layout is missing: not judged when the pending list holds its layout row."""
+    try:
+        groups, (devices, _) = read_netlist(netlist)
+        for group in groups:
+            ring_kind(group, devices)
+        rows = read_pending(pending)
+    except RulecheckError as error:
+        return Result(cell, error=str(error))
+    key = layout_row(cell)
+    names = ", ".join(group.name for group in groups)
+    if key not in rows:
+        return Result(cell, error=f"layout {layout} not found, and {pending} holds no row {key} "
+                                  f"for the {_plural(len(groups), 'group')} declared ({names})")
+    reason = rows[key]
+    if len(reason.split()) < 3:
+        return Result(cell, error=f"{pending}: the row {key} needs its reason, in three words or more")
+    return Result(cell, not_judged=f"no layout {layout}, so its {_plural(len(groups), 'declared group')} "
+                                   f"({names}) are not checked; {pending} holds {key}: {reason}")
+
+
+# Cells that declare a group
+
+DECLARES = re.compile(r"\*\.match", re.IGNORECASE)
+
+
+def declared_cells(folder):
+    """Cells whose schematic folder/CELL/CELL.sch holds a declaration (or a line that tries to be one)."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RulecheckError(f"no cells folder at {folder}")
+    cells = sorted(path.parent.name for path in folder.glob("*/*.sch")
+                   if path.stem == path.parent.name and DECLARES.search(path.read_text(errors="replace")))
+    if not cells:
+        raise RulecheckError(f"no schematic under {folder} declares a matched group")
+    return cells
+
+
 # Command line
 
 def main(argv=None):
@@ -607,16 +767,38 @@ def main(argv=None):
         prog="python3 -m cupel.rulecheck",
         description="Check the guard ring and row-end dummies of the matched groups declared in each cell's schematic.",
     )
-    parser.add_argument("cells", nargs="+", metavar="CELL", help="top cell")
+    parser.add_argument("cells", nargs="*", metavar="CELL", help="top cell")
+    parser.add_argument("--all", action="store_true",
+                        help="every cell whose schematic FOLDER/CELL/CELL.sch declares a group, instead of CELL")
+    parser.add_argument("--cells-dir", default="cells", metavar="FOLDER",
+                        help="folder of the cells for --all (default cells)")
     parser.add_argument("--layout", default=LAYOUT, help=f"GDS path, {{cell}} is replaced (default {LAYOUT})")
     parser.add_argument("--netlist", default=NETLIST, help=f"LVS netlist with the declarations (default {NETLIST})")
     parser.add_argument("--lvsdb", default=LVSDB, help=f"KLayout LVS database of the cell (default {LVSDB})")
+    parser.add_argument("--pending", default=PENDING,
+                        help=f"pending list read for a cell without a layout (default {PENDING})")
     options = parser.parse_args(argv)
+    if bool(options.cells) == options.all:
+        parser.error("name the cells or give --all, not both")
+
+    if options.all:
+        try:
+            cells = declared_cells(options.cells_dir)
+        except RulecheckError as error:
+            print(f"rulecheck: ERROR, {error}", flush=True)
+            return 1
+    else:
+        cells = options.cells
 
     passed = True
-    for cell in options.cells:
-        paths = [template.replace("{cell}", cell) for template in (options.layout, options.netlist, options.lvsdb)]
-        for result in check_cell(cell, *paths):
+    for cell in cells:
+        layout, netlist, lvsdb = [template.replace("{cell}", cell)
+                                  for template in (options.layout, options.netlist, options.lvsdb)]
+        if Path(layout).exists():
+            results = check_cell(cell, layout, netlist, lvsdb)
+        else:
+            results = [unbuilt(cell, layout, netlist, options.pending)]
+        for result in results:
             print(result.line(), flush=True)
             passed = passed and result.passed
     return 0 if passed else 1

@@ -11,7 +11,9 @@ declares a matched group::
     python3 -m cupel.rulecheck pair_id_test quad_test ...
 
 It prints one line per group and exits with 1 when any group fails or any cell
-cannot be checked. ``make rulecheck`` runs it after ``make klvs``.
+cannot be checked. ``make rulecheck`` runs it after ``make klvs`` as
+``python3 -m cupel.rulecheck --all``, which takes the cells from the schematics
+(see Which cells are checked).
 
 
 Declaring a group
@@ -51,6 +53,34 @@ What the check reads
 
 ``--layout``, ``--netlist`` and ``--lvsdb`` take other paths, with ``{cell}``
 standing for the cell name.
+
+
+Which cells are checked
+-----------------------
+
+With ``--all`` the check takes every cell whose schematic
+``cells/CELL/CELL.sch`` holds a declaration, so no list of cells is kept by
+hand. Any ``*.match`` text counts, in any case, so that a misspelt declaration
+such as ``*.matchd`` puts the cell on the list and then fails on its netlist
+rather than drop the cell. ``--cells-dir`` names another folder.
+
+A declared cell must have a layout. When ``build/gds/CELL.gds`` does not
+exist, the check still reads the cell's declarations and device models from
+its netlist, and then looks in ``signoff/pending`` for the row
+``unbuilt:cell:CELL_layout``. If the row is there the cell is not judged, and
+the check says so on one line with the row's reason, without failing::
+
+    rulecheck squarer: not judged, no layout build/gds/squarer.gds, so its 4 declared groups (quad, tail, loads, coupling) are not checked; signoff/pending holds unbuilt:cell:squarer_layout: layout from the primitives not drawn yet; ...
+
+Without the row, the cell fails. The pending list is read the way sign-off
+reads it: one row a line, a key ``NAME:CHECK`` or ``NAME:CHECK:ITEM``, then the
+reason, with blank lines and ``#`` comments skipped. A missing or unreadable
+list, a line whose first word is not such a key, a row listed twice, and a
+layout row whose reason has fewer than three words all fail the cell. Only the
+exact key counts, so ``unbuilt:cell:*`` does not excuse a missing layout.
+``--pending`` names another list. The row is read only for a cell without a
+layout. Once the squarer's layout is drawn it is judged like the test cells,
+whether or not the row is still there.
 
 
 Finding the devices
@@ -111,14 +141,18 @@ Every group must meet R1 and R2, and the rule of its kind.
      - A tap ring, whose Activ AND Metal1 form one closed loop (a polygon with
        a hole), encloses every part of the group. A substrate ring is Activ
        with pSD outside NWell, an n-well ring is Activ in NWell without pSD,
-       and Activ under GatPoly never counts.
+       and Activ under GatPoly never counts. The innermost such ring must be of
+       the kind the group needs: an n-well ring for pmos devices, a substrate
+       ring for nmos, rppd and cap_cmim devices.
    * - R2
-     - No stretch of that loop is longer than 2 um without a contact. When
-       several rings enclose the group, the innermost one is judged.
+     - No stretch of that innermost loop is longer than 2 um without a contact.
    * - R3 (mos)
      - Every diffusion row (a continuous Activ island) that holds a gate of the
-       group holds, beyond the group's outermost gate on each side, at least
-       one more gate that belongs to no declared group.
+       group holds, beyond the group's outermost gate on each side, a free gate
+       (one that belongs to no declared group). The next gate beyond the
+       outermost gate must be free, have the group gate's L (extent along the
+       row) and finger width (extent across it) within 5 nm, and sit at the
+       row's pitch within 5 nm, centre to centre.
    * - R4 (rppd)
      - Every row of parallel strips that holds the group has, beyond the
        outermost group strip at each end, a strip that is not a unit of any
@@ -135,13 +169,35 @@ its GatPoly heads stick out of the body, and strips whose extents along that
 direction overlap form one row. Units of a cmim grid form a row when their y
 extents overlap and a column when their x extents overlap.
 
+The kind of ring comes from the device models in the LVS netlist: a model
+whose name holds ``pmos`` needs an n-well ring, one that holds ``nmos``
+(``sg13_lv_nmos``, ``rfnmos``) a substrate ring. A mos group that mixes the two,
+or whose model names neither, is an error. rppd strips and cap_cmim plates sit
+over the p-substrate, so their groups need a substrate ring. We judge the
+innermost ring because the ring nearest the devices is the one that holds their
+body. An n-well ring outside the substrate ring of an nmos group is allowed, one
+inside it fails, and the message then says whether a ring of the right kind
+closes further out.
+
+The pitch of R3 is the centre-to-centre distance from the group's outermost
+gate in the row to the next gate inward. In a row that holds a single group
+gate there is no such distance, and the dummy must then sit at one of the
+pitches of the group's other rows. When no row holds two group gates the pitch
+is not compared. The rule asks for one free gate at the pitch and nothing
+beyond it, so with two dummy gates at a row end, removing the inner one fails
+(the next free gate is then two pitches away) but removing the outer one passes,
+by the rule: a second dummy gate is not required. Removing both fails with
+``no dummy gate``. A dummy gate of another L or finger width fails even at the
+right pitch. Gates beyond the first dummy, the dummy's net and its source and
+drain strips are not checked.
+
 For R4 and R5 a dummy must also sit at the group's own pitch. The space between
 the dummy and the outermost group part may be no wider than the widest space
 between neighbouring parts inside the same line, or inside any line of the
 group when a line holds a single group part. When no line holds two group parts
 there is no limit. We added this because a strip or
 plate far away does not give the outer unit the neighbour that the inner units
-have. The size of a MOS or cmim dummy is not compared.
+have. The size of a cmim dummy is not compared.
 
 The 2 um of R2 is a choice of ours. The kit's layout rules (SG13G2 Layout
 Rules, section 7.2, Latch-up, rule LU.c) let a tie run 6 um beyond its contact.
@@ -173,11 +229,19 @@ the top cell.
    * - ``R1 no closed ring of tap Activ and Metal1 around the group (...)``
      - no loop of tap Activ AND Metal1 encloses the group. The parenthesis says
        whether tap Activ or Metal1 closes on its own.
+   * - ``R1 the innermost ring around the group is an n-well ring, where sg13_lv_nmos devices need a substrate ring``
+     - the ring nearest the group is of the wrong kind for its devices
    * - ``R2 substrate ring runs over 2 um without a contact at (x1,y1;x2,y2)``
      - the box is the part of the ring farther than 1 um from every contact
    * - ``R3 no dummy gate left of M1 in the diffusion row (box)``
      - the named outermost group gate has no free gate beyond it
        (``right of``, ``below`` and ``above`` for the other ends)
+   * - ``R3 the gate left of M1 ... is L 0.13 x W 2.00 um, the group's L 1.00 x W 2.00 um``
+     - the next gate has another length or finger width
+   * - ``R3 the nearest gate left of M1 ... is 2.76 um from it centre to centre, off the row's pitch of 1.38 um``
+     - the next gate is off the row's pitch
+   * - ``R3 the gate above M2 ... belongs to group other``
+     - the next gate is a gate of another group
    * - ``R4 no dummy strip left of RA1/RA2/RA3/RA4 in the strip row at y = 3.00``
      - no strip beyond the outermost group strip. Devices that KLayout
        combined are named together.
@@ -218,6 +282,12 @@ with one of these reasons.
      - a declared name without a device line
    * - ``device M1 is a ..., not a rppd device``
      - a device of another kind than declared
+   * - ``group G mixes nmos and pmos devices``, ``model '...', which names neither nmos nor pmos``
+     - no ring kind can be chosen for the group
+   * - ``layout ... not found, and signoff/pending holds no row unbuilt:cell:CELL_layout ...``
+     - a declared cell without a layout and without its pending row
+   * - ``no pending list at ...``, ``unreadable pending list``, ``line N: '...' is not a key``, ``the row ... is listed twice``, ``the row ... needs its reason``
+     - a cell without a layout, and a pending list that cannot be trusted
    * - ``declared device M3 is not found in the layout``
      - the lvsdb pairs no layout device with it
    * - ``the lvsdb places M1 at (box), where the GDS holds no matching mos part (lvsdb older than the GDS?)``
@@ -237,7 +307,12 @@ the clean cell's lvsdb and requires a failure. The clean lvsdb fits, because a
 planted change never touches a group part, and the check confirms that fit
 before it applies the rules. The case ``mos_dummy_left`` is also run with an
 LVS run of its own on the damaged layout, which mismatches, and gives the same
-R3 failure.
+R3 failure. The test cells hold no pmos group, so the tests draw
+``pair_id_test`` with pmos devices (the pair generator puts them in an n-well
+ring), netlist it by turning the cell's four ``sg13_lv_nmos`` models into
+``sg13_lv_pmos``, and run LVS on it (match). That pmos pair passes, and it is
+the source of ``pmos_ring_substrate``. ``mos_dummy_outer_left`` is the one
+planted case that must pass, because R3 does not ask for it.
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +341,38 @@ R3 failure.
      - ``pair_id_test``
      - dummy MD2 (the two rightmost gates) removed
      - R3 no dummy gate right of M2
+   * - ``mos_dummy_inner_left``
+     - ``pair_id_test``
+     - inner gate of MD1 removed, so the next free gate is 2.76 um from M1
+     - R3 2.76 um, off the row's pitch of 1.38 um
+   * - ``mos_dummy_short``
+     - ``pair_id_test``
+     - inner gate of MD1 redrawn at L = 0.13 um about its centre
+     - R3 L 0.13 x W 2.00 um, the group's L 1.00 x W 2.00 um
+   * - ``mos_dummy_outer_left``
+     - ``pair_id_test``
+     - outer gate of MD1 removed
+     - pass, by the rule
+   * - ``quad_dummy_lower_left``
+     - ``quad_test``
+     - the dummy at the left end of the lower row (two gates) removed
+     - R3 no dummy gate left of M3/M4
+   * - ``quad_dummy_lower_inner_right``
+     - ``quad_test``
+     - inner dummy gate at the right end of the lower row removed
+     - R3 2.76 um from M1, off the row's pitch
+   * - ``mos_ring_nwell``
+     - ``pair_id_test``
+     - ring pSD cut away, an NWell band drawn over the ring
+     - R1 an n-well ring, sg13_lv_nmos devices need a substrate ring
+   * - ``quad_ring_nwell``
+     - ``quad_test``
+     - the same
+     - R1 as above
+   * - ``pmos_ring_substrate``
+     - the pmos pair
+     - NWell cut away around its n-well ring, pSD drawn over the ring
+     - R1 a substrate ring, sg13_lv_pmos devices need an n-well ring
    * - ``mos_layout_moved``
      - ``pair_id_test``
      - everything moved 1 um to the right
@@ -286,6 +393,10 @@ R3 failure.
      - ``resarray_test``
      - dummy RD2 (rightmost strip) removed
      - R4 no dummy strip right of RB1/RB2/RB3/RB4
+   * - ``rppd_ring_nwell``
+     - ``resarray_test``
+     - ring turned into an n-well ring
+     - R1 an n-well ring, rppd devices need a substrate ring
    * - ``cmim_ring_removed``
      - ``caparray_test``
      - ring removed
@@ -310,6 +421,10 @@ R3 failure.
      - ``caparray_test``
      - frame unit above the third group column removed
      - R5 no dummy unit above CA1/CA2/CA3/CA4
+   * - ``cmim_ring_nwell``
+     - ``caparray_test``
+     - ring turned into an n-well ring
+     - R1 an n-well ring, cap_cmim devices need a substrate ring
 
 Three planted netlists of ``pair_id_test`` cover the declaration.
 ``pair_id_test_garbled.cdl`` writes ``M1, M2`` and fails with ``bad name``.
@@ -318,51 +433,37 @@ Three planted netlists of ``pair_id_test`` cover the declaration.
 and after an LVS run of its own fails with ``declared device M3 is not found in
 the layout``. The other declaration errors, the combining of devices, R2 just
 past its limit and the pitch and size conditions of R4 and R5 are tested on
-short texts and drawn geometry in the same test file.
+short texts and drawn geometry in the same test file, and so are the ring kind
+of each model, a second ring inside or outside the first, and the pitch, L and
+finger width of a dummy gate. The squarer's netlist, without a layout, is run
+against pending lists with and without its row and against broken lists. The
+sign-off fault ``ring_deleted`` is replayed on a copy of the layout script.
 
 
 Results
 -------
 
-The clean cells were checked with their own KLayout LVS runs::
+``make rulecheck`` on the clean tree (which runs ``make klvs`` first, all six
+cells match) prints::
 
-    python3 -m cupel.klvs --run-dir build/scratch/rulecheck/klvs --cell CELL ... (six cells, all match)
-    python3 -m cupel.rulecheck --lvsdb 'build/scratch/rulecheck/klvs/{cell}/{cell}.lvsdb' \
-        pair_id_test quad_test pair_cc_test mirror_test resarray_test caparray_test
+    rulecheck caparray_test caps: pass, cmim, 8 devices, 8 units in 2 rows and 4 columns, substrate ring
+    rulecheck mirror_test mirror: pass, mos, 2 devices, 10 gates in 1 row, substrate ring
+    rulecheck pair_cc_test pair: pass, mos, 2 devices, 16 gates in 2 rows, substrate ring
+    rulecheck pair_id_test pair: pass, mos, 2 devices, 8 gates in 1 row, substrate ring
+    rulecheck quad_test quad: pass, mos, 4 devices, 16 gates in 2 rows, substrate ring
+    rulecheck resarray_test res: pass, rppd, 8 devices, 8 strips in 1 row, substrate ring
+    rulecheck squarer: not judged, no layout build/gds/squarer.gds, so its 4 declared groups (quad, tail, loads, coupling) are not checked; signoff/pending holds unbuilt:cell:squarer_layout: layout from the primitives not drawn yet; ...
 
-.. list-table::
-   :header-rows: 1
+Every clean cell passes the pitch and size conditions of R3, with dummies at the
+1.38 um gate pitch of the rows. ``python3 -m pytest -q tests/test_rulecheck.py``
+passed all 142 tests in about 16 s, including its own nine KLayout LVS runs.
+Every planted case fails as listed above, except ``mos_dummy_outer_left``, which
+passes by the rule, and no test is marked as a known miss.
 
-   * - Cell
-     - Group
-     - Result
-   * - ``pair_id_test``
-     - pair
-     - pass, mos, 2 devices, 8 gates in 1 row, substrate ring
-   * - ``quad_test``
-     - quad
-     - pass, mos, 4 devices, 16 gates in 2 rows, substrate ring
-   * - ``pair_cc_test``
-     - pair
-     - pass, mos, 2 devices, 16 gates in 2 rows, substrate ring
-   * - ``mirror_test``
-     - mirror
-     - pass, mos, 2 devices, 10 gates in 1 row, substrate ring
-   * - ``resarray_test``
-     - res
-     - pass, rppd, 8 devices, 8 strips in 1 row, substrate ring
-   * - ``caparray_test``
-     - caps
-     - pass, cmim, 8 devices, 8 units in 2 rows and 4 columns, substrate ring
-
-``python3 -m pytest -q tests/test_rulecheck.py`` passed all 89 tests in 6 s
-to 10 s on a shared machine, including its own eight KLayout LVS runs. Every planted case fails
-as listed above, and no test is marked as a known miss.
-
-No test cell declares a pmos group, so the tests cover the n-well ring only on
-drawn geometry. A scratch pmos version of the pair, turned by 90 degrees so that
-its row runs along y, was checked once outside the tests. It passed with an
-n-well ring, and with its two lowest gates removed it failed with
-``R3 no dummy gate below M1``. Devices that LVS keeps inside a layout
-subcircuit are not searched, because the check reads the top circuit of the
-cross-reference. Our test cells all compare flat.
+The pmos pair of the tests runs along x. A scratch pmos version of the pair,
+turned by 90 degrees so that its row runs along y, was checked once outside the
+tests, before R3 compared pitch and size. It passed with an n-well ring, and
+with its two lowest gates removed it failed with ``R3 no dummy gate below M1``.
+Devices that LVS keeps inside a layout subcircuit are not searched, because the
+check reads the top circuit of the cross-reference. Our test cells all compare
+flat.

@@ -7,20 +7,40 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cupel import kit, klvs, rulecheck
+from cupel import groups, kit, klvs, rulecheck, testcell
 from cupel.rulecheck import Feature, Group, RulecheckError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rulecheck"
 CELLS = ("pair_id_test", "quad_test", "pair_cc_test", "mirror_test", "resarray_test", "caparray_test")
 
-# Planted layouts: script, clean cell it damages, and a word the verdict must hold
+# The pmos pair: pair_id_test drawn with pmos devices in an n-well ring, built by the tests
+PMOS = "pmos_pair"
+
+NWELL_AROUND_NMOS = "R1 the innermost ring around the group is an n-well ring, where sg13_lv_nmos devices need a substrate ring"
+
+# Planted layouts: script, clean cell it damages (or PMOS), and a word the verdict must hold
 PLANTED = {
     "mos_ring_removed": ("pair_id_test", "R1 no closed ring"),
     "mos_ring_gap": ("pair_id_test", "R1 no closed ring"),
     "mos_ring_bare_side": ("pair_id_test", "R2 substrate ring runs over 2 um without a contact"),
+    "mos_ring_nwell": ("pair_id_test", NWELL_AROUND_NMOS),
+    "quad_ring_nwell": ("quad_test", NWELL_AROUND_NMOS),
+    "pmos_ring_substrate": (PMOS, "R1 the innermost ring around the group is a substrate ring, "
+                                  "where sg13_lv_pmos devices need an n-well ring"),
     "mos_dummy_left": ("pair_id_test", "R3 no dummy gate left of M1 "),
     "mos_dummy_right": ("pair_id_test", "R3 no dummy gate right of M2 "),
+    "mos_dummy_inner_left": ("pair_id_test", "R3 the nearest gate left of M1 in the diffusion row (-8.43,0.00;8.43,2.00) "
+                                             "is 2.76 um from it centre to centre, off the row's pitch of 1.38 um"),
+    "mos_dummy_short": ("pair_id_test", "R3 the gate left of M1 in the diffusion row (-8.43,0.00;8.43,2.00) is "
+                                        "L 0.13 x W 2.00 um, the group's L 1.00 x W 2.00 um"),
+    "quad_dummy_lower_left": ("quad_test", "R3 no dummy gate left of M3/M4 in the diffusion row (-8.43,-2.27;8.43,-0.27)"),
+    "quad_dummy_lower_inner_right": ("quad_test", "R3 the nearest gate right of M1 in the diffusion row "
+                                                  "(-8.43,-2.27;8.43,-0.27) is 2.76 um from it centre to centre"),
+    "rppd_ring_nwell": ("resarray_test", "R1 the innermost ring around the group is an n-well ring, "
+                                         "where rppd devices need a substrate ring"),
+    "cmim_ring_nwell": ("caparray_test", "R1 the innermost ring around the group is an n-well ring, "
+                                         "where cap_cmim devices need a substrate ring"),
     "rppd_ring_removed": ("resarray_test", "R1 no closed ring"),
     "rppd_ring_gap": ("resarray_test", "R1 no closed ring"),
     "rppd_dummy_first": ("resarray_test", "R4 no dummy strip left of"),
@@ -32,6 +52,13 @@ PLANTED = {
     "cmim_dummy_bottom": ("caparray_test", "R5 no dummy unit below"),
     "cmim_dummy_top": ("caparray_test", "R5 no dummy unit above"),
     "mos_layout_moved": ("pair_id_test", "lvsdb older than the GDS"),
+}
+
+# Planted layouts that pass by the rules, and the verdict they get
+PASSING = {
+    # R3 asks for one free gate at the row's pitch, so the outer of two dummy gates is not required
+    "mos_dummy_outer_left": ("pair_id_test", "rulecheck pair_id_test pair: pass, mos, 2 devices, 8 gates in 1 row, "
+                                             "substrate ring"),
 }
 
 # Planted netlists of pair_id_test and a word the error must hold; the first needs its own LVS run
@@ -55,38 +82,76 @@ def lvsdb(base, cell):
     return base / cell / f"{cell}.lvsdb"
 
 
+def build_pmos_pair(folder):
+    """pair_id_test drawn with pmos devices, which the generator puts in an n-well ring, and its netlist."""
+    layout = kit.new_layout()
+    top = layout.create_cell("pair_id_test")
+    pair, ports = groups.pair(layout, "pmos", finger_width=2.0, length=1.0, fingers=4, dummies=2, ring=True,
+                              name="pair_id_test_pair")
+    top.insert(db.DCellInstArray(pair.cell_index(), db.DTrans()))
+    testcell.label_ports(layout, top, ports, {
+        "D1": ("Metal2", "D1"), "D2": ("Metal2", "D2"), "G1": ("Metal1", "G1"), "G2": ("Metal1", "G2"),
+        "S": ("Metal2", "S"), "VSS": ("Metal1", "RAIL")})
+    gds = testcell.write(layout, top, folder / "pair_id_test.gds")
+    text = built("pair_id_test")[1].read_text()
+    assert text.count("sg13_lv_nmos") == 4
+    netlist = folder / "pair_id_test.cdl"
+    netlist.write_text(text.replace("sg13_lv_nmos", "sg13_lv_pmos"))
+    return gds, netlist
+
+
 @pytest.fixture(scope="module")
-def planted(tmp_path_factory):
+def pmos(tmp_path_factory):
+    return build_pmos_pair(tmp_path_factory.mktemp("pmos"))
+
+
+def source(name, pmos):
+    """Cell, clean layout and netlist of a planted case's source."""
+    if name == PMOS:
+        return ("pair_id_test", *pmos)
+    return (name, *built(name))
+
+
+@pytest.fixture(scope="module")
+def planted(tmp_path_factory, pmos):
     """Damaged copies of the clean layouts, one folder a case."""
     base = tmp_path_factory.mktemp("planted")
 
     # Every copy keeps its cell's file name, because the kit's deck names its
     # results after the layout file and cupel.klvs looks for them by cell name.
 
+    cases = {**PLANTED, **PASSING}
+
     def plant(name):
-        cell = PLANTED[name][0]
-        clean, _ = built(cell)
+        cell, clean, _ = source(cases[name][0], pmos)
         target = base / name / f"{cell}.gds"
         result = subprocess.run([sys.executable, str(CASES / f"{name}.py"), str(clean), str(target)],
                                 capture_output=True, text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
         return result.returncode == 0 and target.is_file(), result.stderr
 
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
-        outcomes = dict(zip(PLANTED, pool.map(plant, PLANTED)))
+        outcomes = dict(zip(cases, pool.map(plant, cases)))
     return base, outcomes
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory, planted):
-    """KLayout LVS of every clean cell, of the planted netlist with an extra device and of one damaged layout."""
+def runs(tmp_path_factory, planted, pmos):
+    """KLayout LVS of every clean cell, of the pmos pair, of the planted netlist with an extra device and of one
+    damaged layout."""
     base = tmp_path_factory.mktemp("klvs")
     jobs = {cell: (cell, *built(cell)) for cell in CELLS}
+    jobs[PMOS] = ("pair_id_test", *pmos)
     jobs["extra"] = ("pair_id_test", built("pair_id_test")[0], CASES / "pair_id_test_extra.cdl")
     jobs["fresh"] = ("pair_id_test", planted[0] / "mos_dummy_left" / "pair_id_test.gds", built("pair_id_test")[1])
 
     with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
         list(pool.map(lambda name: klvs.run_cell(*jobs[name], base / name), jobs))
     return base
+
+
+def case_lvsdb(runs, name):
+    """The lvsdb of a planted case's clean source."""
+    return lvsdb(runs / name, "pair_id_test" if name == PMOS else name)
 
 
 def command(*arguments):
@@ -102,6 +167,14 @@ def test_clean_cell_passes(runs, cell):
     results = rulecheck.check_cell(cell, layout, netlist, lvsdb(runs / cell, cell))
     lines = [result.line() for result in results]
     assert results and all(result.passed for result in results), lines
+
+
+def test_clean_pmos_pair_passes(runs, pmos):
+    assert klvs.cell_verdict("pair_id_test", runs / PMOS).state == "match"
+    layout, netlist = pmos
+    results = rulecheck.check_cell("pair_id_test", layout, netlist, case_lvsdb(runs, PMOS))
+    assert [result.line() for result in results] == [
+        "rulecheck pair_id_test pair: pass, mos, 2 devices, 8 gates in 1 row, n-well ring"]
 
 
 def test_command_line_clean(runs):
@@ -127,16 +200,27 @@ def test_usage_error():
 # Planted layouts
 
 @pytest.mark.parametrize("name", PLANTED)
-def test_planted_layout_fails(runs, planted, name):
+def test_planted_layout_fails(runs, planted, pmos, name):
     base, outcomes = planted
     made, error = outcomes[name]
     assert made, error
-    cell, word = PLANTED[name]
-    _, netlist = built(cell)
-    results = rulecheck.check_cell(cell, base / name / f"{cell}.gds", netlist, lvsdb(runs / cell, cell))
+    origin, word = PLANTED[name]
+    cell, _, netlist = source(origin, pmos)
+    results = rulecheck.check_cell(cell, base / name / f"{cell}.gds", netlist, case_lvsdb(runs, origin))
     lines = " | ".join(result.line() for result in results)
     assert not all(result.passed for result in results), lines
     assert word in lines
+
+
+@pytest.mark.parametrize("name", PASSING)
+def test_planted_layout_passes_by_the_rule(runs, planted, name):
+    base, outcomes = planted
+    made, error = outcomes[name]
+    assert made, error
+    cell, line = PASSING[name]
+    _, netlist = built(cell)
+    results = rulecheck.check_cell(cell, base / name / f"{cell}.gds", netlist, lvsdb(runs / cell, cell))
+    assert [result.line() for result in results] == [line]
 
 
 def test_dummy_removed_with_own_lvs_run(runs, planted):
@@ -167,6 +251,11 @@ def test_planted_files_are_marked():
             continue
         first = path.read_text().splitlines()[0]
         assert "deliberate test bug" in first, path.name
+
+
+def test_every_planted_script_is_run():
+    scripts = {path.stem for path in CASES.glob("*.py")} - {"damage"}
+    assert scripts == set(PLANTED) | set(PASSING)
 
 
 # Missing and foreign inputs
@@ -360,6 +449,46 @@ def test_nwell_ring(tmp_path):
     assert (problems, kind) == ([], "n-well")
 
 
+@pytest.mark.parametrize("tap, wanted, problem", [
+    ("substrate", "substrate", None),
+    ("n-well", "n-well", None),
+    ("n-well", "substrate", "R1 the innermost ring around the group is an n-well ring, where nmos devices need a substrate ring"),
+    ("substrate", "n-well", "R1 the innermost ring around the group is a substrate ring, where nmos devices need an n-well ring"),
+])
+def test_ring_of_the_wrong_kind(tmp_path, tap, wanted, problem):
+    geometry = synthetic(tmp_path, ring_shapes(1.0, tap=tap))
+    problems, kind = rulecheck.check_ring(geometry, GROUP_INSIDE, wanted=wanted, needs="nmos devices")
+    assert kind == tap
+    assert problems == ([problem] if problem else [])
+
+
+def two_rings(inner_tap, outer_tap):
+    """A 10 um ring of one kind inside a 14 um ring of the other, both fully contacted."""
+    inner = ring_shapes(0.36, tap=inner_tap)
+    outer = {name: [] for name in ("Activ.drawing", "Metal1.drawing", "Cont.drawing")}
+    outer["Activ.drawing"] = outer["Metal1.drawing"] = [band((-2, -2, 12, 12), 0.36)]
+    outer["Cont.drawing"] = ([(-1.9 + 0.36 * step, -1.9, -1.74 + 0.36 * step, -1.74) for step in range(38)]
+                             + [(-1.9 + 0.36 * step, 11.74, -1.74 + 0.36 * step, 11.9) for step in range(38)]
+                             + [(-1.9, -1.9 + 0.36 * step, -1.74, -1.74 + 0.36 * step) for step in range(38)]
+                             + [(11.74, -1.9 + 0.36 * step, 11.9, -1.74 + 0.36 * step) for step in range(38)])
+    if outer_tap == "substrate":
+        outer["pSD.drawing"] = [band((-2.03, -2.03, 12.03, 12.03), 0.42)]
+    else:
+        outer["NWell.drawing"] = [band((-2.3, -2.3, 12.3, 12.3), 0.96)]
+    return {name: inner.get(name, []) + outer.get(name, []) for name in set(inner) | set(outer)}
+
+
+def test_innermost_ring_is_judged(tmp_path):
+    # An n-well ring outside the substrate ring of an nmos group is allowed, inside it is not
+    good = synthetic(tmp_path, two_rings("substrate", "n-well"))
+    assert rulecheck.check_ring(good, GROUP_INSIDE, wanted="substrate", needs="nmos devices") == ([], "substrate")
+    bad = synthetic(tmp_path, two_rings("n-well", "substrate"))
+    problems, kind = rulecheck.check_ring(bad, GROUP_INSIDE, wanted="substrate", needs="nmos devices")
+    assert kind == "n-well"
+    assert problems == ["R1 the innermost ring around the group is an n-well ring, where nmos devices need a "
+                        "substrate ring (a substrate ring closes further out)"]
+
+
 def test_ring_with_open_metal(tmp_path):
     problems, kind = rulecheck.check_ring(synthetic(tmp_path, ring_shapes(1.0, metal_gap=True)), GROUP_INSIDE)
     assert kind is None
@@ -415,6 +544,66 @@ def test_gate_of_another_group_is_no_dummy(tmp_path):
     gates[3].device, gates[3].group = "M9", "other"
     problems, _ = rulecheck.check_mos(geometry, gates, PAIR)
     assert problems == ["R3 no dummy gate above M2 in the diffusion row (0.00,0.00;2.00,10.00)"]
+
+
+def test_nearest_gate_of_another_group(tmp_path):
+    geometry = vertical_row(tmp_path, [1.0, 2.5, 4.0, 5.5, 7.0])
+    gates = sorted(geometry.features("mos"), key=lambda gate: gate.box.bottom)
+    tagged(gates, PAIR, ["", "M1", "M2", "", ""])
+    gates[3].device, gates[3].group = "M9", "other"
+    problems, _ = rulecheck.check_mos(geometry, gates, PAIR)
+    assert problems == ["R3 the gate above M2 in the diffusion row (0.00,0.00;2.00,10.00) belongs to group other"]
+
+
+@pytest.mark.parametrize("pitch, passes", [(1.5, True), (1.504, True), (1.51, False), (1.49, False), (3.0, False)])
+def test_dummy_gate_pitch(tmp_path, pitch, passes):
+    # The pair's gates sit 1.5 um apart, centre to centre, and so must the dummy above the last one
+    geometry = vertical_row(tmp_path, [1.0, 2.5, 4.0, 4.0 + pitch])
+    gates = sorted(geometry.features("mos"), key=lambda gate: gate.box.bottom)
+    tagged(gates, PAIR, ["", "M1", "M2", ""])
+    problems, _ = rulecheck.check_mos(geometry, gates, PAIR)
+    if passes:
+        assert problems == []
+    else:
+        assert problems == [f"R3 the nearest gate above M2 in the diffusion row (0.00,0.00;2.00,10.00) is {pitch:.2f} um "
+                            "from it centre to centre, off the row's pitch of 1.50 um"]
+
+
+def test_dummy_gate_length_and_width(tmp_path):
+    poly = [(-0.3, 1.0, 2.3, 1.5), (-0.3, 2.5, 2.3, 3.0), (-0.3, 4.0, 2.3, 4.5), (-0.3, 5.5, 2.3, 6.0), (-0.3, 7.0, 2.3, 7.5)]
+    cases = {
+        "short": ((-0.3, 1.2, 2.3, 1.3), "is L 0.10 x W 2.00 um, the group's L 0.50 x W 2.00 um"),
+        "narrow": ((-0.3, 1.0, 1.0, 1.5), "is L 0.50 x W 1.00 um, the group's L 0.50 x W 2.00 um"),
+    }
+    for name, (dummy, word) in cases.items():
+        geometry = synthetic(tmp_path, {"Activ.drawing": [(0, 0, 2, 10)], "GatPoly.drawing": [dummy] + poly[1:]})
+        gates = sorted(geometry.features("mos"), key=lambda gate: gate.box.bottom)
+        tagged(gates, PAIR, ["", "M1", "M2", "M1", ""])
+        problems, _ = rulecheck.check_mos(geometry, gates, PAIR)
+        assert problems == [f"R3 the gate below M1 in the diffusion row (0.00,0.00;2.00,10.00) {word}"], name
+
+
+def test_single_gate_row_takes_the_pitch_of_the_other_rows(tmp_path):
+    # Two rows side by side: the left one holds M1 and M2 at 1.5 um, the right one M3 alone
+    def row(left, gates):
+        return [(left - 0.3, y, left + 2.3, y + 0.5) for y in gates]
+
+    def check(right):
+        poly = row(0, [1.0, 2.5, 4.0, 5.5]) + row(5, right)
+        geometry = synthetic(tmp_path, {"Activ.drawing": [(0, 0, 2, 10), (5, 0, 7, 10)], "GatPoly.drawing": poly})
+        group = Group("trio", "mos", ["M1", "M2", "M3"])
+        gates = sorted(geometry.features("mos"), key=lambda gate: (gate.box.left, gate.box.bottom))
+        tagged(gates[:4], group, ["", "M1", "M2", ""])
+        tagged(gates[4:], group, ["", "M3", ""])
+        return rulecheck.check_mos(geometry, gates, group)
+
+    assert check([1.0, 2.5, 4.0]) == ([], "2 rows")
+    problems, _ = check([0.5, 2.5, 4.5])
+    assert problems == [
+        "R3 the nearest gate below M3 in the diffusion row (5.00,0.00;7.00,10.00) is 2.00 um from it centre to centre, "
+        "off the row's pitch of 1.50 um",
+        "R3 the nearest gate above M3 in the diffusion row (5.00,0.00;7.00,10.00) is 2.00 um from it centre to centre, "
+        "off the row's pitch of 1.50 um"]
 
 
 def strip(left, width=0.5, length=4.0, bottom=0.0):
@@ -518,3 +707,165 @@ def test_cmim_frame(skip, problem):
     problems, lines = rulecheck.check_cmim(None, grid(skip), CAPS)
     assert problems == ([problem] if problem else [])
     assert lines == "2 rows and 2 columns"
+
+
+# Ring kind of a group
+
+def devices_of(text):
+    return rulecheck.parse_devices(".subckt cell A B C D\n" + text + ".ends\n")[0]
+
+
+@pytest.mark.parametrize("kind, lines, wanted", [
+    ("mos", "MM1 A B C D sg13_lv_nmos w=1u l=1u\nMM2 A B C D sg13_lv_nmos w=1u l=1u\n", "substrate"),
+    ("mos", "MM1 A B C D rfnmos w=1u l=1u\nMM2 A B C D rfnmos w=1u l=1u\n", "substrate"),
+    ("mos", "MM1 A B C D sg13_lv_pmos w=1u l=1u\nMM2 A B C D sg13_hv_pmos w=1u l=1u\n", "n-well"),
+    ("rppd", "RM1 A B 1k $SUB=D $[rppd] w=1e-6 l=6e-6\nRM2 A B 1k $SUB=D $[rppd] w=1e-6 l=6e-6\n", "substrate"),
+    ("cmim", "CM1 A B cap_cmim w=5u l=5u\nCM2 A B cap_cmim w=5u l=5u\n", "substrate"),
+])
+def test_ring_kind(kind, lines, wanted):
+    assert rulecheck.ring_kind(Group("g", kind, ["M1", "M2"]), devices_of(lines))[0] == wanted
+
+
+@pytest.mark.parametrize("kind, lines, word", [
+    ("mos", "MM1 A B C D sg13_lv_nmos w=1u l=1u\nMM2 A B C D sg13_lv_pmos w=1u l=1u\n",
+     "group g mixes nmos and pmos devices (M1 is sg13_lv_nmos, M2 is sg13_lv_pmos)"),
+    ("mos", "MM1 A B C D sg13_lv_nmos w=1u l=1u\nMM2 A B C D mystery w=1u l=1u\n",
+     "device M2 has the model 'mystery', which names neither nmos nor pmos"),
+    ("rppd", "RM1 A B 1k $SUB=D $[rppd] w=1e-6 l=6e-6\nRM2 A B 1k $SUB=D $[rhigh] w=1e-6 l=6e-6\n",
+     "device M2 is a rhigh, not a rppd device"),
+    ("cmim", "CM1 A B cap_cmim w=5u l=5u\n", "device M2 is not in the schematic netlist"),
+])
+def test_ring_kind_refused(kind, lines, word):
+    with pytest.raises(RulecheckError) as error:
+        rulecheck.ring_kind(Group("g", kind, ["M1", "M2"]), devices_of(lines))
+    assert word in str(error.value)
+
+
+# Cells that declare a group, and cells without a layout
+
+DECLARED = ["caparray_test", "mirror_test", "pair_cc_test", "pair_id_test", "quad_test", "resarray_test", "squarer"]
+
+
+def test_declared_cells_of_the_project():
+    assert rulecheck.declared_cells(ROOT / "cells") == DECLARED
+
+
+def test_declared_cells_found_in_schematics(tmp_path):
+    texts = {
+        "plain": "S {}\n",                                  # no declaration
+        "single": "S {*.matched pair mos M1 M2}\n",
+        "later": "S {* a comment\n*.MATCHED pair mos M1 M2}\n",
+        "garbled": "S {*.matchd pair mos M1 M2}\n",          # listed, so that its netlist fails
+    }
+    for name, text in texts.items():
+        (tmp_path / name).mkdir()
+        (tmp_path / name / f"{name}.sch").write_text(text)
+    (tmp_path / "plain" / "other.sch").write_text("S {*.matched pair mos M1 M2}\n")  # not the cell's schematic
+    assert rulecheck.declared_cells(tmp_path) == ["garbled", "later", "single"]
+    with pytest.raises(RulecheckError, match="no schematic under .* declares a matched group"):
+        rulecheck.declared_cells(tmp_path / "plain")
+    with pytest.raises(RulecheckError, match="no cells folder at"):
+        rulecheck.declared_cells(tmp_path / "absent")
+
+
+def squarer_netlist():
+    netlist = ROOT / "build" / "netlist" / "squarer.cdl"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} missing, run 'make netlists' first")
+    return netlist
+
+
+ROW = "unbuilt:cell:squarer_layout           layout from the primitives not drawn yet\n"
+OTHER = "squarer:spec:shift_4g2                no layout yet; met on the schematic\n"
+
+
+def unbuilt_command(tmp_path, pending_text):
+    pending = tmp_path / "pending"
+    if pending_text is not None:
+        pending.write_text(pending_text)
+    return command("--layout", tmp_path / "{cell}.gds", "--netlist", squarer_netlist(), "--pending", pending, "squarer")
+
+
+def test_unbuilt_cell_with_its_pending_row(tmp_path):
+    result = unbuilt_command(tmp_path, "# open items\n" + OTHER + ROW)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout == (f"rulecheck squarer: not judged, no layout {tmp_path}/squarer.gds, so its 4 declared groups "
+                             f"(quad, tail, loads, coupling) are not checked; {tmp_path}/pending holds "
+                             "unbuilt:cell:squarer_layout: layout from the primitives not drawn yet\n")
+
+
+@pytest.mark.parametrize("text, word", [
+    (OTHER, "squarer.gds not found, and {pending} holds no row unbuilt:cell:squarer_layout for the 4 groups declared "
+            "(quad, tail, loads, coupling)"),
+    ("", "holds no row unbuilt:cell:squarer_layout"),
+    (ROW.replace("squarer_layout", "squarer_*"), "holds no row unbuilt:cell:squarer_layout"),
+    (ROW.replace("squarer_layout", "other_layout"), "holds no row unbuilt:cell:squarer_layout"),
+    (None, "no pending list at {pending}"),
+    ("unbuilt cell squarer_layout layout not drawn yet\n", "{pending} line 1: 'unbuilt' is not a key"),
+    (OTHER + "unbuilt:cell: layout not drawn yet\n", "{pending} line 2: 'unbuilt:cell:' is not a key"),
+    (ROW + ROW, "{pending} line 2: the row unbuilt:cell:squarer_layout is listed twice"),
+    ("unbuilt:cell:squarer_layout\n", "the row unbuilt:cell:squarer_layout needs its reason"),
+    ("unbuilt:cell:squarer_layout   not drawn\n", "the row unbuilt:cell:squarer_layout needs its reason"),
+])
+def test_unbuilt_cell_fails(tmp_path, text, word):
+    result = unbuilt_command(tmp_path, text)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stdout.startswith("rulecheck squarer: ERROR, ")
+    assert word.format(pending=tmp_path / "pending") in result.stdout
+
+
+def test_unbuilt_cell_with_unreadable_pending(tmp_path):
+    (tmp_path / "pending").write_bytes(b"unbuilt:cell:squarer_layout \xff\xfe not drawn yet\n")
+    result = command("--layout", tmp_path / "{cell}.gds", "--netlist", squarer_netlist(),
+                     "--pending", tmp_path / "pending", "squarer")
+    assert result.returncode == 1 and "unreadable pending list" in result.stdout
+
+
+def test_unbuilt_cell_with_a_garbled_declaration(tmp_path):
+    # A pending row does not excuse declarations that cannot be read
+    netlist = tmp_path / "squarer.cdl"
+    netlist.write_text(squarer_netlist().read_text().replace("*.matched tail mos MR MT", "*.matched tail mos MR MX"))
+    (tmp_path / "pending").write_text(ROW)
+    result = command("--layout", tmp_path / "{cell}.gds", "--netlist", netlist, "--pending", tmp_path / "pending",
+                     "squarer")
+    assert result.returncode == 1
+    assert result.stdout.startswith("rulecheck squarer: ERROR, group tail: device MX is not in the schematic netlist")
+
+
+def test_all_declared_cells(runs):
+    # The project's own schematics and pending list: six cells judged, the squarer not
+    result = command("--all", "--lvsdb", runs / "{cell}" / "{cell}" / "{cell}.lvsdb")
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split()[1].rstrip(":") for line in lines] == DECLARED
+    assert all(" pass, " in line for line in lines[:-1]), lines
+    assert lines[-1].startswith("rulecheck squarer: not judged, no layout build/gds/squarer.gds, so its 4 declared "
+                                "groups (quad, tail, loads, coupling) are not checked; signoff/pending holds "
+                                "unbuilt:cell:squarer_layout: layout from the primitives not drawn yet")
+
+
+def test_all_without_a_pending_row(runs, tmp_path):
+    (tmp_path / "pending").write_text(OTHER)
+    result = command("--all", "--lvsdb", runs / "{cell}" / "{cell}" / "{cell}.lvsdb", "--pending", tmp_path / "pending")
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1].startswith("rulecheck squarer: ERROR, layout build/gds/squarer.gds not found")
+
+
+def test_all_or_cells():
+    assert command("--all", "pair_id_test").returncode == 2
+
+
+def test_ring_deleted_fault(runs, tmp_path):
+    # The sign-off fault ring_deleted: its patch applies to today's layout script, and the check flags the pair
+    script = tmp_path / "cells" / "pair_id_test" / "layout.py"
+    script.parent.mkdir(parents=True)
+    script.write_text((ROOT / "cells" / "pair_id_test" / "layout.py").read_text())
+    patched = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "ring_deleted.patch")], cwd=tmp_path,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stderr
+    drawn = subprocess.run([sys.executable, str(script), str(tmp_path / "pair_id_test.gds")], capture_output=True,
+                           text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert drawn.returncode == 0, drawn.stderr
+    result = command("--layout", tmp_path / "{cell}.gds", "--lvsdb", runs / "{cell}" / "{cell}" / "{cell}.lvsdb",
+                     "pair_id_test")
+    assert result.returncode == 1 and "R1 no closed ring" in result.stdout, result.stdout

@@ -80,18 +80,67 @@ def bare_ring_side(flat):
     flat.cut("Cont.drawing", flat.box(hole.right, hole.bottom, outer.right, hole.top))
 
 
-def remove_gates(flat, count, end):
-    """The count outermost gates at one end (0 left, 1 right) of every diffusion row with gates."""
+def ring_to_nwell(flat):
+    """The substrate ring turned into an n-well ring: its pSD cut away and an NWell band drawn 0.3 um around it."""
+    band, _, _ = flat.ring()
+    flat.cut("pSD.drawing", band.sized(int(0.1 / flat.layout.dbu)))
+    flat.top.shapes(flat.index("NWell.drawing")).insert(band.sized(int(0.3 / flat.layout.dbu)))
+
+
+def ring_to_substrate(flat):
+    """The n-well ring turned into a substrate ring: the NWell cut away 0.3 um around it and pSD drawn over it."""
+    band, _, _ = flat.ring()
+    flat.cut("NWell.drawing", band.sized(int(0.3 / flat.layout.dbu)))
+    flat.top.shapes(flat.index("pSD.drawing")).insert(band.sized(int(0.03 / flat.layout.dbu)))
+
+
+def gate_rows(flat):
+    """Every diffusion row with gates, the top one first, as (row box, gate boxes from left to right) in GDS units."""
     gates = flat.region("GatPoly.drawing") & flat.region("Activ.drawing")
+    rows = []
     for island in flat.region("Activ.drawing").each():
         inside = sorted((gate.bbox() for gate in gates.each() if not (db.Region(gate) & db.Region(island)).is_empty()),
                         key=lambda box: box.left)
-        if not inside:
+        if inside:
+            rows.append((island.bbox(), inside))
+    return sorted(rows, key=lambda row: -row[0].top)
+
+
+def _gate_cut(flat, gate, row):
+    """The gate's GatPoly over the row and 0.1 um beyond it, which cuts the gate from the diffusion."""
+    return db.Region(db.Box(gate.left, row.bottom - 100, gate.right, row.top + 100))
+
+
+def remove_gates(flat, count, end, rows=None):
+    """The count outermost gates at one end (0 left, 1 right) of the chosen rows (all by default, 0 the top one)."""
+    for index, (row, inside) in enumerate(gate_rows(flat)):
+        if rows is not None and index not in rows:
             continue
         chosen = inside[:count] if end == 0 else inside[-count:]
-        row = island.bbox()
         for gate in chosen:
-            flat.cut("GatPoly.drawing", db.Region(db.Box(gate.left, row.bottom - 100, gate.right, row.top + 100)))
+            flat.cut("GatPoly.drawing", _gate_cut(flat, gate, row))
+
+
+def _nth_gate(flat, position, end, row):
+    row, inside = gate_rows(flat)[row]
+    return row, inside[position] if end == 0 else inside[-1 - position]
+
+
+def remove_gate(flat, position, end, row=0):
+    """One gate of a row, counted from one end (0 left, 1 right), 0 the outermost."""
+    row, gate = _nth_gate(flat, position, end, row)
+    flat.cut("GatPoly.drawing", _gate_cut(flat, gate, row))
+
+
+def redraw_gate(flat, position, end, length, row=0):
+    """One gate of a row redrawn at another length about its own centre, joined to its poly beyond the row."""
+    row, gate = _nth_gate(flat, position, end, row)
+    cut = _gate_cut(flat, gate, row)
+    flat.cut("GatPoly.drawing", cut)
+    half = int(round(length / 2 / flat.layout.dbu))
+    middle = (gate.left + gate.right) // 2
+    box = cut.bbox()
+    flat.top.shapes(flat.index("GatPoly.drawing")).insert(db.Box(middle - half, box.bottom, middle + half, box.top))
 
 
 def remove_strips(flat, count, end):
