@@ -142,50 +142,55 @@ explains.
      - x 1.069
 
 Almost all of the error was the gate amplitude. The model took the quad's gate
-input from the 40 x 1 um device of Channel delay and the square-law shift (5 um
-fingers, 20 uA, source on the bulk), which shows 0.73 of its Cgg at 4.2 GHz in
-series with 196 ohm. An AC run of one quad device at its operating point in
-the cell (``build/scratch/sizingfix/exp2.py``, tt) gives 201 fF in series with
-109 ohm, 0.47 of its 425 fF, where the model had 341 fF. Put into the model's
-own network of 50 ohm, CC and RB, that input gives a gate amplitude of 0.793,
-the simulated figure. We read the cause as the RF card's bulk resistance
-(``rbulko`` and ``rwello``, 0.002 ng/W each), which depends on the finger width
-alone and does not fall as the device gets wider. At 10 MHz in weak inversion
-the series resistance of the gate input reads about 800 ohm at every W from 4
-to 240 um (``exp4_run.py``), so a wide device hides its gate-bulk
-capacitance at the carrier. With 2 um fingers at 20 uA the share of Cgg left
-at 4.2 GHz falls from 0.83 at W = 8 um to 0.45 at W = 120 um (``char.py``),
-and the sizing code now holds these figures per L and W.
+input from the 40 x 1 um device of Channel delay and the square-law shift (5
+um fingers, 20 uA, source on the bulk), which shows 0.73 of its own Cgg at 4.2
+GHz in series with 196 ohm (``python3 benches/study/run_study.py --sizes 40x1
+--modes rf``), and applied that share to the table's Cgg of 465 fF, so it had
+341 fF. For the present point, ``python3 benches/study/cell_point.py`` runs
+one quad device alone at its bias in the cell. At tt it takes 199 fF in series
+with 109 ohm at 4.2 GHz, which is 0.47 of its own Cgg at that bias (421 fF at
+10 MHz) and 0.43 of the table's 465 fF. Put into the model's network of 50
+ohm, CC and RB, that input gives a gate amplitude of 0.795, the figure the
+same script simulates in the cell. We read the cause as the RF card's bulk
+resistance (``rbulko`` and ``rwello``, 0.002 ng/W each), which depends on the
+finger width alone and does not fall as the device gets wider. At 10 MHz in
+weak inversion the series resistance of the gate input reads about 800 ohm at
+every W from 4 to 240 um, so a wide device hides its gate-bulk capacitance at
+the carrier. With 2 um fingers at 20 uA the share of the table's Cgg left at
+4.2 GHz falls from 0.83 at W = 8 um to 0.45 at W = 120 um (``python3
+benches/study/rf_input.py``), and the sizing code now holds these figures per
+L and W.
 
 The rest, -3 to +7 %, sits at the device, and it is what remains in the
-comparison above. The tables hold the quad only at VSB = 0 and VDS = 0.6 V.
-At its operating point in the cell, a DC sweep of one device (``exp5.py``)
-gives an ID'' 1 to 5 % above the one at VSB = 0 for the same current, and its
-gds/ID departs from the table's by -16 to +30 %. The single-device runs
-behind the new RF figures also put the shift at 4.2 GHz 2.4 % above its
-quasi-static value for a 120 um device, where the earlier figures took 0.7 %
-below it. The fit of ID'' between the table's VGS points read up to 1.8 % high
-in weak inversion against the same 1 mV sweep, and the code now fits its
-logarithm, which comes within 0.4 %.
+comparison above. The tables hold the quad only at VSB = 0 and VDS = 0.6 V. At
+the present point's bias in the cell, DC sweeps of one device in
+``cell_point.py`` give an ID'' 1.9 to 5.7 % above the one at VSB = 0 and VDS =
+0.6 V for the same current, and a gds/ID -20 to +21 % off the table's. The
+single-device runs behind the new RF figures also put the shift at 4.2 GHz 2.4
+% above its quasi-static value for a 120 um device, where the earlier figures,
+from the same run of the 40 x 1 um device, took 0.7 % below it. The fit of
+ID'' between the table's VGS points read up to 1.8 % high in weak inversion
+against a 1 mV sweep, and the code now fits its logarithm, which comes within
+0.4 %. The 800 ohm figure and the fit errors come from one-off decks that are
+not kept.
 
 
 Quasi-static card against the RF card
 -------------------------------------
 
-The variant run copies the sign-off run folder of ``cw`` at tt_27c_1v20 and
-sets ``rfmode=0`` on M1 to M4 in the copy of the cell netlist, and on nothing
-else (the dummies, whose gates are on VSS, keep ``rfmode=1``). It was made
-with::
+The variant run copies the run folder of ``cw`` at tt_27c_1v20 and sets
+``rfmode=0`` on M1 to M4 in the copy of the cell netlist, and on nothing else
+(the dummies, whose gates are on VSS, keep ``rfmode=1``). It was made with::
 
-    python3 -m cupel.variants cw build/scratch/benches/signoff_real_run/spec/cw/tt_27c_1v20 \
-        build/scratch/benches/variants/cw_tt
+    signoff sim signoff/squarer.toml cw --corner tt_27c_1v20
+    python3 -m cupel.variants cw build/signoff/squarer-ci.sim.cw/spec/cw/tt_27c_1v20 \
+        build/variants/cw_tt --variants qs -j 1
 
-where ``build/scratch/benches/signoff_real_run`` is a copy of the sign-off
-run folder ``build/signoff/squarer-ci``. The figures of the copy come from
-the same post-processing with the rfmode rule left out
-(``cupel.post.figures``). Run through ``python3 -m cupel.post cw``, the copy
-fails as it should, with ``XM1 (gate GP) has rfmode=0`` and the same for XM2
-to XM4.
+and ``signoff sim`` gives the same rfmode=1 figures as the sign-off run. The
+figures of the copy come from the same post-processing with the rfmode rule
+left out (``cupel.post.figures``). Run through ``python3 -m cupel.post cw``,
+the copy fails as it should, with ``XM1 (gate GP) has rfmode=0`` and the same
+for XM2 to XM4.
 
 .. list-table:: cw at tt_27c_1v20, quasi-static card against the RF card
    :header-rows: 1
@@ -212,20 +217,117 @@ to XM4.
      - -2.4 %
 
 The quasi-static card reads 14 to 16 % low. It shows the whole of Cgg at the
-carrier (347 fF for one quad device at tt in ``exp2.py``), while the RF card
-hides most of the gate-bulk part behind its bulk resistance and shows 201 fF
-at 4.2 GHz, so the gate gets a larger share of the source through CC. At the
-earlier W = 24 um point the two cards came within 2.4 % of each other,
-because a device of 12 fingers hides far less. The card therefore matters
-most for a wide quad, and the rule that every RF testbench runs the quad with
-``rfmode=1`` stays.
+carrier (343 fF for one quad device at its bias in the cell at tt, from
+``cell_point.py``), while the RF card hides most of the gate-bulk part behind
+its bulk resistance and shows 199 fF at 4.2 GHz, so the gate gets a larger
+share of the source through CC. At the earlier W = 24 um point the two cards
+came within 2.4 % of each other, because a device of 12 fingers hides far
+less. The card therefore matters most for a wide quad, and the rule that every
+RF testbench runs the quad with ``rfmode=1`` stays.
+
+
+Settling of the bias node
+-------------------------
+
+VG, the IBIAS pin, is the slowest node of the cell. It sees RV in series with
+the diode MR against CCP and CCN (each through its 50 ohm half of the source),
+CR, the gates and the resistor bodies. A tone that starts from the operating
+point disturbs it, and it then settles over far more than the 80 ns that the
+testbenches wait. It moves the three gate nodes together, so the difference
+should hardly see it. We bounded its effect at ss_m40c_1v08_rcwcs, where res
+and cap wcs and the cold make the node slowest, with::
+
+    python3 benches/study/bias_window.py --trace "4.2,20;4.2,40"
+
+The script runs ``cw``, ``law`` and ``supply`` at that corner with
+``signoff sim``, finds the time constant of VG from the operating point and an
+AC run into IBIAS at 100 kHz, and reruns each deck with every window moved
+seven time constants after the stimulus, 20 ns long as before. It then writes
+one 4.2 GHz tone of ``cw`` from its start, at 20 and at 40 points per carrier
+period.
+
+.. list-table:: Time constant of VG at ss_m40c_1v08_rcwcs
+   :header-rows: 1
+
+   * - Part
+     - Value
+   * - RV, from its drop at 10 uA
+     - 19.59 kohm
+   * - MR, 1/(gm + gds)
+     - 6.07 kohm
+   * - Resistance of the node at 100 kHz
+     - 25.66 kohm
+   * - CCP, CCN and CR (16 units of 412.2 fF)
+     - 6.60 pF
+   * - The rest of the node (gates and resistor bodies)
+     - 1.22 pF
+   * - Time constant, and seven of them
+     - 200.6 ns, 1404 ns
+
+The late windows run from 1420 to 1440 ns.
+
+.. list-table:: Figures at ss_m40c_1v08_rcwcs, window at 80 ns against 1420 ns
+   :header-rows: 1
+
+   * - Figure
+     - 80 to 100 ns (testbench)
+     - 1420 to 1440 ns
+     - Change
+   * - cw.shift_3g1_mv
+     - 5.4196
+     - 5.4196
+     - below 0.001 %
+   * - cw.shift_4g2_mv
+     - 5.1626
+     - 5.1659
+     - +0.063 %
+   * - cw.shift_5g3_mv
+     - 4.8861
+     - 4.8861
+     - below 0.001 %
+   * - cw.ratio_5g3_3g1
+     - 0.90157
+     - 0.90158
+     - below 0.001 %
+   * - law.shift_15_mv
+     - 1.3015
+     - 1.3020
+     - +0.033 %
+   * - law.shift_30_mv
+     - 5.1626
+     - 5.1659
+     - +0.063 %
+   * - law.ratio
+     - 3.9666
+     - 3.9678
+     - +0.031 %
+   * - supply.idd_ua
+     - 83.309
+     - 83.310
+     - +0.001 %
+
+Every change is far inside 0.5 % of the shift, so the testbenches keep their
+window at 80 to 100 ns. Only the 4.2 GHz tone moves at all, and the traces
+show that VG is not the cause. At 40 points per period, VG settles by 15 uV
+from the 80 ns block to the last, and the output follows by 0.06 uV
+(0.0012 %). At the testbenches' 20 points per period, the 20 ns means of VG
+and of the output jump back and forth (the output by -3.4 uV between 400 and
+600 ns and by +5.1 uV between 1200 and 1400 ns), which a settling RC node
+cannot do. We therefore read the 0.063 % as error of the fixed time step,
+which lands a little differently in each window. It is smaller than the
+0.3 % that the step itself costs (Testbenches of the squarer, Step and window
+checks).
+
+The late runs take 377 k time points for ``cw``, 256 k for ``law`` and 135 k
+for ``supply`` on the schematic, which is why they stay outside CI.
 
 
 Not run
 -------
 
-Neither comparison was made on an extracted netlist, since the squarer has no
-layout yet. Only the tt corner was run with the quasi-static card. The RF
-input figures of the sizing code come from single devices at tt, 27 C and
-20 uA, and they were not checked at the other corners except through the
-comparison with the testbench above.
+No comparison was made on an extracted netlist, since the squarer has no
+layout yet. Only the tt corner was run with the quasi-static card, and the
+bias node was checked at ss_m40c_1v08_rcwcs alone. The RF input figures of the
+sizing code come from single devices at tt, 27 C and 20 uA, and they were not
+checked at the other corners except through the comparison with the testbench
+above and the lone device at the cell's bias in ``cell_point.py``.

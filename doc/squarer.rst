@@ -54,20 +54,27 @@ VG, the node that biases all three gate nodes through RB, must sit about 0.2 V
 above the quad's VGS, so that MT stays saturated. We place a series rppd RV
 above MR, so VG is the IBIAS pin itself, VGS(MR) plus 10 uA times RV. This
 costs no current beyond IBIAS, where a separate diode branch would take
-another 10 uA. With the 1:8 mirror the tail runs at about 78 uA, and the cell
-draws about 87 uA with IBIAS at tt. The source that drives IBIAS must work
-into 0.46 to 0.63 V over the ci corners, which an ideal source on its own
-testbench rail does. The sizing code takes RV as the least value, in steps of
-1 kohm, that keeps MT 100 mV above its VDSAT at every ci corner, plus 20 mV for
-the error of its model.
+another 10 uA. With the 1:8 mirror the tail runs at 77 uA at tt, and the cell
+draws 87 uA, IBIAS included. The source that drives IBIAS must work into 0.46
+to 0.63 V over the ci corners, which an ideal source on its own testbench rail
+does. These are operating points of the schematic from ``python3
+benches/study/cell_point.py`` (see Check against the schematic). The sizing
+code takes RV as the least value, in steps of 1 kohm, that keeps MT 100 mV
+above its VDSAT at every ci corner, plus 20 mV for the error of its model.
 
 GP and GN each reach VG through one RB, and GR through two RB in parallel. CR
 is twice CC. GR carries two gates, so this makes its node the image of GP and
 GN together: the same time constant and the same share of its output coupled
 back through Cgd. A step on VG, or one common to both outputs, then moves both
-halves alike and leaves the difference alone. The coupling capacitors have
-their top plate on the gate, so the bottom plate's capacitance to the
-substrate loads the 50 ohm source and not the gate node.
+halves alike and leaves the difference alone. This matters because VG is the
+slowest node of the cell. It sees RV and MR against CCP, CCN, CR and the
+gates, which takes 200 ns at ss_m40c_1v08_rcwcs, far longer than the 80 ns
+that the testbenches wait. At that corner a window seven of these time
+constants late moves no shift by more than 0.07 %, and most of that is error
+of the fixed time step (Second simulations of the squarer's shift, Settling of
+the bias node). The coupling capacitors have their top plate on the gate, so
+the bottom plate's capacitance to the substrate loads the 50 ohm source and
+not the gate node.
 
 .. list-table:: Matched groups declared in the schematic
    :header-rows: 1
@@ -120,13 +127,15 @@ gm/ID tables and predicts the figures below.
 * Gate amplitude. Each half is a 50 ohm source into CC in series with the
   gate node, which holds RB and the device. The device is a series R and C at
   the carrier, taken per L and W from single-device runs of the RF card with
-  2 um fingers (20 uA, tt, 27 C, 0.3 V from source to bulk, made by the
-  one-off script ``build/scratch/sizingfix/char.py``). A test of the sizing
-  code repeats the AC run of the 120 um device. The card's bulk resistance
-  depends on the finger width alone and does not fall as the device gets
-  wider, so a wide device hides most of its gate-bulk capacitance at the
-  carrier. At 4.2 GHz and L = 1 um an 8 um
-  device shows 0.83 of its Cgg and a 120 um device 0.45. The shift is scaled by
+  2 um fingers (20 uA, tt, 27 C, 0.3 V from source to bulk, made by
+  ``python3 benches/study/rf_input.py``, see RF input figures and body factor
+  of the quad). A test of the sizing code repeats the AC run of the 120 um
+  device. The card's bulk resistance depends on the finger width alone and
+  does not fall as the device gets wider, so a wide device hides most of its
+  gate-bulk capacitance at the carrier. The figures are kept as a share of the
+  table's Cgg at the same current, which holds VSB = 0 and VDS = 0.6 V. At
+  4.2 GHz and L = 1 um an 8 um device shows 0.83 of that Cgg and a 120 um
+  device 0.45, which for the quad at tt is 0.45 of 465 fF. The shift is scaled by
   the same runs' ratio of the shift at the carrier to its quasi-static value
   for the same gate voltage, 0.91 to 1.06 over the grid.
 * Rise. A two-pole model of one half, with the output node (1 pF, the Cgd of
@@ -170,14 +179,17 @@ takes the strongest.
 Check against the schematic
 ---------------------------
 
-The predictions were compared with the testbenches of sign-off on the
+We compared the predictions with the testbenches of sign-off on the
 schematic netlist, made by ``make build/netlist/squarer.spice
 build/benches/cw.spice build/benches/law.spice build/benches/supply.spice``
 and ``signoff run signoff/squarer.toml -j 3`` (Testbenches of the squarer).
-The gate amplitude and the operating point come from one-off decks on the same
-netlist (``build/scratch/sizingfix/final_check.py``), which run the ``cw``
-stimulus at 4.2 GHz and take the fundamental of V(GP) - V(GN) over the window.
-These decks are not kept in the project.
+The gate amplitude and the operating point come from
+``python3 benches/study/cell_point.py``. It places the schematic netlist in the
+testbenches' source, loads and bias at every ci corner, takes the operating
+point and runs an AC analysis at 4.2 GHz, where the gate amplitude is
+|V(GP) - V(GN)| over the open-circuit voltage of the whole source. It then
+runs one quad device alone at the cell's bias, and compares both with the
+sizing code's figures for the sizes in ``cells/squarer/sizes.toml``.
 
 .. list-table:: shift_4g2, sizing code against the cw testbench
    :header-rows: 1
@@ -222,19 +234,21 @@ The gate amplitude is the share of the open-circuit source voltage of one
 half that reaches the gate, and the model comes within 1.1 % of it at every
 corner. The rest of the difference sits at the device, in figures that the
 tables hold only at VSB = 0 and VDS = 0.6 V. In the cell the quad sits 0.27 to
-0.33 V above its bulk, which raises ID'' by 1 to 5 % (DC sweeps of one device,
-``build/scratch/sizingfix/exp5.py``), and at a VDS of 0.57 to 0.90 V its
-gds/ID differs from the table's by -20 to +21 % (operating point of the decks
-above), which moves the shift by up to 2 %. The hf ratio is predicted within
-0.5 % (0.901 to 0.912 against 0.901 to 0.917 on the testbench). VG comes
-within 1.2 mV of the prediction at every corner, TAIL within 6.4 mV, and the
-tail current within 1.8 %.
+0.33 V above its bulk and at a VDS of 0.57 to 0.90 V. DC sweeps of one device
+in the same script put its ID'' there 1.9 to 5.7 % above the one at VSB = 0
+and VDS = 0.6 V for the same current. Its gds/ID at the operating point
+differs from the table's by -20 to +21 %, which in parallel with RL moves the
+shift by about 2 %. The hf ratio is predicted within 0.5 % (0.901 to 0.912
+against 0.901 to 0.917 on the testbench). VG comes within 1.2 mV of the
+prediction at every corner, TAIL within 6.4 mV, and the tail current within
+1.8 %.
 
-The burst rise was checked once with a transient of the schematic
-(``build/scratch/sizingfix/burst.py``): 30 mV at 4.2 GHz from the same source,
-switched on at a zero crossing, and the 10-90 % rise of V(OUTP) - V(OUTN)
-averaged over one carrier period. It reads 10.3 ns at tt_27c_1v20 and 11.1 ns
-at ff_85c_1v08_rcwcs. The code predicts 9.6 and 10.6 ns without the 0.25 pF
+The burst rise was checked with a transient of the schematic,
+``python3 benches/study/burst_rise.py``. The same source switches 30 mV at
+4.2 GHz on at a zero crossing, and the script takes the 10-90 % rise of
+V(OUTP) - V(OUTN) averaged over one carrier period, with the final value taken
+80 to 100 ns after the start. It reads 10.3 ns at tt_27c_1v20 and 11.1 ns at
+ff_85c_1v08_rcwcs. The code predicts 9.6 and 10.6 ns without the 0.25 pF
 allowance and 11.6 and 12.7 ns with it, so the schematic, whose devices and
 resistors carry some capacitance of their own, falls between the two. The
 allowance stays until an extracted netlist replaces it.
@@ -242,9 +256,13 @@ allowance stays until an extracted netlist replaces it.
 Before the RF input figures were taken per W for the 2 um finger, the code
 picked RL = 5.25 kohm and read 16 to 27 % under the testbench. Its figures
 then came from the 40 x 1 um device of Channel delay and the square-law shift
-(5 um fingers), which shows 0.73 of its Cgg at 4.2 GHz, where the quad with 60
-fingers of 2 um shows 0.47. Second simulations of the squarer's shift (Where
-the earlier model lost its shift) splits that error into its parts.
+(5 um fingers), which shows 0.73 of its own Cgg at 4.2 GHz. One quad device of
+60 fingers at its bias in the cell at tt takes 199 fF at 4.2 GHz, which is
+0.47 of its own Cgg there (421 fF) and 0.43 of the table's 465 fF
+(``cell_point.py``). The sizing code's 0.45 comes from a lone device at 20 uA
+and VDS = 0.6 V, while the quad in the cell runs at 19.3 uA and VDS = 0.75 V
+at tt. Second simulations of the squarer's shift (Where the earlier model lost
+its shift) splits that error into its parts.
 
 
 Where the chosen point stands

@@ -1,0 +1,67 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "study"))
+
+import bias_window  # noqa: E402
+import burst_rise  # noqa: E402
+import cell_point  # noqa: E402
+
+
+def test_late_window_moves_every_window():
+    deck = "tran 0.1n 100n 80n 0.1n\nwrdata a.txt vout\ntran $&step 100n 80n $&step\nwrdata b.txt vout\n"
+    text = bias_window.late(deck, 1420)
+    assert text.count(" 1440n 1420n ") == 2
+    assert " 100n 80n " not in text
+    assert text.count("rusage tranpoints") == 2
+
+
+def test_late_window_refuses_a_deck_without_the_window():
+    with pytest.raises(RuntimeError, match="no window"):
+        bias_window.late("tran 0.1n 200n 180n\nwrdata a.txt vout\n", 1420)
+
+
+def write_wave(path, header, columns):
+    rows = [" ".join(f"{value:.12g}" for value in row) for row in zip(*columns)]
+    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_burst_rise_of_a_single_pole(tmp_path):
+    # 5 ns pole with carrier ripple on top, so the rise is 5 ns x ln 9
+    tau = 5e-9
+    times = numpy.arange(0, 120e-9, 1 / (20 * burst_rise.CARRIER))
+    start = burst_rise.DELAY * 1e-9
+    step = numpy.where(times > start, 1 - numpy.exp(-(times - start) / tau), 0.0)
+    ripple = 0.2 * numpy.sin(2 * math.pi * 2 * burst_rise.CARRIER * times) * (times > start)
+    write_wave(tmp_path / "burst.txt", ("time", "vout"), (times, 3e-3 * (step + ripple)))
+    rise, span = burst_rise.rise(tmp_path / "burst.txt")
+    assert rise == pytest.approx(tau * math.log(9), rel=0.02)
+    assert span == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_burst_rise_fails_without_a_step(tmp_path):
+    times = numpy.arange(0, 120e-9, 1 / (20 * burst_rise.CARRIER))
+    write_wave(tmp_path / "burst.txt", ("time", "vout"), (times, numpy.zeros_like(times)))
+    with pytest.raises(RuntimeError, match="does not cross"):
+        burst_rise.rise(tmp_path / "burst.txt")
+
+
+def test_curvature_of_an_exponential(tmp_path):
+    # ID = I0 exp(VGS / (n UT)) has ID'' = ID / (n UT)^2
+    slope = 1 / 0.035
+    gates = numpy.arange(0.2, 0.3, 0.5e-3)
+    currents = 1e-9 * numpy.exp(slope * gates)
+    write_wave(tmp_path / "sweep.txt", ("v-sweep", "vgate", "id"), (gates, gates, currents))
+    current = 1e-9 * math.exp(slope * 0.25)
+    assert cell_point.curvature(tmp_path / "sweep.txt", current) == pytest.approx(current * slope ** 2, rel=1e-6)
+
+
+def test_curvature_refuses_a_current_outside_the_sweep(tmp_path):
+    gates = numpy.arange(0.2, 0.3, 0.5e-3)
+    write_wave(tmp_path / "sweep.txt", ("v-sweep", "vgate", "id"), (gates, gates, 1e-9 * numpy.exp(gates / 0.035)))
+    with pytest.raises(RuntimeError, match="not inside the sweep"):
+        cell_point.curvature(tmp_path / "sweep.txt", 1.0)

@@ -53,7 +53,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | folder | contents |
 |---|---|
 | `cupel/` | kit access, drawing helpers and the generators |
-| `cells/` | test cells: layout script and xschem schematic each |
+| `cells/` | test cells, each with a layout script and an xschem schematic, and the squarer, which has its schematic, symbol and sizes but no layout script yet |
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest suite, own cases in `tests/cases/`, outside files in `tests/fixtures/` |
