@@ -7,6 +7,8 @@ code predicts the shift from the gm/ID tables without a transient, and every
 testbench runs the quad on the kit's RF card (``rfmode=1``). We compared the
 prediction with the ``cw`` testbench at every ci corner, and the RF card with
 the quasi-static card in an otherwise equal ``cw`` run at the typical corner.
+The testbenches also open their window long before the bias node VG has
+settled, so we reran them at its slowest corner with a late window.
 
 All runs below use the schematic netlist of the sizes in Squarer sizing (quad
 W = 120 um in 60 fingers, L = 1 um, RL = 4.0 kohm, CC = 1.5 pF, tail 1:8,
