@@ -183,13 +183,13 @@ We compared the predictions with the testbenches of sign-off on the
 schematic netlist, made by ``make build/netlist/squarer.spice
 build/benches/cw.spice build/benches/law.spice build/benches/supply.spice``
 and ``signoff run signoff/squarer.toml -j 3`` (Testbenches of the squarer).
-The gate amplitude and the operating point come from
-``python3 benches/study/cell_point.py``. It places the schematic netlist in the
+The gate amplitude and the operating point come from ``python3
+benches/study/cell_point.py``. It places the schematic netlist in the
 testbenches' source, loads and bias at every ci corner, takes the operating
-point and runs an AC analysis at 4.2 GHz, where the gate amplitude is
-|V(GP) - V(GN)| over the open-circuit voltage of the whole source. It then
-runs one quad device alone at the cell's bias, and compares both with the
-sizing code's figures for the sizes in ``cells/squarer/sizes.toml``.
+point and runs an AC analysis at 4.2 GHz, where the gate amplitude is the
+magnitude of V(GP) - V(GN) over the open-circuit voltage of the whole source.
+It then runs one quad device alone at the cell's bias, and compares both with
+the sizing code's figures for the sizes in ``cells/squarer/sizes.toml``.
 
 .. list-table:: shift_4g2, sizing code against the cw testbench
    :header-rows: 1
