@@ -118,25 +118,24 @@ signoff/primitives.toml`` on the extracted netlist.
    * - tt, 27 C, 1.2 V
      - 10.9
      - 11.32
-     - 11.32
-     - -0.0001
+     - 11.35
+     - 0.054
    * - ss, -40 C, 1.08 V
      - 5.4
      - 5.50
-     - 5.50
-     - -0.00004
+     - 5.54
+     - 0.065
    * - ff, 85 C, 1.32 V
      - 15.5
      - 16.17
-     - 16.17
-     - -0.0003
+     - 16.19
+     - 0.047
 
-The hand values are within 4 % of the simulated ones. The large spread over
+The hand values are within 5 % of the simulated ones. The large spread over
 corners comes from the step VDD/2 - v(IN), which is 0.107 V at ss and 0.367 V
-at ff, a factor of 3.4 apart. With equal VDS the error is below
-0.001 %. A one-off trial run with wiring resistance in the extraction
-(``parasitics = "rc"``), whose configuration is not kept in the project, gave
-0.05 to 0.07 %.
+at ff, a factor of 3.4 apart. The extraction carries the wiring resistance
+(``parasitics = "rc"``). With equal VDS the error is 0.05 to 0.07 %, which the
+wiring alone accounts for, because the schematic gives below 0.001 %.
 A block that needs the ratio within a few percent must therefore hold OUT near
 v(IN), for example with a cascode.
 
@@ -186,14 +185,14 @@ Means and ranges were read from the run logs of every sample.
      -
    * - extracted netlist, seeds 1 to 40 (sign-off)
      - 40
-     - 0.10
+     - 0.16
      - 3.15
-     - -6.26 to 8.32
+     - -6.20 to 8.38
    * - extracted netlist, seeds 1 to 300
      - 300
-     - 0.40
+     - 0.46
      - 2.84
-     - -7.39 to 8.58
+     - -7.33 to 8.63
    * - schematic, seeds 1 to 40
      - 40
      - 0.50

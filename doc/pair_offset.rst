@@ -167,12 +167,20 @@ since four fingers of 2 um2 average to the sigma of one 8 um2 device. The
 absolute W and L terms do not. Each finger draws 4 nm and 2 nm of its own, so
 four fingers give half the L term of one device and twice the W term, which
 changes the total by less than 1 %. The row ``pair_id_offset_sigma`` (stretch,
-at most 3.0 mV) reads 1.99 mV in sign-off.
+at most 3.0 mV) reads 1.99 mV in sign-off. Its bound is 1.5 times the hand
+value, tighter than the factor of two of the other sigma rows, and still more
+than four times the spread of a 40-sample sigma (about 11 %) above it.
 
-Without mismatch the offset is below 3e-9 mV at all three corners, on both
-netlists. The binding row ``pair_id_systematic_offset`` holds it below
-0.2 mV, a tenth of the hand-calculated sigma, so that a layout whose two halves
-differ in size or wiring fails even when its sigma still looks normal.
+Without mismatch the schematic gives an offset below 3e-9 mV at all three
+corners. The sign-off extraction of ``pair_id_test`` carries the wiring
+resistance as well as the capacitance (``parasitics = "rc"``), and there the
+offset is 1.35 uV at tt and ss and 1.36 uV at ff. The binding row
+``pair_id_systematic_offset`` holds it below 0.2 mV, a tenth of the
+hand-calculated sigma, so that a layout whose two halves differ in size or
+wiring fails even when its sigma still looks normal. A figure of about 1 uV
+looks to signoff's unit check like a value that lost its prefix, so the bench
+entry lists ``vos_abs_mv`` under ``as_printed``. The deck prints it in mV by
+construction.
 
 
 Comparison
@@ -195,6 +203,65 @@ on the threshold difference and 0.060 V on the mobility term, which is
 1/(gm/ID) as assumed. The width term weighs 0.071 V, and the length term only
 0.021 V, a third of 1/(gm/ID). The hand value for the length term is therefore
 pessimistic, but both terms are too small to change the result.
+
+
+Source wiring
+-------------
+
+The source bus is the middle Metal2 track over the row, and the tail current
+enters at its centre, where the S label sits. Each source strip is shared by
+a finger of M1 and a finger of M2, except the two end strips, which serve the
+outer finger of M1 on the left and of M2 on the right. A resistance in the
+source wiring therefore reaches both devices nearly alike, and only the share
+that one device has more turns into offset.
+
+When the source of one finger rises by V, the finger needs V (1 + (gmb + gds)/gm)
+more on its gate to keep its current. A one-off ``.op`` in ngspice on the deck
+that sign-off wrote for tt (not kept in the project) gives gm = 41.8 uS,
+gmb = 4.9 uS and gds = 1.8 uS for one finger at 2.5 uA, so the factor is 1.16.
+Each device has four fingers, so the shift of one finger reaches the input as a
+quarter. If the right half of the bus sits behind a resistance R, it carries the
+sources of three fingers (one of M1 and two of M2, 7.5 uA), which rise by
+7.5 uA R, and M2 has one finger more than M1 there::
+
+    vos = -1.16 * 7.5 uA * R / 4 = -2.2 uV per Ohm
+
+The row then fails from R = 92 Ohm. The sheet and cut resistances below are
+those of the typical variant in the extract section of the kit's Magic
+technology file, and the extracted strap further down agrees with them.
+
+.. list-table:: Wiring resistance in the extraction
+   :header-rows: 1
+
+   * - Layer
+     - Resistance
+   * - Metal1
+     - 0.110 Ohm per square
+   * - Metal2, Metal3
+     - 0.088 Ohm per square
+   * - Via1, Via2
+     - 9 Ohm per cut
+   * - diffusion contact
+     - 17 Ohm per cut
+
+Thinning the right half of the bus from 0.29 um to Metal2's minimum width of
+0.2 um adds 0.137 Ohm per um. Over 2.76 um from the centre to the next source
+strip (7.5 uA), and 2.76 um more to the end strip of M2 (2.5 uA), that is
+3.8 uV at the end strip, or about 1 uV of offset by hand, a two-hundredth of
+the row's limit. This thinning was not simulated. A strap that the row can see must therefore be long as well
+as thin.
+
+The planted fault ``thin_source_strap`` (a patch that the fault run of
+``signoff run signoff/primitives.toml`` applies to a copy) cuts the bus between
+the middle strip and the next one to the right. The right half is fed through
+a Metal3 strap of the minimum width of 0.2 um that meanders above the cell for
+about 309 um. By hand that is 1545 squares, or 136 Ohm, plus two Via2 cuts of
+9 Ohm, so 154 Ohm and an offset of -0.33 mV. Magic extracts the strap as
+152 Ohm. The fault run reads 0.327 mV at ss, 0.330 mV at tt and 0.333 mV at ff,
+so the row fails at every corner. On a patched copy of the project,
+``signoff sim signoff/primitives.toml pair_offset --samples 0`` gives the same
+values with a negative sign, and ``signoff run signoff/primitives.toml --only
+drc,lvs,pex`` passed DRC, LVS and extraction.
 
 
 Common-centroid pair
@@ -250,14 +317,14 @@ sample.
      -
    * - extracted netlist, seeds 1 to 40 (sign-off)
      - 40
-     - -0.21
+     - -0.20
      - 1.51
-     - -3.16 to 2.57
+     - -3.14 to 2.59
    * - extracted netlist, seeds 1 to 300
      - 300
-     - 0.00
+     - 0.01
      - 1.36
-     - -4.26 to 3.50
+     - -4.25 to 3.51
    * - schematic, seeds 1 to 40
      - 40
      - -0.08
@@ -274,12 +341,11 @@ Over 300 samples both netlists agree with the hand value within 2 %. The
 Doubling the area brought the sigma down by the expected sqrt(2), from 1.96 mV
 to 1.39 mV by hand.
 
-Without mismatch the offset is below 3e-9 mV at all three corners, on both
-netlists (``signoff sim signoff/primitives.toml pair_cc_offset --schematic
---samples 0`` and the sign-off run). The sign-off extraction has wiring
-capacitance only. A one-off trial run with wiring resistance as well
-(``parasitics = "rc"``), whose configuration is not kept in the project, gave
-0.010 mV at every corner.
+Without mismatch the schematic gives an offset below 3e-9 mV at all three
+corners (``signoff sim signoff/primitives.toml pair_cc_offset --schematic
+--samples 0``). The sign-off extraction carries the wiring resistance
+(``parasitics = "rc"``), and the sign-off run reads 0.0095 mV at ss, 0.0096 mV
+at tt and 0.0098 mV at ff, a twentieth of the systematic row's limit.
 
 .. list-table:: Specification rows of pair_cc_test
    :header-rows: 1

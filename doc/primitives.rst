@@ -147,7 +147,10 @@ Test cells
 The ring test cells are judged by DRC, LVS and extraction only, and have no
 bench. Every other cell has a bench and a hand calculation, described in the
 notes on the pair offset, the quad offset, the mirror ratio, the resistor array
-and the capacitor array. The matched-group generator is described in its own
+and the capacitor array. The MOS groups and the resistor array are extracted
+with wiring resistance as well as capacitance (``parasitics = "rc"``), because
+their offset and ratio rows read the difference in wiring between two devices.
+The capacitor array keeps capacitance only. The matched-group generator is described in its own
 note, and so is the rule check that looks for the ring and the dummies of every
 matched group.
 

@@ -143,14 +143,14 @@ Means and ranges were read from the run logs of every sample.
      -
    * - extracted netlist, seeds 1 to 40 (sign-off)
      - 40
-     - 0.01
+     - -0.01
      - 1.65
-     - -3.29 to 4.06
+     - -3.30 to 4.05
    * - extracted netlist, seeds 1 to 300
      - 300
-     - -0.05
+     - -0.07
      - 1.39
-     - -3.91 to 4.06
+     - -3.92 to 4.05
    * - schematic, seeds 1 to 40
      - 40
      - 0.19
@@ -168,13 +168,11 @@ and 7 % (schematic) high. A 40-sample sigma has a spread of its own of about
 11 %, so both are ordinary draws, and the hand model holds well within the
 factor of two that it has to catch.
 
-Without mismatch the offset is below 3e-9 mV at all three corners, on the
-schematic (``signoff sim signoff/primitives.toml quad_offset --schematic
---samples 0``) and on the extracted netlist (the sign-off run). The sign-off
-extraction has wiring capacitance only (``parasitics = "c"``). A one-off trial
-run with wiring resistance as well (``parasitics = "rc"``), whose configuration
-is not kept in the project, gave -0.017 mV at every corner, still a twelfth of
-the row's limit.
+Without mismatch the schematic gives an offset below 3e-9 mV at all three
+corners (``signoff sim signoff/primitives.toml quad_offset --schematic
+--samples 0``). The sign-off extraction carries the wiring resistance
+(``parasitics = "rc"``), and the sign-off run reads -0.0172 mV at ss,
+-0.0173 mV at tt and -0.0174 mV at ff, a twelfth of the row's limit.
 
 
 Specification rows
