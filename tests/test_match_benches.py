@@ -73,6 +73,14 @@ def test_pair_sign(tmp_path, shift1, shift2, expected):
     assert figures["vos_abs_mv"] == pytest.approx(abs(expected), abs=1e-3)
 
 
+@pytest.mark.parametrize("shift1, shift2, expected", [(1e-3, 0, 1.0), (0, 1e-3, -1.0), (2e-6, 0, 2e-3)])
+def test_pair_id_in_millivolts(tmp_path, shift1, shift2, expected):
+    cell = pair(shift1, shift2).replace(".subckt pair_cc_test", ".subckt pair_id_test")
+    figures = run(tmp_path, "pair_offset.sp", cell)
+    assert figures["vos_mv"] == pytest.approx(expected, abs=2e-4)
+    assert figures["vos_abs_mv"] == pytest.approx(abs(expected), abs=2e-4)
+
+
 def test_pair_inside_sweep(tmp_path):
     assert run(tmp_path, "pair_cc_offset.sp", pair(29e-3))["vos_mv"] == pytest.approx(29.0, abs=1e-2)
 
