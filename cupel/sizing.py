@@ -81,6 +81,19 @@ RF_INPUT = {
     },
 }
 
+# The tables hold VDS = TABLE_VDS only, but cutting the loads lifts the drains by
+# 0.1 V or more. The fault prediction therefore moves ln ID'', ln gds/ID and ln Cin
+# at the carrier along these slopes (per volt of VDS, at fixed ID), fitted to one
+# 120 x 1 um quad device at 20 uA with 0.3 V from source to bulk, VDS 0.55 to 1.05 V.
+# Made by benches/study/drain_voltage.py
+DRAIN_SLOPES = {
+    ("ff", -40): (0.143, -1.069, -0.288),
+    ("ff", 85): (0.110, -1.037, -0.243),
+    ("ss", -40): (0.159, -1.085, -0.296),
+    ("ss", 85): (0.125, -1.055, -0.250),
+    ("tt", 27): (0.128, -1.062, -0.265),
+}
+
 # fixed parts of the design
 QUAD_DEVICE = "sg13_lv_nmos"
 FINGER_UM = 2.0
@@ -113,6 +126,11 @@ SATURATION_SPARE = 0.1
 SUPPLY_BUDGET_UA = 100.0
 MARGIN = 1.5
 FAULT_CAUGHT_MV = 1.0
+
+# The shift predictions, clean and faulted, have read from 6.6 % under to 3.3 %
+# over the cw testbench on the schematic, so a faulted shift within 8 % of the
+# limit is left for the simulation of the faulted copy to decide.
+SHIFT_ERROR = 0.08
 PICK_SHIFT_MV = 2.0
 
 # grid
@@ -327,6 +345,35 @@ def quarter_length(l_um):
 def fault_fraction(w_um, l_um, res="typ", temp=27.0):
     """What is left of a load whose strips are cut to a quarter of their length."""
     return rppd_unit(w_um, quarter_length(l_um), res, temp) / rppd_unit(w_um, l_um, res, temp)
+
+
+def drain_slopes(process, temp):
+    key = (process, int(round(temp)))
+    if key not in DRAIN_SLOPES:
+        raise SizingError(f"no drain-voltage slopes for {process} at {temp:g} C; run benches/study/drain_voltage.py")
+    return DRAIN_SLOPES[key]
+
+
+def fault_shift(shift_mv, load, faulted_load, conductance, drain_step, bend_slope, conductance_slope, gain_ratio):
+    """shift_4g2 with the loads cut, from the clean shift, once the drains have risen by `drain_step`.
+
+    The quad's output conductance falls and its ID'' rises as VDS grows, and
+    `gain_ratio` is the square of the gate amplitude faulted over clean.
+    """
+    effective = 1 / (1 / load + conductance)
+    faulted = 1 / (1 / faulted_load + conductance * math.exp(conductance_slope * drain_step))
+    return shift_mv * faulted / effective * math.exp(bend_slope * drain_step) * gain_ratio
+
+
+def fault_verdict(shift_mv, limit_mv=FAULT_CAUGHT_MV):
+    """Whether the predicted faulted shift is caught: "yes", "no" or "too close"."""
+    if not math.isfinite(shift_mv):
+        raise SizingError(f"faulted shift {shift_mv!r} is not a number")
+    if shift_mv * (1 + SHIFT_ERROR) < limit_mv:
+        return "yes"
+    if shift_mv * (1 - SHIFT_ERROR) > limit_mv:
+        return "no"
+    return "too close"
 
 
 def rppd_mismatch(w_um, l_um, units):
@@ -628,11 +675,20 @@ def evaluate(design, table, spec):
         gm = quad["gm_id"] * tail_current / 4
         rise = step_rise(effective, LOAD + OUTPUT_PARASITIC, 2 * gm, 2 * cgd, coupling + gate_cap - cgd, cgd,
                          gate_resistor) * 1e9
-        faulted = LOAD_UNITS * rppd_unit(LOAD_WIDTH_UM, quarter_length(design.load_l_um), corner.res, corner.temp)
-        faulted = 1 / (1 / faulted + conductance)
+
+        # quarter-length load fault
+        faulted_load = LOAD_UNITS * rppd_unit(LOAD_WIDTH_UM, quarter_length(design.load_l_um), corner.res,
+                                              corner.temp)
+        drain_step = (load - faulted_load) * tail_current / 2
+        bend_slope, conductance_slope, input_slope = drain_slopes(corner.process, corner.temp)
+        clean_gain = abs(gate_amplitude(CARRIERS["4g2"], coupling, gate_resistor, gate_cap, design.l_um, w))
+        faulted_gain = abs(gate_amplitude(CARRIERS["4g2"], coupling, gate_resistor,
+                                          gate_cap * math.exp(input_slope * drain_step), design.l_um, w))
+        fault = fault_shift(shifts["4g2"], load, faulted_load, conductance, drain_step, bend_slope,
+                            conductance_slope, (faulted_gain / clean_gain) ** 2)
         result.corners.append(CornerResult(
             corner, tail_current, quad, tail, load, v_tail, v_out, quad_margin, tail_margin, shifts, rise,
-            shifts["4g2"] * faulted / effective, (tail_current + IBIAS) * 1e6))
+            fault, (tail_current + IBIAS) * 1e6))
 
         if corner is typical:
             result.typical_name = corner.name
@@ -743,6 +799,7 @@ def check_table(table, spec):
         for length in lengths:
             table.sweep(QUAD_DEVICE, 1, corner.process, corner.temp, length)
         table.sweep(QUAD_DEVICE, 0, corner.process, corner.temp, TAIL_UNIT[1])
+        drain_slopes(corner.process, corner.temp)
 
 
 def study(table, spec):
@@ -904,7 +961,9 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
     bias_w, bias_units = BIAS_RESISTOR
     weakest = min(chosen.corners, key=lambda result: result.shifts_mv["4g2"])
     slowest = max(chosen.corners, key=lambda result: result.rise_ns)
-    caught = [result.corner.name for result in chosen.corners if result.fault_shift_mv < FAULT_CAUGHT_MV]
+    verdicts = {}
+    for result in chosen.corners:
+        verdicts.setdefault(fault_verdict(result.fault_shift_mv), []).append(result.corner.name)
     v_gate = typical.v_tail + quad["vgs_v"] + body_effect(typical.v_tail)
     ratio, tau, _ = rf_input(design.l_um, design.w_um, CARRIERS["4g2"])
     input_cap = ratio * quad["cgg_per_w"] * design.w_um
@@ -958,8 +1017,11 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
         "",
         "Shifts are for 30 mV peak differential from the 100 ohm source with 1 pF on",
         "each output. The faulted shift is shift_4g2 with every load strip cut to a",
-        "quarter of its length and its heads kept, and the fault is caught at a corner",
-        f"where it reads under {FAULT_CAUGHT_MV:g} mV. Headroom is the least VDS - VDSAT - 100 mV over",
+        "quarter of its length and its heads kept. It is moved from the clean shift by",
+        "the load and by the rise of the drains, which lowers gds/ID and raises ID'' and",
+        "the gate amplitude. The fault counts as caught where the prediction stays under",
+        f"{FAULT_CAUGHT_MV:g} mV with {SHIFT_ERROR * 100:g} % to spare for the error of the model, and as missed where",
+        "it stays over with the same margin. Headroom is the least VDS - VDSAT - 100 mV over",
         "M1 to M4 and MT.",
         "",
     ]
@@ -967,18 +1029,24 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
     for result in chosen.corners:
         rows.append([result.corner.name, f"{result.shifts_mv['3g1']:.2f}", f"{result.shifts_mv['4g2']:.2f}",
                      f"{result.shifts_mv['5g3']:.2f}", f"{result.hf_ratio:.3f}", f"{result.rise_ns:.1f}",
-                     f"{result.fault_shift_mv:.2f}", "yes" if result.fault_shift_mv < FAULT_CAUGHT_MV else "no",
+                     f"{result.fault_shift_mv:.2f}", fault_verdict(result.fault_shift_mv),
                      f"{min(result.quad_margin, result.tail_margin) * 1e3:.0f}", f"{result.supply_ua:.0f}"])
     lines += table_rows(["Corner", "Shift 3.1 GHz (mV)", "Shift 4.2 GHz (mV)", "Shift 5.3 GHz (mV)", "hf ratio",
                          "Rise (ns)", "Faulted shift (mV)", "Fault caught", "Headroom (mV)", "Supply (uA)"], rows)
-    if caught:
-        fault = f"reads under {FAULT_CAUGHT_MV:g} mV at {', '.join(caught)}, so sign-off catches it"
-    else:
-        fault = "passes shift_4g2 at every ci corner, so it stays in as a listed miss"
     lines += [
         "",
         f"The weakest shift is {weakest.shifts_mv['4g2']:.2f} mV at {weakest.corner.name} and the slowest rise",
-        f"{slowest.rise_ns:.1f} ns at {slowest.corner.name}. The quarter-length load fault {fault}.",
+        f"{slowest.rise_ns:.1f} ns at {slowest.corner.name}.",
+    ]
+    if "yes" in verdicts:
+        lines.append(f"The quarter-length load fault is predicted to be caught at {', '.join(verdicts['yes'])}.")
+    else:
+        lines.append("The quarter-length load fault is predicted to be caught at no ci corner.")
+    if "too close" in verdicts:
+        lines.append(f"At {', '.join(verdicts['too close'])} the prediction is too close to the limit to tell.")
+    if "no" in verdicts:
+        lines.append(f"At {', '.join(verdicts['no'])} the faulted shift is predicted to pass.")
+    lines += [
         "",
         "Offset",
         "------",

@@ -1,7 +1,7 @@
 RF input figures and body factor of the quad
 ============================================
 
-The sizing in "Squarer circuit and sizing" reads two measured constants from
+The sizing in "Squarer circuit and sizing" reads three measured constants from
 ``cupel/sizing.py``. ``RF_INPUT`` gives, per L and W of one quad device
 (``sg13_lv_nmos``, ``rfmode=1``, 2 um fingers) and per carrier, Cin over the
 gm/ID table's Cgg, Rin Cin, and the shift over its quasi-static value (see
@@ -22,6 +22,16 @@ quad of the sizing that set GAMMA (24 x 1 um at 21.6 uA, VDS = 0.64 V), and the
 last row of the table repeats the fit for the present quad at its tt operating
 point from "Squarer sizing". Only tt and 27 C were run, at one current per
 figure, and no other finger width was characterised.
+
+``DRAIN_SLOPES`` lets the fault prediction follow the drains when the loads are
+cut, because the tables hold VDS = 0.6 V only. ``benches/study/drain_voltage.py``
+biases one 120 x 1 um quad device to 20 uA with 0.3 V from source to bulk, at
+VDS from 0.55 to 1.05 V in 50 mV steps and at the process and temperature of
+every ci corner. ID'' comes from a cubic fit of ln ID against VGS around the
+bias, gds/ID from the operating point, and Cin from an AC run at 4.2 GHz. A
+straight line in the logarithm of each figure against VDS gives the three
+slopes per volt. Over that span ID'' rises by 6 to 8 %, gds/ID falls from
+0.80 to 0.93 /V down to 0.48 to 0.54 /V, and Cin falls by 12 to 14 %.
 
 .. list-table:: Figures against cupel/sizing.py
    :header-rows: 1
@@ -48,3 +58,10 @@ figure, and no other finger width was characterised.
      - rise 33.2 mV, fit 0.2234, printed as 0.22
      - 0.23
      - under 1 s
+   * - ``DRAIN_SLOPES``, 120 x 1 um quad, five process and temperature pairs
+     - ``python3 benches/study/drain_voltage.py``
+     - every entry printed exactly as in the code, worst departure from the
+       straight lines 1.44 % (in ln gds/ID)
+     - 0.110 to 0.159 /V (ID''), -1.037 to -1.085 /V (gds/ID), -0.243 to
+       -0.296 /V (Cin)
+     - 4 s (10 ngspice runs)

@@ -98,7 +98,8 @@ dummy gates per row end, dummy strips, the capacitor frame), so the layout
 generator must read it from there. CR and the resistors RB and RV are not
 matched groups and have no dummies. The quarter-length load fault is written
 in the sizes file as ``quarter_l_um``, so a fault patch changes one number for
-schematic and layout alike.
+schematic and layout alike. The planted fault ``load_quarter_length``
+(``tests/faults/load_quarter_length.patch``) sets the load's ``l_um`` to it.
 
 
 How the sizes are chosen
@@ -137,7 +138,16 @@ gm/ID tables and predicts the figures below.
   (0.5 % um, 4 nm of W and 2 nm of L per device) and the rppd mismatch of RLP
   against RLN, all referred to the output at the typical corner.
 * Fault. Every load strip at a quarter of its length with its heads kept,
-  0.277 of the load for the picked strips of 2 x 7.47 um.
+  0.277 of the load for the picked strips of 2 x 7.47 um. With the load cut,
+  the drains rise by the lost drop, (4.0 - 1.1) kohm x 39 uA or about 0.11 V
+  at tt, which the tables at VDS = 0.6 V cannot show. We therefore start from
+  the clean shift_4g2 and move ID'', gds/ID and the input capacitance at the
+  carrier along their slopes in VDS (``DRAIN_SLOPES``, see RF input figures and
+  body factor of the quad). The higher drains raise ID'' and the gate
+  amplitude and take less of the shift through the quad's own output
+  conductance. The report counts the fault as caught where the prediction
+  stays under 1 mV with 8 % to spare, which covers the error of the shift
+  prediction in Check against the schematic.
 
 .. list-table:: Rules of the sizing code
    :header-rows: 1
@@ -247,6 +257,74 @@ fingers of 2 um shows 0.47. Second simulations of the squarer's shift (Where
 the earlier model lost its shift) splits that error into its parts.
 
 
+Quarter-length load fault
+-------------------------
+
+The planted fault ``load_quarter_length`` runs in ``signoff run
+signoff/squarer.toml -j 2``, which patches a copy of the project, rebuilds the
+schematic, its netlists and the benches from the patched sizes, and simulates
+shift_4g2 alone on the cw testbench at the six ci corners. That part took 42 s
+of the run on two cores. The faulted copy fails the row at the three corners
+at 85 C and meets it at the other three.
+
+.. list-table:: Faulted shift_4g2, sizing code against the cw testbench
+   :header-rows: 1
+
+   * - Corner
+     - Predicted (mV)
+     - Testbench (mV)
+     - Prediction off by
+     - Load alone, off by
+     - Row
+   * - tt_27c_1v20
+     - 0.975
+     - 1.030
+     - -5.3 %
+     - -8.0 %
+     - met
+   * - ss_m40c_1v08_rcwcs
+     - 1.661
+     - 1.627
+     - +2.1 %
+     - -1.4 %
+     - met
+   * - ss_85c_1v08_rcbcs
+     - 0.616
+     - 0.652
+     - -5.6 %
+     - -7.9 %
+     - failed
+   * - ff_85c_1v08_rcbcs
+     - 0.626
+     - 0.665
+     - -5.8 %
+     - -8.1 %
+     - failed
+   * - ff_85c_1v08_rcwcs
+     - 0.784
+     - 0.818
+     - -4.2 %
+     - -7.0 %
+     - failed
+   * - ff_m40c_1v32
+     - 1.529
+     - 1.613
+     - -5.2 %
+     - -8.1 %
+     - met
+
+The column "Load alone" is what ``make size`` predicted before the drain
+slopes were added, when it scaled the clean shift by the cut load and kept the
+quad at the table's VDS. It read up to
+8.1 % low, more than the clean shift does, and put tt under 1 mV (0.947 mV),
+so the documents claimed the fault was caught there. With the drain slopes the
+faulted prediction is off by -5.8 to +2.1 %, close to the error of the clean
+shift at the same corner, because the ratio of faulted to clean shift now
+comes within 2.5 % of the testbench's. At tt the prediction of 0.975 mV sits
+within the 8 % margin of the limit, so the report leaves that corner to the
+simulation, which finds 1.030 mV.
+
+
 Where the chosen point stands
 -----------------------------
 
@@ -258,9 +336,9 @@ point sits at the widest W of the grid, which is also the widest width of the
 RF input figures. A wider quad can be expected to lower the offset further
 for the same shift, but it would need RF input figures of its own.
 
-The quarter-length load fault reads under 1 mV at the four corners at 27 and
-85 C, so sign-off catches it. At the two corners at -40 C the faulted shift
-stays above 1 mV (1.60 and 1.48 mV predicted).
+The quarter-length load fault is caught by shift_4g2 at the three corners at
+85 C only (see Quarter-length load fault). At tt and at the two corners at
+-40 C the faulted copy still meets the row.
 
 
 Not run
@@ -272,4 +350,5 @@ predicted and checked, and the ngspice check covered the shift, hf ratio,
 square law, rise, bias and supply of the schematic. Noise and compression
 were not run. The RF input figures come from single devices at tt and 27 C
 and at one current, and the body effect of the quad is fitted to one run at
-tt.
+tt. The drain slopes come from one device at 20 uA and 0.3 V above its bulk,
+and the fault prediction keeps the carrier's shift ratio at its clean value.

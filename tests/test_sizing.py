@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import runpy
 import subprocess
 from pathlib import Path
 from types import SimpleNamespace
@@ -138,6 +139,74 @@ def test_fault_fraction_from_the_sizes_file():
     fraction = (sizing.rppd_unit(load["w_um"], load["quarter_l_um"]) / sizing.rppd_unit(load["w_um"], load["l_um"]))
     assert fraction == pytest.approx(sizing.fault_fraction(load["w_um"], load["l_um"]))
     assert 0.25 < fraction < 0.3
+
+
+def test_fault_shift_by_hand():
+    # 3 mV clean, 4 kohm cut to 1.1 kohm, 30 uS of quad, drains up 0.1 V
+    clean = 1 / (1 / 4000 + 30e-6)
+    faulted = 1 / (1 / 1100 + 30e-6 * math.exp(-1.06 * 0.1))
+    hand = 3.0 * faulted / clean * math.exp(0.13 * 0.1) * 1.01
+    assert sizing.fault_shift(3.0, 4000, 1100, 30e-6, 0.1, 0.13, -1.06, 1.01) == pytest.approx(hand, rel=1e-12)
+    assert round(hand, 4) == 0.9182
+
+
+def test_fault_shift_without_slopes_is_the_load_ratio():
+    clean = 1 / (1 / 4000 + 30e-6)
+    faulted = 1 / (1 / 1100 + 30e-6)
+    assert sizing.fault_shift(3.0, 4000, 1100, 30e-6, 0.1, 0.0, 0.0, 1.0) == pytest.approx(3.0 * faulted / clean)
+
+
+def test_fault_shift_grows_with_the_drain_step():
+    low = sizing.fault_shift(3.0, 4000, 1100, 30e-6, 0.05, 0.13, -1.06, 1.0)
+    high = sizing.fault_shift(3.0, 4000, 1100, 30e-6, 0.15, 0.13, -1.06, 1.0)
+    assert low < high
+
+
+def test_drain_slopes_of_every_ci_corner(spec):
+    for corner in spec.corners:
+        bend, conductance, capacitance = sizing.drain_slopes(corner.process, corner.temp)
+        assert bend > 0 and conductance < 0 and capacitance < 0
+
+
+@pytest.mark.parametrize("process, temp", [("sf", 27), ("tt", 85)])
+def test_drain_slopes_refuse_a_corner_without_figures(process, temp):
+    with pytest.raises(sizing.SizingError, match="no drain-voltage slopes"):
+        sizing.drain_slopes(process, temp)
+
+
+def test_table_check_fails_on_a_corner_without_drain_slopes(tmp_path, table):
+    text = sizing.SPEC.read_text().replace('name = "tt_27c_1v20"\nprocess = "tt"\nvdd = 1.2\ntemp = 27',
+                                           'name = "tt_85c_1v20"\nprocess = "tt"\nvdd = 1.2\ntemp = 85')
+    assert "tt_85c_1v20" in text
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    with pytest.raises(sizing.SizingError, match="no drain-voltage slopes for tt at 85 C"):
+        sizing.check_table(table, sizing.read_spec(path))
+
+
+def test_drain_slopes_against_ngspice(tmp_path):
+    study = runpy.run_path(str(ROOT / "benches" / "study" / "drain_voltage.py"), run_name="study")
+    args = SimpleNamespace(width=120.0, length=1.0, build=tmp_path)
+    slopes, worst, *_ = study["corner_figures"]("tt", 27, args)
+    assert slopes == pytest.approx(sizing.DRAIN_SLOPES[("tt", 27)], abs=1.5e-3)
+    assert worst < 0.02
+
+
+@pytest.mark.parametrize("shift, verdict", [
+    (1 / 1.08 - 1e-6, "yes"),
+    (1 / 1.08 + 1e-6, "too close"),
+    (1 / 0.92 - 1e-6, "too close"),
+    (1 / 0.92 + 1e-6, "no"),
+])
+def test_fault_verdict_just_each_side_of_the_margin(shift, verdict):
+    assert sizing.SHIFT_ERROR == 0.08
+    assert sizing.fault_verdict(shift) == verdict
+
+
+@pytest.mark.parametrize("shift", [float("nan"), float("inf")])
+def test_fault_verdict_refuses_a_garbled_shift(shift):
+    with pytest.raises(sizing.SizingError, match="not a number"):
+        sizing.fault_verdict(shift)
 
 
 def test_rppd_model_against_ngspice(tmp_path):
