@@ -264,8 +264,9 @@ The planted fault ``load_quarter_length`` runs in ``signoff run
 signoff/squarer.toml -j 2``, which patches a copy of the project, rebuilds the
 schematic, its netlists and the benches from the patched sizes, and simulates
 shift_4g2 alone on the cw testbench at the six ci corners. That part took 42 s
-of the run on two cores. The faulted copy fails the row at the three corners
-at 85 C and meets it at the other three.
+and 48 s in two such runs on two cores, with the same figures. The faulted
+copy fails the row at the three corners at 85 C and meets it at the other
+three.
 
 .. list-table:: Faulted shift_4g2, sizing code against the cw testbench
    :header-rows: 1
