@@ -18,7 +18,7 @@ Most of the covering tests belong to the squarer and are not written yet. Each r
      - A load cut to a quarter of its length keeps its rppd contact heads, so RL drops to 0.257 of its value and not to 0.25 (ngspice, 1 x 28.6 um). At the probe's sizes the weakest ci corner (85 C, res bcs) has a clean shift of 3.9 to 4.1 mV, so the faulted copy reads 1.00 to 1.06 mV and still passes ``shift_4g2``.
      - High
      - The offset row caps the gain in any case, and the shift at the weakest ci corner is held near 2 mV (window 1.5 to 3 mV). The sizing code prints the faulted shift at every ci corner. The design is not moved to catch this fault. If it escapes at the chosen point, it is kept as a listed miss.
-     - ``tests/test_sizing.py`` works out the faulted RL fraction with the heads counted, by hand (0.257 at 1 x 28.6 um) and from the sizes file. The Squarer sizing report prints the faulted shift at every ci corner and says where it falls under 1.0 mV. The ``load_quarter_length`` fault entry is not written yet, because the fault is planted in the layout's sizes and the squarer has no layout.
+     - ``tests/test_sizing.py`` works out the faulted RL fraction with the heads counted, by hand (0.257 at 1 x 28.6 um) and from the sizes file. The Squarer sizing report prints the faulted shift at every ci corner and says where it falls under 1.0 mV. The ``load_quarter_length`` fault entry runs in every squarer sign-off (row 18).
    * - 2
      - At the probe's gain, the Vt term (0.87 mV), a 2 nm sigma on each device's L that does not fall with area (0.4 % at L = 0.5 um, 1.2 mV at the output) and the rppd mismatch (1.4 mV) give a sigma of at least 3.7 mV. That puts \|mean\| + 3 sigma at 11 mV or more against the 6 mV limit.
      - Medium
@@ -33,7 +33,7 @@ Most of the covering tests belong to the squarer and are not written yet. Each r
      - RLP against RLN and CCP against CCN are matched pairs, yet the rppd and cap_cmim arrays had no ring and a dummy was defined only as a gate. Declared as matched, the clean squarer fails its own rule check and the ring-deleted fault has no clean baseline. Left undeclared, a resistor pair with no ring passes.
      - Medium
      - The rppd and cap_cmim arrays take a ring parameter. The rule check reads the dummy by the group's kind: a gate for MOS, a strip for rppd and a unit for MIM.
-     - ``make rulecheck`` (also run by ``make test``) reads the groups declared in the schematics and checks the ring and the row-end dummies of each in the GDS. ``tests/test_rulecheck.py`` plants, for each kind, a removed ring, a ring with a gap and one dummy removed at each end, all of which fail, and the clean ``pair_id_test``, ``pair_cc_test``, ``quad_test``, ``mirror_test``, ``resarray_test`` and ``caparray_test`` pass. The ``ring_deleted`` and ``ring_spacing_cut`` faults run in every sign-off. The squarer's own groups are not declared yet, because the squarer is not drawn.
+     - ``make rulecheck`` (also run by ``make test``) reads the groups declared in the schematics and checks the ring and the row-end dummies of each in the GDS. ``tests/test_rulecheck.py`` plants, for each kind, a removed ring, a ring with a gap and one dummy removed at each end, all of which fail, and the clean ``pair_id_test``, ``pair_cc_test``, ``quad_test``, ``mirror_test``, ``resarray_test`` and ``caparray_test`` pass. The ``ring_deleted`` and ``ring_spacing_cut`` faults run in every sign-off. The squarer's schematic declares its four groups, and the check prints that they are not judged while the squarer has no layout and its layout row stands in ``signoff/pending``.
    * - 5
      - At ss, -40 C, 1.08 V with res and cap wcs and RB CC = 100 ns, the step at OUTN returns to GP and GN through Cgd (0.013 to 0.018 of it), a loop gain of 0.08 to 0.14. The fast part settles at 0.88 to 0.93 of the final value and the rest follows RB CC, which gives a 10-90 % rise of 32 to 44 ns against 30 ns.
      - High
@@ -68,9 +68,65 @@ Most of the covering tests belong to the squarer and are not written yet. Each r
      - No bench sets the kit's NQS switch (rfmode=1), and an extracted netlist holds only geometry, so sign-off simulates quasi-statically. At L = 0.5 um the NQS model already takes 2.2 % of the shift at 3.1 GHz and 4.7 % at 5.3 GHz, and channel delay grows with the square of L. A quad at L of 1 um or more can therefore pass ``shift_4g2`` and ``hf_ratio`` quasi-statically and miss them in silicon.
      - Medium
      - Every RF bench and every sizing run sets rfmode=1 on M1 to M4, and so do the extracted netlists through the kpex adapter. A run fails if any of these devices is missing it.
-     - Not written yet, because those benches, the sizing runs and the extraction step do not exist. The rule is written on each of their pending rows. The kit's KLayout LVS deck compares rfmode and extracts it as 1 only for a gate inside a tap ring that carries the text ``rfnmos`` (layer 63/0), so the squarer's layout row also carries that rule. The cw, law and supply testbenches enforce the rule through ``cupel.rfcheck`` in their post script (``tests/test_rfcheck.py``), and the sizing code refuses a table without rfmode=1 sweeps of the quad device. A single-device study (Channel delay and the square-law shift) found that rfmode=1 lowers the shift by 12 % at 40 x 1 um from a 50 ohm source, nearly flat from 3.1 to 5.3 GHz. The loss comes through the gate input impedance and does not grow as L squared, but it is large enough that the rule stands.
+     - Not written yet, because those benches, the sizing runs and the extraction step do not exist. The rule is written on each of their pending rows. The kit's KLayout LVS deck compares rfmode and extracts it as 1 only for a gate inside a tap ring that carries the text ``rfnmos`` (layer 63/0), so the squarer's layout row also carries that rule. The cw, law and supply testbenches enforce the rule through ``cupel.rfcheck`` in their post script, by device name where the netlist keeps the names and by gate net and gate width on every netlist (``tests/test_rfcheck.py``), and the sizing code refuses a table without rfmode=1 sweeps of the quad device. A single-device study (Channel delay and the square-law shift) found that rfmode=1 lowers the shift by 12 % at 40 x 1 um from a 50 ohm source, nearly flat from 3.1 to 5.3 GHz. The loss comes through the gate input impedance and does not grow as L squared, but it is large enough that the rule stands.
    * - 12
      - The Statement of work (requirements) calls for DRC and LVS on the kit's KLayout decks, but in cupel-blocks architecture (Extraction) the sign-off LVS gate is Magic and netgen. The KLayout LVS deck ran only inside kpex on the squarer, and no step read its match result, so the primitives were never judged by it.
      - Medium
      - The kit's KLayout LVS deck (``run_lvs.py``) runs in CI on every primitive test cell and on the squarer, separately from kpex, and fails on a mismatch or a missing verdict.
      - ``make klvs`` (part of ``make``) runs the deck on every primitive test cell and fails unless both the deck's database and its log say that the netlists match. ``tests/test_klvs.py`` holds planted netlists (a changed width, a missing device, swapped nets, the simulation netlist) and damaged verdict files, all of which must fail. The deck exits 0 on a mismatch, so its exit code is not used. The run on the squarer is not written yet, because the squarer is not drawn.
+
+
+Review of the primitives and the squarer schematic
+--------------------------------------------------
+
+A second review ran every check of ours against planted inputs, repeated the squarer's figures with independent testbenches (within 0.2 %), and read the benches, configuration and documents against the specification. Each row below is a case that the project accepted and should have refused, or a statement that a run contradicted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 13
+     - An n-well ring drawn around the nmos groups of ``quad_test`` and ``pair_id_test``, and around the rppd and cap_cmim groups, passed the rule check as an "n-well ring".
+     - Medium
+     - R1 takes the ring's kind from the group's device models. A pmos group needs an n-well ring, and nmos, rppd and cap_cmim groups need a substrate ring. The innermost closed ring around the group must be of that kind, and a group that mixes nmos and pmos is an error.
+     - ``tests/test_rulecheck.py``: the planted cases ``mos_ring_nwell``, ``quad_ring_nwell``, ``rppd_ring_nwell`` and ``cmim_ring_nwell`` fail, a pmos pair drawn by the tests passes with its n-well ring, and ``pmos_ring_substrate`` fails.
+   * - 14
+     - With the inner left dummy gate of ``pair_id_test`` removed (2.76 um to the next gate against a 1.38 um pitch), or drawn at L = 0.13 um against 1 um gates, the rule check passed.
+     - Medium
+     - R3 asks that the next gate beyond each end of the group in every row is free, sits at the row's pitch, and has the group's L and finger width, each within 5 nm. Removing the outer one of two dummy gates still passes, because the rule asks for one dummy gate, and Rule check of the matched groups says so.
+     - ``tests/test_rulecheck.py``: ``mos_dummy_inner_left``, ``mos_dummy_short``, ``quad_dummy_lower_left`` and ``quad_dummy_lower_inner_right`` fail, and ``mos_dummy_outer_left`` passes by the rule.
+   * - 15
+     - ``make rulecheck`` named its six cells in the Makefile, so the four groups that the squarer's schematic declares were never judged, and a new cell would have been left out without a word.
+     - Medium
+     - ``make rulecheck`` runs ``python3 -m cupel.rulecheck --all``, which takes every cell whose schematic declares a group. A declared cell without a layout fails, unless ``signoff/pending`` holds its ``unbuilt:cell:CELL_layout`` row, and then the check prints that the cell was not judged and why.
+     - ``tests/test_rulecheck.py``: the squarer with and without its pending row, with a missing, garbled or doubled pending list, and ``--all`` over the project's schematics.
+   * - 16
+     - ``cw_5g3.txt`` cut to its first 30 % (80 to 86 ns of an 80 to 100 ns window) gave a shift and a ratio with exit code 0, and so did a zero-input run cut to 55 %.
+     - High
+     - The post reads each waveform's window from the run's own deck (the ``tran`` line before each ``wrdata``) and fails a waveform whose first or last sample lies more than one time step from the window's ends, and a deck that it cannot read.
+     - ``tests/test_post.py``: both cuts, ends 0.99 and 1.01 steps off at each side, a window moved to 200 to 220 ns, and damaged decks. ``signoff run signoff/squarer.toml`` prints the same figures as before at the six ci corners.
+   * - 17
+     - With GR renamed and rfmode dropped from XM3 and XM4, ``cupel.rfcheck`` passed on XM1 and XM2 alone. On an extracted netlist it would have judged only the gates whose net was named exactly GP, GN or GR.
+     - High
+     - Where the netlist keeps the device names, M1 to M4 must all be there, once each, with rfmode=1. On every netlist the gate net is matched by its name before the extractor's suffix (``GP__...`` from sign-off's extraction with rc, ``GP.P0.GatPoly`` from klayout-pex), every ``sg13_lv_nmos`` on GP, GN and GR needs rfmode=1, and the gate widths on them must add up to one, one and two quad devices from the sizes file.
+     - ``tests/test_rfcheck.py``: the renamed GR case, both suffixed forms with one finger lacking rfmode, half of GR missing, an extra finger on GP, and the schematic netlist against the sizes file. The extracted forms are synthetic cases until the squarer is drawn.
+   * - 18
+     - With every load strip cut to a quarter of its length (heads kept), the schematic reads 1.030 mV at tt_27c_1v20 against the 0.947 mV predicted, so ``shift_4g2`` passes there, while the documents said that the fault was caught at tt. The prediction held the quad at the table's VDS of 0.6 V, but the cut load lifts the drains by 0.10 to 0.13 V, which raises ID'' and the gate amplitude and lowers gds/ID. The faulted shift was predicted 7.0 to 8.1 % low at five of the six ci corners.
+     - Medium
+     - The fault prediction moves ID'', gds/ID and the input capacitance at 4.2 GHz by their slopes in VDS, from ``benches/study/drain_voltage.py``, and now lands within -5.8 to +2.1 % of the testbench. The report calls a corner caught only with 8 % to spare. The design is not changed, so the fault passes at tt and at the two -40 C corners.
+     - The ``load_quarter_length`` fault in ``signoff run signoff/squarer.toml`` fails ``shift_4g2`` at the three 85 C corners (0.652 to 0.818 mV) and meets it at tt_27c_1v20, ss_m40c_1v08_rcwcs and ff_m40c_1v32 (1.030, 1.627 and 1.613 mV), as Squarer circuit and sizing (Quarter-length load fault) records. ``tests/test_sizing.py`` holds a hand case of the faulted shift and the cases on each side of the 8 % margin.
+   * - 19
+     - ``pair_id_systematic_offset``, ``pair_cc_systematic_offset`` and ``quad_systematic_offset`` read 1e-9 to 2e-9 mV, because their cells were extracted with capacitance only and the benches are DC, so no wiring resistance reached them and the rows could not fail. The comment above the stretch rows said that every bound was twice its hand value, which does not hold for ``pair_id_offset_sigma`` (3.0 against 1.96 mV) or ``caparray_ratio_sigma`` (0.2 against 0.139 %).
+     - Medium
+     - ``pair_id_test``, ``pair_cc_test``, ``quad_test`` and ``mirror_test`` are extracted with rc. The rows now read 0.0014, 0.0095 to 0.0098 and 0.0172 to 0.0174 mV. The comment gives each factor, and no bound moved. In the ABAB pair only the end fingers' sources are unshared, so half of the source bus must sit behind about 92 ohm before the row fails, and a strap thinned to minimum width (about 1 ohm) cannot fail it.
+     - The ``thin_source_strap`` fault in every ``signoff run signoff/primitives.toml`` feeds half of ``pair_id_test``'s source bus through a 152 ohm Metal3 strap, and the row fails at 0.327 to 0.333 mV at the three corners (0.33 mV by hand, Offset of the interdigitated pair, Source wiring). ``pair_cc_systematic_offset`` and ``quad_systematic_offset`` have no fault of their own.
+   * - 20
+     - The bias node VG settles through RV and the diode MR against CCP, CCN, CR and the gates, with a time constant of 200.6 ns at ss_m40c_1v08_rcwcs (25.66 kohm and 7.82 pF), while the cw, law and supply windows open 80 ns after each tone starts.
+     - Low
+     - None needed. VG moves GP, GN and GR together, so the differential output hardly sees it, and the windows stay at 80 to 100 ns.
+     - ``python3 benches/study/bias_window.py --trace "4.2,20;4.2,40"`` reruns every bench at that corner with its window at 1420 to 1440 ns. No figure moves by more than 0.063 %, against the 0.5 % allowed, and a trace at 40 points a period puts VG's own share at 0.0012 % (Second simulations of the squarer's shift, Settling of the bias node).
