@@ -18,6 +18,10 @@ FLATNESS = 0.02
 FLATNESS_FLOOR_V = 1e-6
 RATIO_FLOOR_V = 1e-5
 MIN_SAMPLES = 100
+# The mean bridges lines lost from the middle of a waveform with a straight
+# line, so no interval may exceed the tran's largest step. The waveforms of a
+# sign-off run reach at most 1.0000032 steps, so 1e-3 is left for rounding.
+GAP_ROUNDING = 1e-3
 COLUMNS = ("time", "vout", "i(vdd)", "i(vref)")
 DECK_FILE = "run.sp"
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -234,6 +238,7 @@ def read_waveform(path, window):
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise PostError(f"{path.name}: time does not increase")
     check_span(path.name, times, window)
+    check_gaps(path.name, times, window)
     return columns
 
 
@@ -245,6 +250,17 @@ def check_span(name, times, window):
             raise PostError(f"{name}: {end} at {time * 1e9:.6g} ns, but its deck asks for a window from "
                             f"{window.start * 1e9:.6g} ns to {window.stop * 1e9:.6g} ns "
                             f"(within one step, {window.step * 1e12:.4g} ps)")
+
+
+def check_gaps(name, times, window):
+    """Fail when any interval between neighbouring samples is longer than the run's largest step."""
+    slack = window.step * (1 + GAP_ROUNDING)
+    gaps = [(later - earlier, earlier) for earlier, later in zip(times, times[1:]) if later - earlier > slack]
+    if gaps:
+        length, start = max(gaps)
+        raise PostError(f"{name}: {len(gaps)} interval(s) between samples longer than the deck's largest step "
+                        f"({window.step * 1e12:.4g} ps), the longest {length / window.step:.4g} steps "
+                        f"from {start * 1e9:.6g} ns")
 
 
 def _integral(times, values, start, stop):

@@ -140,9 +140,12 @@ input impedance, which moves the shift by 10 % or more at L = 1 um (see
 Channel delay and the square-law shift), and in the squarer at tt it reads
 14 to 16 % low (Second simulations of the squarer's shift). The window of
 each waveform is taken from the run's own deck, so the benches can move their
-window without a change to the script. The limits are judged by sign-off
-against the specification's rows, and the script does not round or clip a
-figure.
+window without a change to the script. A waveform fails when its first or last
+sample lies more than one largest step of its ``tran`` from the window's ends,
+or when two neighbouring samples lie more than that step apart (0.1 % is
+allowed for print rounding), because the mean would bridge lost lines with a
+straight line. The limits are judged by sign-off against the specification's
+rows, and the script does not round or clip a figure.
 
 
 Netlisting

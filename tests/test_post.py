@@ -49,6 +49,28 @@ def denser(path, parts):
     rewrite(path, split)
 
 
+def moved_end(rows, end, shift):
+    """Rows with their first or last sample moved by shift. An inward move drops the samples it passes,
+    and an outward move keeps the old end and adds a sample half way, so no interval grows past a step."""
+    index = 0 if end == "start" else -1
+    time, rest = rows[index]
+    moved = time + shift
+    outward = (shift < 0) == (end == "start")
+    if end == "start":
+        inner = rows if outward else [row for row in rows[1:] if row[0] > moved]
+        added = [(time + shift / 2, rest)] if outward else []
+        return [(moved, rest)] + added + inner
+    inner = rows if outward else [row for row in rows[:-1] if row[0] < moved]
+    added = [(time + shift / 2, rest)] if outward else []
+    return inner + added + [(moved, rest)]
+
+
+def delete_lines(path, first, count):
+    """The waveform file without count samples from the first-th on."""
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:first] + lines[first + count:]) + "\n")
+
+
 def cut(path, share):
     """The waveform file cut at a line boundary after the given share of its samples."""
     lines = path.read_text().splitlines()
@@ -211,7 +233,7 @@ def test_windows_come_from_the_deck():
     windows = post.deck_windows(CASES / "cw" / "run.sp")
     assert list(windows) == ["cw_zero.txt", "cw_3g1.txt", "cw_4g2.txt", "cw_5g3.txt"]
     assert windows["cw_zero.txt"] == post.Window(pytest.approx(80e-9), pytest.approx(100e-9), pytest.approx(0.1e-9))
-    assert windows["cw_5g3.txt"].step == pytest.approx(1 / (20 * 5.3e9))
+    assert windows["cw_5g3.txt"].step == pytest.approx(0.2e-9)
 
 
 def test_denser_waveform_gives_the_same_figures(tmp_path):
@@ -236,7 +258,6 @@ def test_tone_run_cut_to_30_percent_fails(tmp_path):
 def test_zero_input_cut_to_55_percent_fails(tmp_path):
     """201 samples at 0.1 ns cut to their first 110, which end at 90.9 ns."""
     folder = run_folder(tmp_path, "cw")
-    denser(folder / "cw_zero.txt", 2)
     cut(folder / "cw_zero.txt", 0.55)
     with pytest.raises(post.PostError, match="cw_zero.txt: ends at 90.9 ns"):
         post.figures("cw", folder)
@@ -248,14 +269,8 @@ def test_zero_input_cut_to_55_percent_fails(tmp_path):
 ])
 def test_waveform_ends_within_one_step_of_the_window(tmp_path, end, steps, passes):
     folder = run_folder(tmp_path, "cw")
-    step = 1 / (20 * 3.1e9)
-
-    def moved(rows):
-        index = 0 if end == "start" else -1
-        rows[index] = (rows[index][0] + steps * step, rows[index][1])
-        return rows
-
-    rewrite(folder / "cw_3g1.txt", moved)
+    step = post.deck_windows(folder / "run.sp")["cw_3g1.txt"].step
+    rewrite(folder / "cw_3g1.txt", lambda rows: moved_end(rows, end, steps * step))
     if passes:
         assert post.figures("cw", folder)["shift_3g1_mv"] == pytest.approx(2.0, rel=1e-3)
     else:
@@ -285,10 +300,95 @@ def test_deck_given_on_the_command_line(tmp_path, capsys):
     assert post.main(["supply", "--dir", str(folder), "--deck", str(deck), *SIZES]) == 0
 
 
+# gaps between samples
+
+def test_case_waveforms_fit_their_decks():
+    for bench in ("cw", "law", "supply"):
+        windows = post.deck_windows(CASES / bench / "run.sp")
+        for name, window in windows.items():
+            times = post.read_waveform(CASES / bench / name, window)["time"]
+            assert max(later - earlier for earlier, later in zip(times, times[1:])) == pytest.approx(window.step)
+
+
+def test_lines_deleted_from_a_tone_run_fail(tmp_path):
+    """cw_4g2 at 0.1 ns without the five samples from 87.9 ns to 88.3 ns. The case file has only 101
+    samples, so lines deleted from it would fail on the sample count first."""
+    folder = run_folder(tmp_path, "cw")
+    denser(folder / "cw_4g2.txt", 2)
+    delete_lines(folder / "cw_4g2.txt", 80, 5)
+    with pytest.raises(post.PostError, match=r"cw_4g2.txt: 1 interval\(s\) between samples longer than the deck's "
+                                             r"largest step \(200 ps\), the longest 3 steps from 87.8 ns"):
+        post.figures("cw", folder)
+
+
+def test_lines_deleted_from_a_zero_input_run_fail(tmp_path):
+    """Samples 150 to 159 of law_zero gone, so 94.8 ns is followed by 95.9 ns."""
+    folder = run_folder(tmp_path, "law")
+    delete_lines(folder / "law_zero.txt", 150, 10)
+    with pytest.raises(post.PostError, match=r"law_zero.txt: 1 interval\(s\) .* \(100 ps\), the longest 11 steps "
+                                             r"from 94.8 ns"):
+        post.figures("law", folder)
+
+
+def test_zero_input_with_lines_deleted_gives_no_figure(tmp_path, capsys):
+    folder = run_folder(tmp_path, "supply")
+    delete_lines(folder / "supply_zero.txt", 100, 3)
+    assert post.main(["supply", "--dir", str(folder), *SIZES]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "supply_zero.txt: 1 interval(s)" in output.err
+
+
+@pytest.mark.parametrize("first, second", [(40, 120), (120, 40)])
+def test_longest_of_two_gaps_is_named(tmp_path, first, second):
+    """cw_5g3 at 0.1 ns with a gap of 3 steps at sample first and one of 5 steps at sample second."""
+    folder = run_folder(tmp_path, "cw")
+    path = folder / "cw_5g3.txt"
+    denser(path, 2)
+    lines = path.read_text().splitlines()
+    gone = set(range(first, first + 5)) | set(range(second, second + 9))
+    path.write_text("\n".join(line for number, line in enumerate(lines) if number not in gone) + "\n")
+    longest = 80 + 0.1 * (second - 2)
+    with pytest.raises(post.PostError, match=rf"cw_5g3.txt: 2 interval\(s\) .* the longest 5 steps "
+                                             rf"from {longest:.6g} ns"):
+        post.figures("cw", folder)
+
+
+@pytest.mark.parametrize("steps, passes", [(1.0008, True), (1.0012, False), (1.01, False)])
+def test_interval_near_one_step(tmp_path, steps, passes):
+    """Sample 50 of cw_3g1 moved so the interval before it is steps long."""
+    folder = run_folder(tmp_path, "cw")
+    step = 0.2e-9
+
+    def moved(rows):
+        rows[50] = (rows[49][0] + steps * step, rows[50][1])
+        return rows
+
+    rewrite(folder / "cw_3g1.txt", moved)
+    if passes:
+        assert post.figures("cw", folder)["shift_3g1_mv"] == pytest.approx(2.0, rel=1e-4)
+    else:
+        with pytest.raises(post.PostError, match=rf"cw_3g1.txt: 1 interval\(s\) .* the longest {steps:.4g} steps "
+                                                 r"from 89.8 ns"):
+            post.figures("cw", folder)
+
+
+def test_gap_of_exactly_one_step_passes(tmp_path):
+    """cw_3g1 at 0.05 ns with three neighbouring samples gone, which leaves one 0.2 ns interval."""
+    folder = run_folder(tmp_path, "cw")
+    denser(folder / "cw_3g1.txt", 4)
+    delete_lines(folder / "cw_3g1.txt", 200, 3)
+    assert post.figures("cw", folder)["shift_3g1_mv"] == pytest.approx(2.0, rel=1e-4)
+
+    delete_lines(folder / "cw_3g1.txt", 200, 1)
+    with pytest.raises(post.PostError, match=r"the longest 1.25 steps from 89.9 ns"):
+        post.figures("cw", folder)
+
+
 @pytest.mark.parametrize("old, new, words", [
     ("wrdata cw_4g2.txt vout i(vdd) i(vref)\n", "", "the deck writes no cw_4g2.txt"),
-    ("let step = 1/(20*3.1e9)\n", "", "tran uses $&step, which no numeric let before it sets"),
-    ("let step = 1/(20*3.1e9)\n", "let step = 1/(20*3.1x9)\n", "tran uses $&step, which no numeric let"),
+    ("let step = 0.2n\n", "", "tran uses $&step, which no numeric let before it sets"),
+    ("let step = 0.2n\n", "let step = 0.2x\n", "tran uses $&step, which no numeric let"),
     ("tran 0.1n 100n 80n 0.1n", "tran 0.1n 100q 80n 0.1n", "unparsed tran value '100q'"),
     ("tran 0.1n 100n 80n 0.1n", "tran 0.1n 80n 100n 0.1n", "tran window from"),
     ("tran 0.1n 100n 80n 0.1n", "tran 0.1n", "tran has 1 values"),

@@ -1,4 +1,4 @@
-* cw testbench deck, control block as in benches/cw.sch
+* cw testbench deck, control block of benches/cw.sch with the tone step set to the synthetic waveforms' 0.2 ns
 .include cells.spice
 .control
 set wr_singlescale
@@ -15,7 +15,7 @@ wrdata cw_zero.txt vout i(vdd) i(vref)
 alterparam vp=0.03
 alterparam freq=3.1e9
 reset
-let step = 1/(20*3.1e9)
+let step = 0.2n
 tran $&step 100n 80n $&step
 let vout = v(outp) - v(outn)
 wrdata cw_3g1.txt vout i(vdd) i(vref)
@@ -23,7 +23,7 @@ wrdata cw_3g1.txt vout i(vdd) i(vref)
 * 4.2 GHz
 alterparam freq=4.2e9
 reset
-let step = 1/(20*4.2e9)
+let step = 0.2n
 tran $&step 100n 80n $&step
 let vout = v(outp) - v(outn)
 wrdata cw_4g2.txt vout i(vdd) i(vref)
@@ -31,7 +31,7 @@ wrdata cw_4g2.txt vout i(vdd) i(vref)
 * 5.3 GHz
 alterparam freq=5.3e9
 reset
-let step = 1/(20*5.3e9)
+let step = 0.2n
 tran $&step 100n 80n $&step
 let vout = v(outp) - v(outn)
 wrdata cw_5g3.txt vout i(vdd) i(vref)

@@ -1,4 +1,4 @@
-* law testbench deck, control block as in benches/law.sch
+* law testbench deck, control block of benches/law.sch with the tone step set to the synthetic waveforms' 0.2 ns
 .include cells.spice
 .control
 set wr_singlescale
@@ -15,7 +15,7 @@ wrdata law_zero.txt vout i(vdd) i(vref)
 alterparam vp=0.015
 alterparam freq=4.2e9
 reset
-let step = 1/(20*4.2e9)
+let step = 0.2n
 tran $&step 100n 80n $&step
 let vout = v(outp) - v(outn)
 wrdata law_15.txt vout i(vdd) i(vref)
@@ -24,7 +24,7 @@ wrdata law_15.txt vout i(vdd) i(vref)
 alterparam vp=0.03
 alterparam freq=4.2e9
 reset
-let step = 1/(20*4.2e9)
+let step = 0.2n
 tran $&step 100n 80n $&step
 let vout = v(outp) - v(outn)
 wrdata law_30.txt vout i(vdd) i(vref)

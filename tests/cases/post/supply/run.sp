@@ -1,4 +1,4 @@
-* supply testbench deck, control block as in benches/supply.sch
+* supply testbench deck, control block of benches/supply.sch with the tone step set to the synthetic waveforms' 0.2 ns
 .include cells.spice
 .control
 set wr_singlescale
@@ -15,7 +15,7 @@ wrdata supply_zero.txt vout i(vdd) i(vref)
 alterparam vp=0.03
 alterparam freq=4.2e9
 reset
-let step = 1/(20*4.2e9)
+let step = 0.2n
 tran $&step 100n 80n $&step
 let vout = v(outp) - v(outn)
 wrdata supply_4g2.txt vout i(vdd) i(vref)
