@@ -108,8 +108,8 @@ A second review ran every check of ours against planted inputs, repeated the squ
    * - 16
      - ``cw_5g3.txt`` cut to its first 30 % (80 to 86 ns of an 80 to 100 ns window) gave a shift and a ratio with exit code 0, and so did a zero-input run cut to 55 %.
      - High
-     - The post reads each waveform's window from the run's own deck (the ``tran`` line before each ``wrdata``) and fails a waveform whose first or last sample lies more than one time step from the window's ends, and a deck that it cannot read.
-     - ``tests/test_post.py``: both cuts, ends 0.99 and 1.01 steps off at each side, a window moved to 200 to 220 ns, and damaged decks. ``signoff run signoff/squarer.toml`` prints the same figures as before at the six ci corners.
+     - The post reads each waveform's window from the run's own deck (the ``tran`` line before each ``wrdata``) and fails a waveform whose first or last sample lies more than one time step from the window's ends, a waveform with an interval between samples longer than the deck's largest step (lines missing inside the window), and a deck that it cannot read.
+     - ``tests/test_post.py``: both cuts, ends 0.99 and 1.01 steps off at each side, lines deleted inside a tone and a zero-input window, intervals of 1.0008 and 1.0012 steps, a window moved to 200 to 220 ns, and damaged decks. ``signoff run signoff/squarer.toml`` prints the same figures as before at the six ci corners.
    * - 17
      - With GR renamed and rfmode dropped from XM3 and XM4, ``cupel.rfcheck`` passed on XM1 and XM2 alone. On an extracted netlist it would have judged only the gates whose net was named exactly GP, GN or GR.
      - High
