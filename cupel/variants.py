@@ -15,6 +15,9 @@ TONE_STEP = "1/(20*"
 WINDOW = " 100n 80n "
 LATE_WINDOW = " 220n 200n "
 STEPS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
+SECONDS = re.compile(r"Transient analysis time\s*=\s*(\S+)")
+SOLVER = re.compile(r"Using (\S+) .*as Direct Linear Solver")
+SOLVER_NAMES = {"klu": "KLU", "sparse": "SPARSE"}
 
 
 class VariantError(RuntimeError):
@@ -55,11 +58,21 @@ def late_window(deck):
 
 
 def counted(deck):
-    """Deck that reports the time points of every transient."""
-    text, count = re.subn(r"^(wrdata .*)$", r"\1\nrusage tranpoints", deck, flags=re.M)
+    """Deck that reports the time points and the time of every transient."""
+    text, count = re.subn(r"^(wrdata .*)$", r"\1\nrusage tranpoints trantime", deck, flags=re.M)
     if count == 0:
         raise VariantError("the deck writes no waveform")
     return text
+
+
+def solver(name):
+    """Rewrite of a counted deck onto one linear solver of ngspice."""
+    def rewrite(deck):
+        text, count = re.subn(r"^(\.control\b)", f".option {name}\n\\1", counted(deck), count=1, flags=re.M | re.I)
+        if count == 0:
+            raise VariantError("the deck has no .control block")
+        return text
+    return rewrite
 
 
 def step_count(log):
@@ -69,11 +82,36 @@ def step_count(log):
     return counts
 
 
+def step_cost(log):
+    """Time points and CPU seconds of every transient in the log, and ms per time point over all."""
+    counts = step_count(log)
+    seconds = []
+    for text in SECONDS.findall(log):
+        try:
+            seconds.append(float(text))
+        except ValueError:
+            raise VariantError(f"unparsed transient time '{text}'") from None
+    if len(seconds) != len(counts):
+        raise VariantError(f"the log reports {len(counts)} transients' time points but {len(seconds)} times")
+    if sum(counts) == 0 or sum(seconds) <= 0:
+        raise VariantError("the log reports no transient time")
+    return counts, seconds, 1e3 * sum(seconds) / sum(counts)
+
+
+def solvers_used(log):
+    names = set(SOLVER.findall(log))
+    if not names:
+        raise VariantError("the log does not say which linear solver ran")
+    return names
+
+
 VARIANTS = {
     "qs": ("cells", quasi_static),
     "fine": ("deck", fine_step),
     "late": ("deck", late_window),
     "steps": ("deck", counted),
+    "klu": ("deck", solver("klu")),
+    "sparse": ("deck", solver("sparse")),
 }
 
 
@@ -136,9 +174,14 @@ def main(argv=None):
 
         print(f"source {options.source}: " + " ".join(f"{key} = {value:.6g}" for key, value in reference.items()))
         for name, folder in folders.items():
+            log = (folder / "run.log").read_text(errors="replace")
+            if name in SOLVER_NAMES and solvers_used(log) != {SOLVER_NAMES[name]}:
+                raise VariantError(f"{name} ran with {' and '.join(sorted(solvers_used(log)))} in {folder}")
+            if name in ("steps", *SOLVER_NAMES):
+                counts, seconds, cost = step_cost(log)
+                print(f"{name} steps: {' + '.join(map(str, counts))} = {sum(counts)} time points in "
+                      f"{sum(seconds):.4g} s, {cost:.4g} ms per point ({' and '.join(sorted(solvers_used(log)))})")
             if name == "steps":
-                counts = step_count((folder / "run.log").read_text())
-                print(f"steps: {' + '.join(map(str, counts))} = {sum(counts)} time points")
                 continue
             figures = post.figures(options.bench, folder)
             print(f"{name}: " + " ".join(f"{key} = {value:.6g} ({100 * (value / reference[key] - 1):+.3f} %)"

@@ -393,7 +393,15 @@ def test_deck_rewrites():
     assert "wrdata cw_3g1.txt vout i(vdd) i(vref)\nrusage tranpoints" in variants.counted(DECK)
 
 
-@pytest.mark.parametrize("rewrite", [variants.fine_step, variants.late_window, variants.counted])
+def test_solver_rewrite_sets_the_option_before_the_control_block():
+    text = variants.solver("klu")(DECK)
+    assert text.startswith("* cw\n.option klu\n.control\n")
+    assert "rusage tranpoints trantime" in text
+    assert variants.solver("sparse")(DECK).count(".option sparse") == 1
+
+
+@pytest.mark.parametrize("rewrite", [variants.fine_step, variants.late_window, variants.counted,
+                                     variants.solver("klu")])
 def test_deck_rewrites_fail_on_a_foreign_deck(rewrite):
     with pytest.raises(variants.VariantError):
         rewrite("* other\n.tran 1n 10n\n.end\n")
@@ -403,3 +411,29 @@ def test_step_count():
     assert variants.step_count("Transient timepoints = 1029\nx\nTransient timepoints = 8424\n") == [1029, 8424]
     with pytest.raises(variants.VariantError):
         variants.step_count("No. of Data Rows : 201\n")
+
+
+LOG = ("Using SPARSE 1.3 as Direct Linear Solver\nTransient timepoints = 1000\nTransient analysis time = 2.5\n"
+       "Using SPARSE 1.3 as Direct Linear Solver\nTransient timepoints = 3000\nTransient analysis time = 7.5\n")
+
+
+def test_step_cost():
+    assert variants.step_cost(LOG) == ([1000, 3000], [2.5, 7.5], pytest.approx(2.5))
+    assert variants.solvers_used(LOG) == {"SPARSE"}
+    assert variants.solvers_used(LOG.replace("SPARSE 1.3", "KLU", 1)) == {"SPARSE", "KLU"}
+
+
+@pytest.mark.parametrize("log, reason", [
+    (LOG.replace("Transient analysis time = 7.5\n", ""), "2 transients' time points but 1 times"),
+    (LOG.replace("= 7.5", "= 7.5.1"), "unparsed transient time"),
+    (LOG.replace("= 2.5", "= 0").replace("= 7.5", "= 0"), "no transient time"),
+    ("", "no transient time points"),
+])
+def test_step_cost_fails_on_an_incomplete_log(log, reason):
+    with pytest.raises(variants.VariantError, match=reason):
+        variants.step_cost(log)
+
+
+def test_solver_must_be_named():
+    with pytest.raises(variants.VariantError, match="which linear solver"):
+        variants.solvers_used("Transient timepoints = 1000\n")
