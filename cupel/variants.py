@@ -179,7 +179,8 @@ def main(argv=None):
                 raise VariantError(f"{name} ran with {' and '.join(sorted(solvers_used(log)))} in {folder}")
             if name in ("steps", *SOLVER_NAMES):
                 counts, seconds, cost = step_cost(log)
-                print(f"{name} steps: {' + '.join(map(str, counts))} = {sum(counts)} time points in "
+                label = name if name == "steps" else f"{name} steps"
+                print(f"{label}: {' + '.join(map(str, counts))} = {sum(counts)} time points in "
                       f"{sum(seconds):.4g} s, {cost:.4g} ms per point ({' and '.join(sorted(solvers_used(log)))})")
             if name == "steps":
                 continue

@@ -188,8 +188,9 @@ the step is fixed.
      -
      - 53,607
 
-The three testbenches take about 54 k of the 300 k steps that each ci corner
-may spend (cupel-blocks architecture, Verification and CI). The ``cw`` run at
+The three testbenches take about 54 k steps at each ci corner. What that costs
+on the per-finger netlist, and what it leaves for the benches still to come,
+is in Simulation time of the squarer's sign-off. The ``cw`` run at
 ff_85c_1v08_rcwcs takes 26,287. The whole ``signoff run signoff/squarer.toml
 -v -j 3`` on the schematic spent 62 s of wall time on its six corners.
 
