@@ -1,0 +1,243 @@
+Squarer on per-finger device cards
+==================================
+
+The schematic gives each quad device one card of 60 fingers, but both
+extractors (sign-off's Magic extraction and klayout-pex) write one card per
+finger with ``ng=1``. The kit's RF card depends on the finger count (its dlq
+grows by 40 nm below three fingers, and cfrw and rbulko scale with ng), so the
+extracted quad will not simulate like the schematic's even before any wiring
+is added. To see what sign-off will judge once the layout lands, we split the
+schematic netlist the way the extractors will and ran the binding testbenches
+on it at the six ci corners.
+
+
+The per-finger netlist
+----------------------
+
+``python3 -m cupel.fingers`` reads ``build/netlist/squarer.spice`` and writes
+``build/netlist/squarer_fingers.spice``. Every ``sg13_lv_nmos`` and
+``sg13_lv_pmos`` card becomes ng cards of one finger each, with the same nets,
+length and other parameters and a width of W/ng. We split every MOS device, not
+only the quad, because the extractors do. MR, MT, the quad's dummies MD1 to MD4
+and the tail's dummies are therefore split too. The .subckt line, the port
+order and every other card are kept.
+
+Each finger takes its device's name with the finger number appended, so XM1
+becomes XM1_1 to XM1_60. No card keeps the bare name XM1, so the RF card rule of
+the bench posts (``cupel.rfcheck``) finds none of the quad's names and judges
+the quad by gate net, as it will on an extracted netlist. Every post of the run
+below found 240 devices with ``rfmode=1`` on GP, GN and GR, adding up to the
+quad's gate width. A finger that kept the bare name would make the rule judge
+by name and report M2 to M4 missing, which a test shows.
+
+The splitter refuses a card whose ng is missing or not a whole number of at
+least one, a card with ``m`` other than 1, a card that sets diffusion areas or
+perimeters (``as``, ``ad``, ``ps``, ``pd``, ``nrs``, ``nrd``), which do not split
+by finger, a garbled card and an empty file.
+
+.. list-table:: Devices at 2 um fingers (the present sizes)
+   :header-rows: 1
+
+   * - Device
+     - Schematic card
+     - Per-finger cards
+   * - XM1 to XM4
+     - 120 um, ng = 60, ``rfmode=1``
+     - 4 x 60 of 2 um, ``rfmode=1``
+   * - XMD1 to XMD4
+     - 4 um, ng = 2, ``rfmode=1``
+     - 4 x 2 of 2 um, ``rfmode=1``
+   * - XMT
+     - 32 um, ng = 16
+     - 16 of 2 um
+   * - XMR, XMTD1, XMTD2
+     - 4 um, ng = 2
+     - 3 x 2 of 2 um
+   * - all MOS
+     - 12 cards, 8 with ``rfmode=1``
+     - 270 cards, 248 with ``rfmode=1``
+
+``--finger-um`` redraws every ``rfmode=1`` device in fingers of another width
+before the split. A device with its gate on GP, GN or GR keeps its width and
+changes its finger count, and the dummies keep two fingers each, as in the
+sizes file. ``make fingers-10um`` uses it for the 10 um point below (12 fingers
+per quad device, dummies of 2 x 10 um, 78 cards, 56 of them RF).
+
+
+Figures at the ci corners
+-------------------------
+
+These are the figures of ``make fingers``, which runs ``signoff run
+signoff/squarer.toml --only spec -D cards=_fingers -j 2 --out
+build/signoff/squarer-fingers`` with KLU (see Simulation time of the
+squarer's sign-off). The ``cards`` entry of ``[vars]`` only selects
+``build/netlist/squarer_fingers.spice`` as the cell netlist, and is empty in
+the default run. Sign-off labels the figures "met on the schematic" because the
+squarer has no layout. The schematic's figures come from ``signoff run
+signoff/squarer.toml --only spec -j 2`` with the same solver. The run took
+25 min 21 s of wall time on 2 cores, on a machine shared with other jobs (load
+average about 2.5 of 8 cores).
+
+.. list-table:: Binding figures on the per-finger netlist, 2 um fingers
+   :header-rows: 1
+
+   * - Corner
+     - shift_3g1 (mV)
+     - shift_4g2 (mV)
+     - shift_5g3 (mV)
+     - hf ratio
+     - law ratio
+     - idd (uA)
+   * - tt_27c_1v20
+     - 2.732
+     - 2.570
+     - 2.387
+     - 0.8736
+     - 3.982
+     - 87.25
+   * - ss_m40c_1v08_rcwcs
+     - 4.437
+     - 4.171
+     - 3.872
+     - 0.8727
+     - 3.972
+     - 83.30
+   * - ss_85c_1v08_rcbcs
+     - 1.675
+     - 1.582
+     - 1.475
+     - 0.8808
+     - 3.988
+     - 86.84
+   * - ff_85c_1v08_rcbcs
+     - 1.703
+     - 1.602
+     - 1.488
+     - 0.8737
+     - 3.989
+     - 90.36
+   * - ff_85c_1v08_rcwcs
+     - 2.156
+     - 2.015
+     - 1.860
+     - 0.8626
+     - 3.988
+     - 91.54
+   * - ff_m40c_1v32
+     - 4.373
+     - 4.109
+     - 3.812
+     - 0.8717
+     - 3.971
+     - 86.68
+
+Every binding row holds with the margin of the plan's budgets. The weakest
+shift at 4.2 GHz is 1.582 mV at ss_85c_1v08_rcbcs, above the 1.5 mV that a
+50 % margin on the 1.0 mV floor asks for, but only by 5 %. The lowest hf ratio
+is 0.863 (0.75 needed), the law ratio stays between 3.97 and 3.99, and the
+largest current is 91.5 uA (333 uA allowed).
+
+The layout may add up to 150 fF of wiring on GP and on GN. With the shift
+scaling as ((CC + Cg) / (CC + Cg + Cw))^2 and CC + Cg near 1.97 pF, that costs
+another 14 % and would take the weakest corner to about 1.37 mV, below the
+1.5 mV of the margin. That figure is an estimate, not a run. The finger width chosen by the sizing code decides whether
+the margin survives the layout.
+
+.. list-table:: Per-finger figures against the schematic
+   :header-rows: 1
+
+   * - Corner
+     - shift_4g2, schematic (mV)
+     - shift_4g2, per finger (mV)
+     - Change
+     - hf ratio change
+   * - tt_27c_1v20
+     - 3.353
+     - 2.570
+     - -23.4 %
+     - -3.9 %
+   * - ss_m40c_1v08_rcwcs
+     - 5.163
+     - 4.171
+     - -19.2 %
+     - -3.2 %
+   * - ss_85c_1v08_rcbcs
+     - 2.119
+     - 1.582
+     - -25.4 %
+     - -3.9 %
+   * - ff_85c_1v08_rcbcs
+     - 2.164
+     - 1.602
+     - -26.0 %
+     - -4.0 %
+   * - ff_85c_1v08_rcwcs
+     - 2.622
+     - 2.015
+     - -23.1 %
+     - -4.2 %
+   * - ff_m40c_1v32
+     - 5.279
+     - 4.109
+     - -22.2 %
+     - -3.6 %
+
+The split costs 19 to 26 % of the shift, most at the hot corners, and about
+4 % of the hf ratio. The law ratio rises by 0.1 to 0.2 % and the current moves
+by less than 0.01 %.
+
+
+10 um fingers at tt
+-------------------
+
+``make fingers-10um`` runs the three testbenches at tt_27c_1v20 on the quad
+redrawn in 10 um fingers (``signoff sim signoff/squarer.toml cw law supply
+--corner tt_27c_1v20 -D cards=_fingers10 -j 2``). It gave shift_3g1 3.047 mV,
+shift_4g2 2.900 mV (13.5 % under the schematic), shift_5g3 2.730 mV, hf ratio
+0.8959, law ratio 3.981 and 88.42 uA. The current is 1.2 uA above the 2 um
+figure, which we have not traced.
+
+
+Against the sizing prediction
+-----------------------------
+
+The sizing code does not yet predict the shift on per-finger cards, and
+``cells/squarer/sizes.toml`` holds only the schematic prediction, so this
+comparison has not been made. The right-hand column is left for the per-finger
+prediction at the finger width the sizing code chooses. The measured column
+belongs to 2 um fingers and must be rerun with ``make fingers`` if the finger
+width changes.
+
+.. list-table:: shift_4g2 on per-finger cards
+   :header-rows: 1
+
+   * - Corner
+     - Measured, 2 um fingers (mV)
+     - Predicted by the sizing code (mV)
+   * - tt_27c_1v20
+     - 2.570
+     - not made yet
+   * - ss_m40c_1v08_rcwcs
+     - 4.171
+     - not made yet
+   * - ss_85c_1v08_rcbcs
+     - 1.582
+     - not made yet
+   * - ff_85c_1v08_rcbcs
+     - 1.602
+     - not made yet
+   * - ff_85c_1v08_rcwcs
+     - 2.015
+     - not made yet
+   * - ff_m40c_1v32
+     - 4.109
+     - not made yet
+
+
+Not run
+-------
+
+The per-finger netlist has no wiring resistance or capacitance, so it shows
+the effect of the RF card's finger-count terms alone. The load fault, the
+offset and the planned testbenches were not run on it, and the 10 um point was
+run at tt only.

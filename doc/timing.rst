@@ -1,0 +1,220 @@
+Simulation time of the squarer's sign-off
+=========================================
+
+CI must finish within 60 minutes on a 2-core machine, so everything that
+``.ci/run`` does shares 120 core-minutes. On the schematic the squarer's
+testbenches cost well under a millisecond per transient step. Both extractors
+write one MOS card per finger, and at the present 2 um fingers that netlist
+costs 26 to 33 times as much per step (Squarer on per-finger device cards). The
+extracted squarer, not the schematic, therefore sets the budget, and the finger
+width is the largest lever on it.
+
+
+Steps per testbench
+-------------------
+
+Every transient of the testbenches runs at a fixed largest step, 20 points per
+carrier period during a tone and 0.1 ns at zero input, so the step count
+depends on the stimulus alone. We counted the steps with ngspice's ``rusage
+tranpoints`` in copies of each run of ``signoff run signoff/squarer.toml --only
+spec -j 2`` on the schematic, made by ``python3 -m cupel.variants BENCH RUN OUT
+--variants steps``, for all three testbenches at all six ci corners. The
+counts at the 85 C corners are 1 to 3 steps lower, and the per-finger netlist
+took 26,295 steps in ``cw`` at tt_27c_1v20.
+
+.. list-table:: Steps at every ci corner, testbenches as built
+   :header-rows: 1
+
+   * - Testbench
+     - Runs
+     - Steps
+   * - ``cw``
+     - zero input, 3.1, 4.2 and 5.3 GHz, 100 ns each
+     - 1,027 + 6,222 + 8,421 + 10,620 = 26,290
+   * - ``law``
+     - zero input, 15 mV and 30 mV at 4.2 GHz
+     - 1,027 + 8,421 + 8,421 = 17,869
+   * - ``supply``
+     - zero input, 30 mV at 4.2 GHz
+     - 1,027 + 8,421 = 9,448
+   * - all three
+     -
+     - 53,607
+
+The planned testbenches are not written yet. The estimates below follow the
+stimulus of the plan's Testbenches section with the same step rules, and the
+duration of each is our assumption where the plan gives none.
+
+.. list-table:: Estimated steps of the planned testbenches
+   :header-rows: 1
+
+   * - Testbench
+     - Assumed form
+     - Steps
+     - Corners
+   * - ``burst``
+     - one run of 110 ns at 4.2 GHz (10 ns at rest, then the burst)
+     - 9.2 k
+     - all six
+   * - ``compression``
+     - ten power levels at 4.2 GHz, 100 ns each
+     - 84 k
+     - all six
+   * - ``ook``
+     - two bits at 1 Mbps on a 4 GHz carrier, 2 us at 20 points per period
+     - 160 k
+     - all six
+   * - ``noise``
+     - ``.noise``, then a trnoise transient of 16 us at 0.1 ns
+     - 160 k
+     - all six
+   * - ``offset``
+     - 40 samples of the 100 ns zero-input run
+     - 41 k
+     - tt only
+
+The load fault reruns ``cw`` at the six corners (``fails = "spec:shift_4g2"``),
+which adds another 158 k steps to the run.
+
+
+Cost per step
+-------------
+
+The cost is the CPU time of each transient from ngspice's ``rusage trantime``,
+summed over the four runs of ``cw`` at tt_27c_1v20 and divided by their steps.
+Each row comes from ``python3 -m cupel.variants cw RUN OUT --variants
+sparse,klu -j 2``, where RUN is the tt run folder of ``signoff sim
+signoff/squarer.toml cw --corner tt_27c_1v20`` on that netlist (``-D
+cards=_fingers`` or ``-D cards=_fingers10`` for the per-finger ones). The
+machine was shared with other jobs at a load average of 2 to 4 on 8 cores, and
+at most two ngspice runs of ours ran at once. CPU time moves less with load
+than wall time does, but the figures can still be 10 to 20 % off a quiet
+machine.
+
+.. list-table:: Cost of a transient step, ``cw`` at tt_27c_1v20
+   :header-rows: 1
+
+   * - Netlist
+     - MOS cards (RF)
+     - Sparse (ms)
+     - KLU (ms)
+   * - schematic
+     - 12 (8)
+     - 0.436
+     - 0.356
+   * - per finger, 10 um fingers
+     - 78 (56)
+     - 3.09
+     - 2.09
+   * - per finger, 2 um fingers
+     - 270 (248)
+     - 14.4
+     - 9.30
+
+The six-corner ``make fingers`` run agrees: 50.0 min of CPU time for its
+321,642 steps is 9.33 ms per step with KLU, start-up and operating points
+included.
+
+
+The solver
+----------
+
+Sign-off runs the squarer with KLU (``[spice] options = "klu"`` in
+``signoff/squarer.toml``), and every run log says ``Using KLU as Direct Linear
+Solver``. The kit's .spiceinit leaves KLU off because it does not yet work for
+every simulation, so we checked it against the sparse solver first:
+
+* ``cw`` at tt_27c_1v20 gave the same four figures to six digits with both
+  solvers, on the schematic, on the 10 um and on the 2 um per-finger netlist
+  (the ``cupel.variants`` runs above).
+* ``law`` and ``supply`` at tt_27c_1v20 on the 2 um per-finger netlist, rerun
+  with the sparse solver by ``python3 -m cupel.variants BENCH RUN OUT
+  --variants sparse`` from the KLU runs of ``make fingers``, gave
+  RESULT_LAW_SUPPLY.
+* ``signoff run signoff/squarer.toml --only spec -j 2`` on the schematic with
+  each solver gave the same 24 figures to six digits at five corners. At
+  ss_m40c_1v08_rcwcs the 4.2 GHz shift differed in the sixth digit (5.16263 mV
+  sparse, 5.16285 mV KLU, +0.004 %), and with it the law ratio (+0.006 %) and
+  the current (83.3095 and 83.3097 uA). Both runs pass through gmin stepping at
+  that corner's operating point, and we take the difference to come from
+  there.
+
+A testbench added to the configuration needs the same sparse check before it
+relies on KLU.
+
+
+Budget
+------
+
+The figures below multiply the steps by the KLU cost per step. They leave out
+everything else in ``.ci/run`` (tests, layouts, DRC, LVS, extraction and the
+primitives' sign-off), which was not timed for this note, and the wiring that
+the extracted netlist adds, which will raise the cost per step by a factor we
+cannot measure before the layout exists.
+
+.. list-table:: Core-minutes of the squarer's simulations, KLU
+   :header-rows: 1
+
+   * - Testbenches
+     - Steps
+     - Schematic
+     - 10 um fingers
+     - 2 um fingers
+   * - ``cw``, ``law``, ``supply``, per ci corner
+     - 53.6 k
+     - 0.32
+     - 1.9
+     - 8.3
+   * - the same at six corners, and the load fault
+     - 479 k
+     - 2.8
+     - 16.7
+     - 74
+   * - with the planned testbenches as assumed above
+     - 3.0 M
+     - 18
+     - 105
+     - 465
+
+At 2 um fingers the present three testbenches and the load fault already take
+74 of the 120 core-minutes, and with the planned testbenches the run would take
+four times the budget. At 10 um fingers the present set fits with room to
+spare, but the planned set as assumed would still use almost all of it before
+wiring and the rest of CI.
+
+
+What must shrink
+----------------
+
+Before the extracted squarer enters CI, these forms must shrink, in this
+order of gain:
+
+* ``ook`` and ``noise`` dominate the estimate. ``ook`` needs one pulse and its
+  settling (about 100 ns, 8 k steps), not a second bit a microsecond later.
+  The ``noise`` transient needs a record only as long as the PSD's resolution
+  over the output band asks for, taken here as 4 us (40 k steps), and its step
+  count must be fixed when the bench is written.
+* Tones of settling plus a short window. The output settles with about 5 ns,
+  and a 35 ns tone read over its last 10 ns is within 0.22 % of a 100 ns one
+  (cupel-blocks architecture, Verification and CI), which takes ``cw``,
+  ``law``, ``supply``, the load fault and ``compression`` to about a third.
+  The windows of ``cw``, ``law`` and ``supply`` now start at 80 ns, so this
+  changes the testbenches and their checks (Testbenches of the squarer, Time
+  step and window).
+* ``compression`` with its levels near the deviation only, once the tones are
+  short.
+* Fewer RF cards. The finger width is the sizing code's choice, and the cost
+  per step falls somewhat faster than the card count (4.5 times for 3.5 times
+  fewer cards from 2 um to 10 um).
+
+With all of these (about 105 k steps a corner, 0.73 M in all), the 2 um
+netlist would still need about 113 core-minutes with KLU and does not fit,
+while 10 um fingers would need about 25 and leave room for the wiring.
+
+
+Not run
+-------
+
+``.ci/run`` was not timed. No extracted netlist exists yet, so the cost of its
+wiring is not in these figures. The planned testbenches are estimates, not
+runs. The KLU check covers the three testbenches as built and no other.
