@@ -66,8 +66,8 @@ size:
 	$(PYTHON) -m cupel.squarer_schematic
 
 # The binding benches on the schematic split into one card per finger, as both
-# extractors will write it, at the ci corners. Outside CI because it costs about
-# 30 times the schematic run.
+# extractors will write it, at the ci corners. Outside CI because it takes about
+# 20 times as long as the schematic run.
 FINGERS_JOBS ?= 2
 
 build/netlist/squarer_fingers.spice: build/netlist/squarer.spice cupel/fingers.py

@@ -131,6 +131,11 @@ average about 2.5 of 8 cores).
      - 3.971
      - 86.68
 
+Sign-off holds each row at its limit, and a row missed on this netlist fails
+the run with exit 1 (a copy with the loads at a quarter of their length, run the
+same way, failed ``shift_4g2/schematic`` at three corners). The margins below
+are read from the table, not checked by the run.
+
 Every binding row holds with the margin of the plan's budgets. The weakest
 shift at 4.2 GHz is 1.582 mV at ss_85c_1v08_rcbcs, above the 1.5 mV that a
 50 % margin on the 1.0 mV floor asks for, but only by 5 %. The lowest hf ratio

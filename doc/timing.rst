@@ -129,8 +129,10 @@ every simulation, so we checked it against the sparse solver first:
   (the ``cupel.variants`` runs above).
 * ``law`` and ``supply`` at tt_27c_1v20 on the 2 um per-finger netlist, rerun
   with the sparse solver by ``python3 -m cupel.variants BENCH RUN OUT
-  --variants sparse`` from the KLU runs of ``make fingers``, gave
-  RESULT_LAW_SUPPLY.
+  --variants sparse`` from the KLU runs of ``make fingers``, gave the same
+  figures to six digits (shift_15 0.645249 mV, shift_30 2.56959 mV, ratio
+  3.98233, 87.2499 uA). These two sparse runs cost 16.1 and 16.3 ms per step,
+  a little more than the ``cw`` run above, at a similar machine load.
 * ``signoff run signoff/squarer.toml --only spec -j 2`` on the schematic with
   each solver gave the same 24 figures to six digits at five corners. At
   ss_m40c_1v08_rcwcs the 4.2 GHz shift differed in the sixth digit (5.16263 mV
@@ -194,22 +196,26 @@ order of gain:
   The ``noise`` transient needs a record only as long as the PSD's resolution
   over the output band asks for, taken here as 4 us (40 k steps), and its step
   count must be fixed when the bench is written.
-* Tones of settling plus a short window. The output settles with about 5 ns,
-  and a 35 ns tone read over its last 10 ns is within 0.22 % of a 100 ns one
-  (cupel-blocks architecture, Verification and CI), which takes ``cw``,
-  ``law``, ``supply``, the load fault and ``compression`` to about a third.
-  The windows of ``cw``, ``law`` and ``supply`` now start at 80 ns, so this
-  changes the testbenches and their checks (Testbenches of the squarer, Time
-  step and window).
+* Tones of settling plus the window. The window now opens at 80 ns, but seven
+  output time constants take only 39 ns at the slowest corner (Testbenches of
+  the squarer, Time step and window). A tone whose 20 ns window opens at 40 ns
+  is 60 ns long, which takes ``cw``, ``law``, ``supply``, the load fault and
+  ``compression`` to 0.6 of their steps, provided the bias node's bound still
+  holds at the earlier window. The plan's 35 ns tone read over its last 10 ns
+  (within 0.22 % of a 100 ns one, cupel-blocks architecture, Verification and
+  CI) would save more, but its window opens before seven time constants and
+  its halves hold no whole number of periods at 3.1 GHz, so the window rule
+  would have to change first.
 * ``compression`` with its levels near the deviation only, once the tones are
   short.
 * Fewer RF cards. The finger width is the sizing code's choice, and the cost
   per step falls somewhat faster than the card count (4.5 times for 3.5 times
   fewer cards from 2 um to 10 um).
 
-With all of these (about 105 k steps a corner, 0.73 M in all), the 2 um
-netlist would still need about 113 core-minutes with KLU and does not fit,
-while 10 um fingers would need about 25 and leave room for the wiring.
+With all of these (60 ns tones, one ``ook`` pulse and a 4 us ``noise``
+record, about 140 k steps a corner and 0.98 M in all), the 2 um netlist would
+still need about 151 core-minutes with KLU and does not fit. 10 um fingers
+would need about 34, which leaves room for the wiring and the rest of CI.
 
 
 Not run
