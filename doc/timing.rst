@@ -178,6 +178,11 @@ cannot measure before the layout exists.
      - 105
      - 465
 
+The schematic column agrees with the whole ``signoff run signoff/squarer.toml
+-j 2`` with KLU, which took 1 min 45 s of wall time and 3.3 CPU minutes for
+its six corners and the load fault, and ended ``SIGNOFF OPEN`` with the fault
+caught.
+
 At 2 um fingers the present three testbenches and the load fault already take
 74 of the 120 core-minutes, and with the planned testbenches the run would take
 four times the budget. At 10 um fingers the present set fits with room to
