@@ -55,29 +55,134 @@ GAMMA = 0.23
 TWO_PHI_F = 0.836
 TABLE_VDS = 0.6
 
-# RF card at the carriers for the quad's 2 um fingers, per L and W: Cin over the
-# table's Cgg at the same current density, Rin Cin, and the shift over its
+# RF card at the carriers per L, finger width and W of one quad device: Cin over
+# the table's Cgg at the same current density, Rin Cin, and the shift over its
 # quasi-static value for the same gate amplitude. From ngspice runs of one device
 # at 20 uA, tt, 27 C, with 0.3 V from source to bulk and 0.6 V from drain to source.
-# The card's bulk resistance depends on the finger width alone and does not fall as
-# the device widens, so a wide device hides most of its gate-bulk capacitance behind
-# it at the carrier. That is why the figures depend on W, and a device with other
-# fingers needs figures of its own.
+# RF_INPUT is the device as the schematic writes it, one card of ng fingers, and
+# RF_FINGERS as both extractors write it, ng cards of one finger. Each card's bulk
+# resistance is 0.002 ng / W, so the split device has ng times less of it and shows
+# more of its gate-bulk capacitance at the carrier, the more so the more fingers.
 # Made by benches/study/rf_input.py
 RF_INPUT = {
     1.0: {
-        8: {3.1e9: (0.885, 24.4e-12, 0.984), 4.2e9: (0.825, 21.6e-12, 0.991), 5.3e9: (0.769, 19.1e-12, 0.999)},
-        16: {3.1e9: (0.821, 30.8e-12, 1.014), 4.2e9: (0.741, 26.0e-12, 1.027), 5.3e9: (0.670, 21.9e-12, 1.037)},
-        32: {3.1e9: (0.717, 35.3e-12, 1.048), 4.2e9: (0.623, 27.4e-12, 1.050), 5.3e9: (0.553, 21.7e-12, 1.048)},
-        64: {3.1e9: (0.588, 34.3e-12, 1.058), 4.2e9: (0.513, 25.1e-12, 1.047), 5.3e9: (0.465, 19.4e-12, 1.035)},
-        120: {3.1e9: (0.499, 30.8e-12, 1.046), 4.2e9: (0.449, 22.7e-12, 1.024), 5.3e9: (0.419, 18.1e-12, 1.000)},
+        2.0: {
+            8: {3.1e9: (0.885, 24.4e-12, 0.984), 4.2e9: (0.825, 21.6e-12, 0.991), 5.3e9: (0.769, 19.1e-12, 0.999)},
+            16: {3.1e9: (0.821, 30.8e-12, 1.014), 4.2e9: (0.741, 26.0e-12, 1.027), 5.3e9: (0.670, 21.9e-12, 1.037)},
+            32: {3.1e9: (0.717, 35.3e-12, 1.048), 4.2e9: (0.623, 27.4e-12, 1.050), 5.3e9: (0.553, 21.7e-12, 1.048)},
+            64: {3.1e9: (0.588, 34.3e-12, 1.058), 4.2e9: (0.513, 25.1e-12, 1.047), 5.3e9: (0.465, 19.4e-12, 1.035)},
+            120: {3.1e9: (0.499, 30.8e-12, 1.046), 4.2e9: (0.449, 22.7e-12, 1.024), 5.3e9: (0.419, 18.1e-12, 1.000)},
+        },
+        4.0: {
+            8: {3.1e9: (0.824, 22.1e-12, 0.972), 4.2e9: (0.768, 19.3e-12, 0.965), 5.3e9: (0.719, 16.8e-12, 0.961)},
+            16: {3.1e9: (0.752, 25.8e-12, 0.968), 4.2e9: (0.694, 22.1e-12, 0.967), 5.3e9: (0.645, 19.1e-12, 0.970)},
+            32: {3.1e9: (0.703, 31.0e-12, 0.985), 4.2e9: (0.633, 25.9e-12, 0.989), 5.3e9: (0.574, 21.6e-12, 0.992)},
+            64: {3.1e9: (0.616, 35.1e-12, 1.006), 4.2e9: (0.537, 27.1e-12, 1.002), 5.3e9: (0.481, 21.4e-12, 0.996)},
+            120: {3.1e9: (0.514, 34.1e-12, 1.011), 4.2e9: (0.454, 25.2e-12, 0.989), 5.3e9: (0.417, 19.9e-12, 0.971)},
+        },
+        5.0: {
+            10: {3.1e9: (0.788, 22.9e-12, 0.968), 4.2e9: (0.731, 19.7e-12, 0.958), 5.3e9: (0.682, 16.9e-12, 0.954)},
+            20: {3.1e9: (0.721, 26.0e-12, 0.963), 4.2e9: (0.665, 22.1e-12, 0.958), 5.3e9: (0.617, 19.0e-12, 0.960)},
+            40: {3.1e9: (0.680, 31.0e-12, 0.972), 4.2e9: (0.613, 25.8e-12, 0.973), 5.3e9: (0.557, 21.6e-12, 0.974)},
+            80: {3.1e9: (0.598, 35.2e-12, 0.990), 4.2e9: (0.523, 27.2e-12, 0.981), 5.3e9: (0.470, 21.6e-12, 0.972)},
+            120: {3.1e9: (0.531, 35.2e-12, 0.989), 4.2e9: (0.466, 26.3e-12, 0.971), 5.3e9: (0.425, 20.8e-12, 0.955)},
+        },
+        10.0: {
+            20: {3.1e9: (0.700, 24.0e-12, 0.950), 4.2e9: (0.644, 19.8e-12, 0.937), 5.3e9: (0.600, 16.6e-12, 0.929)},
+            40: {3.1e9: (0.655, 25.9e-12, 0.937), 4.2e9: (0.607, 21.7e-12, 0.925), 5.3e9: (0.569, 18.7e-12, 0.915)},
+            80: {3.1e9: (0.633, 31.3e-12, 0.925), 4.2e9: (0.576, 26.3e-12, 0.909), 5.3e9: (0.528, 22.3e-12, 0.898)},
+            120: {3.1e9: (0.595, 35.2e-12, 0.917), 4.2e9: (0.530, 28.5e-12, 0.896), 5.3e9: (0.480, 23.4e-12, 0.880)},
+        },
     },
     2.0: {
-        8: {3.1e9: (0.628, 39.9e-12, 1.019), 4.2e9: (0.546, 30.6e-12, 1.040), 5.3e9: (0.485, 24.4e-12, 1.054)},
-        16: {3.1e9: (0.527, 44.5e-12, 1.052), 4.2e9: (0.443, 32.0e-12, 1.059), 5.3e9: (0.390, 24.5e-12, 1.060)},
-        32: {3.1e9: (0.419, 43.7e-12, 1.053), 4.2e9: (0.356, 30.3e-12, 1.043), 5.3e9: (0.319, 23.0e-12, 1.031)},
-        64: {3.1e9: (0.341, 40.0e-12, 1.025), 4.2e9: (0.300, 28.1e-12, 1.002), 5.3e9: (0.275, 21.9e-12, 0.978)},
-        120: {3.1e9: (0.295, 36.9e-12, 0.988), 4.2e9: (0.267, 27.1e-12, 0.950), 5.3e9: (0.250, 21.9e-12, 0.911)},
+        2.0: {
+            8: {3.1e9: (0.628, 39.9e-12, 1.019), 4.2e9: (0.546, 30.6e-12, 1.040), 5.3e9: (0.485, 24.4e-12, 1.054)},
+            16: {3.1e9: (0.527, 44.5e-12, 1.052), 4.2e9: (0.443, 32.0e-12, 1.059), 5.3e9: (0.390, 24.5e-12, 1.060)},
+            32: {3.1e9: (0.419, 43.7e-12, 1.053), 4.2e9: (0.356, 30.3e-12, 1.043), 5.3e9: (0.319, 23.0e-12, 1.031)},
+            64: {3.1e9: (0.341, 40.0e-12, 1.025), 4.2e9: (0.300, 28.1e-12, 1.002), 5.3e9: (0.275, 21.9e-12, 0.978)},
+            120: {3.1e9: (0.295, 36.9e-12, 0.988), 4.2e9: (0.267, 27.1e-12, 0.950), 5.3e9: (0.250, 21.9e-12, 0.911)},
+        },
+        4.0: {
+            8: {3.1e9: (0.579, 34.3e-12, 0.964), 4.2e9: (0.516, 26.1e-12, 0.971), 5.3e9: (0.475, 21.2e-12, 0.981)},
+            16: {3.1e9: (0.517, 39.3e-12, 0.978), 4.2e9: (0.455, 30.3e-12, 0.992), 5.3e9: (0.410, 24.5e-12, 0.999)},
+            32: {3.1e9: (0.447, 44.8e-12, 0.996), 4.2e9: (0.380, 32.9e-12, 0.995), 5.3e9: (0.337, 25.5e-12, 0.989)},
+            64: {3.1e9: (0.363, 45.0e-12, 0.989), 4.2e9: (0.309, 31.7e-12, 0.971), 5.3e9: (0.278, 24.4e-12, 0.951)},
+            120: {3.1e9: (0.300, 41.6e-12, 0.961), 4.2e9: (0.265, 29.8e-12, 0.930), 5.3e9: (0.244, 23.6e-12, 0.897)},
+        },
+        5.0: {
+            10: {3.1e9: (0.545, 34.0e-12, 0.957), 4.2e9: (0.488, 25.8e-12, 0.961), 5.3e9: (0.451, 21.1e-12, 0.967)},
+            20: {3.1e9: (0.492, 39.1e-12, 0.964), 4.2e9: (0.436, 30.3e-12, 0.972), 5.3e9: (0.395, 24.7e-12, 0.975)},
+            40: {3.1e9: (0.431, 45.2e-12, 0.972), 4.2e9: (0.368, 33.4e-12, 0.969), 5.3e9: (0.326, 26.1e-12, 0.961)},
+            80: {3.1e9: (0.350, 45.7e-12, 0.960), 4.2e9: (0.299, 32.4e-12, 0.942), 5.3e9: (0.269, 25.1e-12, 0.918)},
+            120: {3.1e9: (0.309, 43.8e-12, 0.945), 4.2e9: (0.270, 31.2e-12, 0.915), 5.3e9: (0.247, 24.5e-12, 0.884)},
+        },
+        10.0: {
+            20: {3.1e9: (0.468, 32.8e-12, 0.925), 4.2e9: (0.428, 25.3e-12, 0.917), 5.3e9: (0.402, 21.1e-12, 0.911)},
+            40: {3.1e9: (0.444, 39.1e-12, 0.906), 4.2e9: (0.401, 31.3e-12, 0.896), 5.3e9: (0.367, 26.2e-12, 0.885)},
+            80: {3.1e9: (0.405, 47.7e-12, 0.884), 4.2e9: (0.348, 36.3e-12, 0.864), 5.3e9: (0.309, 28.9e-12, 0.847)},
+            120: {3.1e9: (0.365, 50.1e-12, 0.868), 4.2e9: (0.310, 36.7e-12, 0.841), 5.3e9: (0.276, 28.9e-12, 0.815)},
+        },
+    },
+}
+
+RF_FINGERS = {
+    1.0: {
+        2.0: {
+            8: {3.1e9: (0.895, 20.9e-12, 0.990), 4.2e9: (0.824, 17.5e-12, 0.988), 5.3e9: (0.764, 14.6e-12, 0.988)},
+            16: {3.1e9: (0.821, 20.8e-12, 0.995), 4.2e9: (0.749, 16.1e-12, 0.994), 5.3e9: (0.697, 12.8e-12, 0.996)},
+            32: {3.1e9: (0.775, 17.8e-12, 0.997), 4.2e9: (0.717, 13.1e-12, 0.999), 5.3e9: (0.681, 10.2e-12, 1.000)},
+            64: {3.1e9: (0.776, 13.5e-12, 1.000), 4.2e9: (0.737, 9.9e-12, 1.002), 5.3e9: (0.714, 7.8e-12, 1.005)},
+            120: {3.1e9: (0.813, 10.0e-12, 1.001), 4.2e9: (0.788, 7.6e-12, 1.004), 5.3e9: (0.773, 6.3e-12, 1.008)},
+        },
+        4.0: {
+            8: {3.1e9: (0.821, 20.3e-12, 0.983), 4.2e9: (0.761, 17.4e-12, 0.978), 5.3e9: (0.708, 14.8e-12, 0.975)},
+            16: {3.1e9: (0.756, 20.7e-12, 0.989), 4.2e9: (0.691, 16.4e-12, 0.985), 5.3e9: (0.643, 13.2e-12, 0.984)},
+            32: {3.1e9: (0.710, 17.9e-12, 0.993), 4.2e9: (0.656, 13.5e-12, 0.992), 5.3e9: (0.620, 10.6e-12, 0.992)},
+            64: {3.1e9: (0.705, 13.7e-12, 0.997), 4.2e9: (0.667, 10.1e-12, 0.996), 5.3e9: (0.644, 8.0e-12, 0.999)},
+            120: {3.1e9: (0.732, 10.1e-12, 0.999), 4.2e9: (0.707, 7.7e-12, 0.999), 5.3e9: (0.692, 6.3e-12, 1.003)},
+        },
+        5.0: {
+            10: {3.1e9: (0.784, 20.8e-12, 0.981), 4.2e9: (0.724, 17.5e-12, 0.978), 5.3e9: (0.672, 14.7e-12, 0.973)},
+            20: {3.1e9: (0.725, 20.2e-12, 0.986), 4.2e9: (0.663, 15.8e-12, 0.984), 5.3e9: (0.618, 12.6e-12, 0.983)},
+            40: {3.1e9: (0.692, 16.8e-12, 0.992), 4.2e9: (0.643, 12.5e-12, 0.992), 5.3e9: (0.611, 9.9e-12, 0.992)},
+            80: {3.1e9: (0.699, 12.5e-12, 0.997), 4.2e9: (0.666, 9.3e-12, 0.997), 5.3e9: (0.646, 7.4e-12, 0.997)},
+            120: {3.1e9: (0.715, 10.3e-12, 0.998), 4.2e9: (0.690, 7.8e-12, 1.000), 5.3e9: (0.675, 6.4e-12, 0.999)},
+        },
+        10.0: {
+            20: {3.1e9: (0.696, 21.0e-12, 0.975), 4.2e9: (0.637, 16.7e-12, 0.967), 5.3e9: (0.593, 13.6e-12, 0.963)},
+            40: {3.1e9: (0.662, 17.7e-12, 0.984), 4.2e9: (0.614, 13.4e-12, 0.980), 5.3e9: (0.582, 10.6e-12, 0.977)},
+            80: {3.1e9: (0.664, 13.3e-12, 0.990), 4.2e9: (0.630, 10.0e-12, 0.989), 5.3e9: (0.610, 8.0e-12, 0.988)},
+            120: {3.1e9: (0.676, 10.9e-12, 0.993), 4.2e9: (0.650, 8.3e-12, 0.993), 5.3e9: (0.635, 6.8e-12, 0.991)},
+        },
+    },
+    2.0: {
+        2.0: {
+            8: {3.1e9: (0.601, 28.4e-12, 0.993), 4.2e9: (0.541, 20.4e-12, 0.999), 5.3e9: (0.505, 16.0e-12, 1.006)},
+            16: {3.1e9: (0.541, 24.4e-12, 1.000), 4.2e9: (0.501, 17.6e-12, 1.005), 5.3e9: (0.477, 14.1e-12, 1.013)},
+            32: {3.1e9: (0.521, 20.4e-12, 1.005), 4.2e9: (0.495, 15.2e-12, 1.012), 5.3e9: (0.477, 12.6e-12, 1.021)},
+            64: {3.1e9: (0.543, 16.9e-12, 1.008), 4.2e9: (0.523, 13.3e-12, 1.015), 5.3e9: (0.508, 11.4e-12, 1.023)},
+            120: {3.1e9: (0.592, 14.4e-12, 1.010), 4.2e9: (0.576, 11.9e-12, 1.017), 5.3e9: (0.562, 10.5e-12, 1.029)},
+        },
+        4.0: {
+            8: {3.1e9: (0.561, 29.6e-12, 0.976), 4.2e9: (0.501, 21.4e-12, 0.978), 5.3e9: (0.465, 16.7e-12, 0.983)},
+            16: {3.1e9: (0.498, 25.6e-12, 0.986), 4.2e9: (0.458, 18.3e-12, 0.990), 5.3e9: (0.434, 14.5e-12, 0.994)},
+            32: {3.1e9: (0.474, 21.1e-12, 0.994), 4.2e9: (0.448, 15.5e-12, 0.998), 5.3e9: (0.431, 12.7e-12, 1.003)},
+            64: {3.1e9: (0.488, 17.1e-12, 1.001), 4.2e9: (0.470, 13.2e-12, 1.004), 5.3e9: (0.457, 11.2e-12, 1.009)},
+            120: {3.1e9: (0.529, 14.3e-12, 1.004), 4.2e9: (0.515, 11.6e-12, 1.008), 5.3e9: (0.504, 10.2e-12, 1.015)},
+        },
+        5.0: {
+            10: {3.1e9: (0.528, 29.0e-12, 0.973), 4.2e9: (0.475, 20.8e-12, 0.975), 5.3e9: (0.443, 16.3e-12, 0.976)},
+            20: {3.1e9: (0.477, 24.5e-12, 0.984), 4.2e9: (0.441, 17.6e-12, 0.986), 5.3e9: (0.421, 14.1e-12, 0.988)},
+            40: {3.1e9: (0.464, 20.0e-12, 0.993), 4.2e9: (0.441, 14.9e-12, 0.994), 5.3e9: (0.426, 12.3e-12, 0.998)},
+            80: {3.1e9: (0.486, 16.2e-12, 0.998), 4.2e9: (0.470, 12.7e-12, 1.003), 5.3e9: (0.458, 10.9e-12, 1.005)},
+            120: {3.1e9: (0.515, 14.4e-12, 0.999), 4.2e9: (0.502, 11.6e-12, 1.005), 5.3e9: (0.491, 10.2e-12, 1.009)},
+        },
+        10.0: {
+            20: {3.1e9: (0.456, 26.4e-12, 0.962), 4.2e9: (0.420, 19.0e-12, 0.958), 5.3e9: (0.399, 15.3e-12, 0.954)},
+            40: {3.1e9: (0.440, 21.4e-12, 0.975), 4.2e9: (0.416, 15.9e-12, 0.974), 5.3e9: (0.402, 13.1e-12, 0.971)},
+            80: {3.1e9: (0.457, 17.1e-12, 0.986), 4.2e9: (0.441, 13.4e-12, 0.984), 5.3e9: (0.430, 11.4e-12, 0.982)},
+            120: {3.1e9: (0.483, 15.1e-12, 0.989), 4.2e9: (0.470, 12.1e-12, 0.989), 5.3e9: (0.460, 10.6e-12, 0.987)},
+        },
     },
 }
 
@@ -96,7 +201,7 @@ DRAIN_SLOPES = {
 
 # fixed parts of the design
 QUAD_DEVICE = "sg13_lv_nmos"
-FINGER_UM = 2.0
+QUAD_ROWS = 2
 QUAD_DUMMY_NG = 2
 TAIL_UNIT = (4.0, 1.0, 2)
 TAIL_DUMMY_NG = 2
@@ -134,7 +239,8 @@ SHIFT_ERROR = 0.08
 PICK_SHIFT_MV = 2.0
 
 # grid
-GRID_W_UM = list(range(8, 121, 4))
+GRID_FINGER_UM = [2.0, 4.0, 5.0, 10.0]
+GRID_W_UM = list(range(8, 121, 2))
 GRID_RL_OHM = [3000 + 250 * step for step in range(21)]
 GRID_CC_F = [0.5e-12, 1.0e-12, 1.5e-12, 2.0e-12]
 GRID_RATIO = [8, 9]
@@ -404,20 +510,51 @@ def cmim_side(value):
 
 # candidates
 
+def quad_fingers(w_um, finger_um):
+    """Fingers of one quad device; the group generator draws them in pairs around a shared drain."""
+    for name, value in (("W", w_um), ("finger width", finger_um)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"quad {name} {value!r} is not a positive number")
+    count = round(w_um / finger_um)
+    if count < 1 or abs(count * finger_um - w_um) > 1e-6:
+        raise SizingError(f"quad W = {w_um:g} um is not a whole number of {finger_um:g} um fingers")
+    if count % 2:
+        raise SizingError(f"quad W = {w_um:g} um in {finger_um:g} um fingers gives ng = {count}, not even")
+    return count
+
+
+def rf_cards(ng, layout="fingers"):
+    """RF cards of the quad and its dummies in a netlist that writes each device as `layout`."""
+    dummies = 2 * QUAD_ROWS
+    if layout == "fingers":
+        return 4 * ng + dummies * QUAD_DUMMY_NG
+    if layout == "device":
+        return 4 + dummies
+    raise SizingError(f"unknown netlist layout '{layout}'")
+
+
 @dataclass
 class Candidate:
     w_um: float
     l_um: float
+    finger_um: float
     rl_target: float
     cc_target: float
     ratio: int = 8
 
+    def __post_init__(self):
+        quad_fingers(self.w_um, self.finger_um)
+
     @property
     def ng(self):
-        return int(round(self.w_um / FINGER_UM))
+        return quad_fingers(self.w_um, self.finger_um)
+
+    @property
+    def rf_cards(self):
+        return rf_cards(self.ng)
 
     def label(self):
-        return (f"W {self.w_um:g} L {self.l_um:g} RL {self.rl_target / 1e3:g}k "
+        return (f"W {self.w_um:g} L {self.l_um:g} F {self.finger_um:g} RL {self.rl_target / 1e3:g}k "
                 f"CC {self.cc_target * 1e12:g}p 1:{self.ratio}")
 
 
@@ -437,6 +574,10 @@ class Design:
     @property
     def l_um(self):
         return self.candidate.l_um
+
+    @property
+    def finger_um(self):
+        return self.candidate.finger_um
 
     @property
     def load_area_um2(self):
@@ -480,6 +621,7 @@ class CornerResult:
 @dataclass
 class Result:
     design: Design
+    layout: str = "fingers"
     corners: list = field(default_factory=list)
     gate_tau: float = 0.0
     typical_name: str = ""
@@ -493,6 +635,10 @@ class Result:
     @property
     def load_area_um2(self):
         return self.design.load_area_um2
+
+    @property
+    def rf_cards(self):
+        return rf_cards(self.design.candidate.ng, self.layout)
 
     @property
     def weakest_shift_mv(self):
@@ -537,9 +683,9 @@ def draw(candidate, table, spec):
     return Design(candidate, load_l, side, gate_l, bias_l_um=0.5)
 
 
-def gate_amplitude(freq, coupling, gate_resistor, gate_cap, l_um, w_um):
+def gate_amplitude(freq, coupling, gate_resistor, gate_cap, l_um, w_um, finger_um, layout="fingers"):
     """Complex gate voltage over the open-circuit source voltage of one half."""
-    ratio, tau, _ = rf_input(l_um, w_um, freq)
+    ratio, tau, _ = rf_input(l_um, w_um, freq, finger_um, layout)
     series_c = ratio * gate_cap
     series_r = tau / series_c
     omega = 2 * math.pi * freq
@@ -548,18 +694,38 @@ def gate_amplitude(freq, coupling, gate_resistor, gate_cap, l_um, w_um):
     return node / (SOURCE + 1 / (1j * omega * coupling) + node)
 
 
-def rf_input(l_um, w_um, freq):
+RF_TABLES = {"device": "RF_INPUT", "fingers": "RF_FINGERS"}
+NETLIST_LAYOUTS = {"device": "one card per device", "fingers": "one card per finger"}
+
+
+def rf_input(l_um, w_um, freq, finger_um, layout="fingers"):
     """RF input figures of one quad device, interpolated in log W between the characterized widths."""
-    lengths = sorted(RF_INPUT)
+    if layout not in RF_TABLES:
+        raise SizingError(f"unknown netlist layout '{layout}'")
+    name = RF_TABLES[layout]
+    table = globals()[name]
+    lengths = sorted(table)
+    if not lengths:
+        raise SizingError(f"{name} holds no figures; run benches/study/rf_input.py")
     nearest = min(lengths, key=lambda length: abs(math.log(length / l_um)))
     if abs(math.log(nearest / l_um)) > 0.05:
-        raise SizingError(f"no RF input figures for L = {l_um:g} um (they cover {lengths})")
-    rows = RF_INPUT[nearest]
+        raise SizingError(f"no {name} figures for L = {l_um:g} um (they cover {lengths})")
+    fingers = [finger for finger in table[nearest] if abs(finger - finger_um) < 1e-6]
+    if not fingers:
+        raise SizingError(f"no {name} figures for {finger_um:g} um fingers at L = {nearest:g} um "
+                          f"(they cover {', '.join(f'{finger:g}' for finger in sorted(table[nearest]))} um)")
+    rows = table[nearest][fingers[0]]
     widths = sorted(rows)
+    if not widths:
+        raise SizingError(f"no {name} figures for {finger_um:g} um fingers at L = {nearest:g} um")
     if not widths[0] <= w_um <= widths[-1]:
-        raise SizingError(f"no RF input figures for W = {w_um:g} um at L = {nearest:g} um "
+        raise SizingError(f"no {name} figures for W = {w_um:g} um in {finger_um:g} um fingers at L = {nearest:g} um "
                           f"(they cover {widths[0]:g} to {widths[-1]:g} um)")
     index = max(i for i in range(len(widths)) if widths[i] <= w_um)
+    for width in widths[index:index + 2]:
+        if freq not in rows[width]:
+            raise SizingError(f"no {name} figures at {freq / 1e9:g} GHz for W = {width:g} um in {finger_um:g} um "
+                              f"fingers at L = {nearest:g} um")
     if widths[index] == w_um:
         return rows[widths[index]][freq]
     low, high = widths[index], widths[index + 1]
@@ -616,8 +782,10 @@ def step_rise(load, output_cap, gm2, cgd2, gate_node, cgd, gate_resistor):
     return crossing(0.9) - crossing(0.1)
 
 
-def evaluate(design, table, spec):
-    result = Result(design)
+def evaluate(design, table, spec, layout="fingers"):
+    """Figures of a design at every corner, with the quad written as `layout` in the netlist."""
+    result = Result(design, layout)
+    finger = design.finger_um
     candidate = design.candidate
     w = design.w_um
     unit_w, unit_l, _ = TAIL_UNIT
@@ -668,9 +836,10 @@ def evaluate(design, table, spec):
         curvature = quad["d2id_per_w"] * w
         shifts = {}
         for label, freq in CARRIERS.items():
-            gain = abs(gate_amplitude(freq, coupling, gate_resistor, gate_cap, design.l_um, w))
+            gain = abs(gate_amplitude(freq, coupling, gate_resistor, gate_cap, design.l_um, w, finger, layout))
             amplitude = gain * AMPLITUDE / 2
-            shifts[label] = effective * curvature * amplitude ** 2 / 2 * rf_input(design.l_um, w, freq)[2] * 1e3
+            shifts[label] = (effective * curvature * amplitude ** 2 / 2
+                             * rf_input(design.l_um, w, freq, finger, layout)[2] * 1e3)
 
         gm = quad["gm_id"] * tail_current / 4
         rise = step_rise(effective, LOAD + OUTPUT_PARASITIC, 2 * gm, 2 * cgd, coupling + gate_cap - cgd, cgd,
@@ -681,9 +850,11 @@ def evaluate(design, table, spec):
                                               corner.temp)
         drain_step = (load - faulted_load) * tail_current / 2
         bend_slope, conductance_slope, input_slope = drain_slopes(corner.process, corner.temp)
-        clean_gain = abs(gate_amplitude(CARRIERS["4g2"], coupling, gate_resistor, gate_cap, design.l_um, w))
+        clean_gain = abs(gate_amplitude(CARRIERS["4g2"], coupling, gate_resistor, gate_cap, design.l_um, w, finger,
+                                        layout))
         faulted_gain = abs(gate_amplitude(CARRIERS["4g2"], coupling, gate_resistor,
-                                          gate_cap * math.exp(input_slope * drain_step), design.l_um, w))
+                                          gate_cap * math.exp(input_slope * drain_step), design.l_um, w, finger,
+                                          layout))
         fault = fault_shift(shifts["4g2"], load, faulted_load, conductance, drain_step, bend_slope,
                             conductance_slope, (faulted_gain / clean_gain) ** 2)
         result.corners.append(CornerResult(
@@ -747,7 +918,8 @@ def check(result, spec):
     return failures
 
 
-OBJECTIVES = (("offset_mv", "min"), ("hf_ratio", "max"), ("rise_ns", "min"), ("weakest_shift_mv", "max"))
+OBJECTIVES = (("offset_mv", "min"), ("hf_ratio", "max"), ("rise_ns", "min"), ("weakest_shift_mv", "max"),
+              ("rf_cards", "min"))
 
 
 def dominates(first, second, objectives=OBJECTIVES):
@@ -780,15 +952,28 @@ def pick(front):
         f"no front point reaches {PICK_SHIFT_MV:g} mV at the weakest corner, so the strongest was taken")
 
 
+def grid_widths(finger):
+    """Grid widths that are an even number of fingers; the others cannot be drawn."""
+    widths = []
+    for width in GRID_W_UM:
+        try:
+            quad_fingers(float(width), finger)
+        except SizingError:
+            continue
+        widths.append(float(width))
+    return widths
+
+
 def grid(table):
     # shorter lengths fail their rule and have no RF input figures
     lengths = [length for length in table.lengths(QUAD_DEVICE, 1) if length >= MIN_L_UM]
     for l_um in lengths:
-        for w_um in GRID_W_UM:
-            for rl in GRID_RL_OHM:
-                for cc in GRID_CC_F:
-                    for ratio in GRID_RATIO:
-                        yield Candidate(float(w_um), l_um, float(rl), cc, ratio)
+        for finger in GRID_FINGER_UM:
+            for w_um in grid_widths(finger):
+                for rl in GRID_RL_OHM:
+                    for cc in GRID_CC_F:
+                        for ratio in GRID_RATIO:
+                            yield Candidate(w_um, l_um, finger, float(rl), cc, ratio)
 
 
 def check_table(table, spec):
@@ -800,6 +985,17 @@ def check_table(table, spec):
             table.sweep(QUAD_DEVICE, 1, corner.process, corner.temp, length)
         table.sweep(QUAD_DEVICE, 0, corner.process, corner.temp, TAIL_UNIT[1])
         drain_slopes(corner.process, corner.temp)
+
+    # RF figures over the whole grid, both netlist layouts
+    for length in (length for length in lengths if length >= MIN_L_UM):
+        for finger in GRID_FINGER_UM:
+            widths = grid_widths(finger)
+            if not widths:
+                raise SizingError(f"no grid width is an even number of {finger:g} um fingers")
+            for layout in RF_TABLES:
+                for freq in CARRIERS.values():
+                    for width in (widths[0], widths[-1]):
+                        rf_input(length, width, freq, finger, layout)
 
 
 def study(table, spec):
@@ -817,7 +1013,8 @@ def study(table, spec):
 
 # output
 
-def write_sizes(result, spec, path=SIZES):
+def write_sizes(result, schematic, spec, path=SIZES):
+    """The sizes, with the figures predicted for the split quad and for the schematic's cards."""
     design = result.design
     unit_w, unit_l, unit_ng = TAIL_UNIT
     bias_w, bias_units = BIAS_RESISTOR
@@ -832,7 +1029,8 @@ def write_sizes(result, spec, path=SIZES):
         f"w_um = {design.w_um:g}",
         f"l_um = {design.l_um:g}",
         f"ng = {design.candidate.ng}",
-        "rows = 2",
+        f"finger_um = {design.finger_um:g}",
+        f"rows = {QUAD_ROWS}",
         f"dummy_ng = {QUAD_DUMMY_NG}",
         "",
         "[tail]",
@@ -879,16 +1077,18 @@ def write_sizes(result, spec, path=SIZES):
         f"units = {bias_units}",
         f"ohm = {design.bias_resistor():.0f}",
         "",
-        "[predicted]",
     ]
-    for key, values in (
-        ("shift_4g2_mv", [result_corner.shifts_mv["4g2"] for result_corner in result.corners]),
-        ("hf_ratio", [result_corner.hf_ratio for result_corner in result.corners]),
-        ("rise_ns", [result_corner.rise_ns for result_corner in result.corners]),
-        ("fault_shift_4g2_mv", [result_corner.fault_shift_mv for result_corner in result.corners]),
-    ):
-        entries = ", ".join(f"{corner.name} = {value:.4g}" for corner, value in zip(spec.corners, values))
-        lines.append(f"{key} = {{{entries}}}")
+    for section, predicted in (("predicted", result), ("predicted_schematic", schematic)):
+        lines += ["", f"[{section}]", f'netlist = "{NETLIST_LAYOUTS[predicted.layout]}"',
+                  f"rf_cards = {predicted.rf_cards}"]
+        for key, values in (
+            ("shift_4g2_mv", [item.shifts_mv["4g2"] for item in predicted.corners]),
+            ("hf_ratio", [item.hf_ratio for item in predicted.corners]),
+            ("rise_ns", [item.rise_ns for item in predicted.corners]),
+            ("fault_shift_4g2_mv", [item.fault_shift_mv for item in predicted.corners]),
+        ):
+            entries = ", ".join(f"{corner.name} = {value:.4g}" for corner, value in zip(spec.corners, values))
+            lines.append(f"{key} = {{{entries}}}")
     lines.append(f"offset_3sigma_mv = {result.offset_mv:.3g}")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
@@ -903,7 +1103,7 @@ def read_sizes(path=SIZES):
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: not valid TOML ({error})") from None
     needed = {
-        "quad": ("w_um", "l_um", "ng", "dummy_ng"),
+        "quad": ("w_um", "l_um", "ng", "finger_um", "dummy_ng"),
         "tail": ("unit_w_um", "unit_l_um", "unit_ng", "ratio", "dummy_ng"),
         "load": ("w_um", "l_um", "units", "dummies", "ohm"),
         "coupling": ("unit_um", "units", "rows", "frame"),
@@ -918,6 +1118,11 @@ def read_sizes(path=SIZES):
             value = data[section].get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0 and key != "dummies":
                 raise SizingError(f"{path}: [{section}] {key} is {value!r}, not a positive number")
+    quad = data["quad"]
+    if (not isinstance(quad["ng"], int) or quad["ng"] % 2
+            or abs(quad["ng"] * quad["finger_um"] - quad["w_um"]) > 1e-6):
+        raise SizingError(f"{path}: [quad] W = {quad['w_um']:g} um is not an even ng = {quad['ng']} of "
+                          f"{quad['finger_um']:g} um fingers")
     return data
 
 
@@ -944,16 +1149,47 @@ def front_rows(front, chosen, step=0.1):
 def write_front(front, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["w_um,l_um,ng,ratio,rl_ohm,cc_f,offset_mv,hf_ratio,rise_ns,weakest_shift_mv"]
+    lines = ["w_um,l_um,finger_um,ng,rf_cards,ratio,rl_ohm,cc_f,offset_mv,hf_ratio,rise_ns,weakest_shift_mv"]
     for result in sorted(front, key=lambda result: (result.weakest_shift_mv, result.offset_mv)):
         design = result.design
-        lines.append(f"{design.w_um:g},{design.l_um:g},{design.candidate.ng},{design.candidate.ratio},"
-                     f"{design.load():.0f},{design.coupling():.4g},{result.offset_mv:.3f},{result.hf_ratio:.4f},"
-                     f"{result.rise_ns:.2f},{result.weakest_shift_mv:.3f}")
+        lines.append(f"{design.w_um:g},{design.l_um:g},{design.finger_um:g},{design.candidate.ng},"
+                     f"{result.rf_cards},{design.candidate.ratio},{design.load():.0f},{design.coupling():.4g},"
+                     f"{result.offset_mv:.3f},{result.hf_ratio:.4f},{result.rise_ns:.2f},"
+                     f"{result.weakest_shift_mv:.3f}")
     path.write_text("\n".join(lines) + "\n")
 
 
-def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REPORT, front_path=None):
+def verdict_lines(result):
+    verdicts = {}
+    for item in result.corners:
+        verdicts.setdefault(fault_verdict(item.fault_shift_mv), []).append(item.corner.name)
+    lines = []
+    if "yes" in verdicts:
+        lines.append(f"The quarter-length load fault is predicted to be caught at {', '.join(verdicts['yes'])}.")
+    else:
+        lines.append("The quarter-length load fault is predicted to be caught at no ci corner.")
+    if "too close" in verdicts:
+        lines.append(f"At {', '.join(verdicts['too close'])} the prediction is too close to the limit to tell.")
+    if "no" in verdicts:
+        lines.append(f"At {', '.join(verdicts['no'])} the faulted shift is predicted to pass.")
+    return lines
+
+
+def finger_choices(feasible, table, spec):
+    """The point each finger width would give under the same pick, with its schematic figures."""
+    choices = []
+    for finger in GRID_FINGER_UM:
+        own = [result for result in feasible if abs(result.design.finger_um - finger) < 1e-9]
+        if not own:
+            choices.append((finger, None, None))
+            continue
+        best, _ = pick(pareto(own))
+        choices.append((finger, best, evaluate(best.design, table, spec, "device")))
+    return choices
+
+
+def write_report(chosen, schematic, reason, front, feasible, choices, total, skipped, spec, path=REPORT,
+                 front_path=None):
     design = chosen.design
     typical = next(result for result in chosen.corners if result.corner is spec.typical)
     quad = typical.quad
@@ -961,14 +1197,15 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
     bias_w, bias_units = BIAS_RESISTOR
     weakest = min(chosen.corners, key=lambda result: result.shifts_mv["4g2"])
     slowest = max(chosen.corners, key=lambda result: result.rise_ns)
-    verdicts = {}
-    for result in chosen.corners:
-        verdicts.setdefault(fault_verdict(result.fault_shift_mv), []).append(result.corner.name)
+    schematic_weakest = min(schematic.corners, key=lambda result: result.shifts_mv["4g2"])
     v_gate = typical.v_tail + quad["vgs_v"] + body_effect(typical.v_tail)
-    ratio, tau, _ = rf_input(design.l_um, design.w_um, CARRIERS["4g2"])
-    input_cap = ratio * quad["cgg_per_w"] * design.w_um
-    gain = abs(gate_amplitude(CARRIERS["4g2"], design.coupling(), design.gate_resistor(),
-                              quad["cgg_per_w"] * design.w_um, design.l_um, design.w_um))
+    gate_cap = quad["cgg_per_w"] * design.w_um
+    inputs = {}
+    for layout in ("fingers", "device"):
+        ratio, tau, _ = rf_input(design.l_um, design.w_um, CARRIERS["4g2"], design.finger_um, layout)
+        gain = abs(gate_amplitude(CARRIERS["4g2"], design.coupling(), design.gate_resistor(), gate_cap,
+                                  design.l_um, design.w_um, design.finger_um, layout))
+        inputs[layout] = (ratio * gate_cap, tau / (ratio * gate_cap), ratio, gain)
 
     lines = [
         ".. Generated by make size (python3 -m cupel.sizing). Do not edit.",
@@ -977,18 +1214,23 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
         "==============",
         "",
         "The sizing code reads the gm/ID tables and the corners and rows of the ci",
-        "specification, evaluates a grid of quad sizes, loads, coupling capacitors and",
-        "tail ratios, and writes the point it picks to ``cells/squarer/sizes.toml``.",
-        "Every figure here is a prediction of that code (``make size``), not a",
-        "simulation.",
+        "specification, evaluates a grid of quad sizes and finger widths, loads,",
+        "coupling capacitors and tail ratios, and writes the point it picks to",
+        "``cells/squarer/sizes.toml``. Every figure here is a prediction of that code",
+        "(``make size``), not a simulation.",
+        "",
+        "Both extractors write the quad with one RF card per finger, and the rules are",
+        "held on that netlist. The schematic keeps one card of ng fingers per device,",
+        "which the kit's RF card simulates differently, so its figures are given too.",
         "",
         "Chosen sizes",
         "------------",
         "",
     ]
     lines += table_rows(["Element", "Instances", "Size", "At tt, 27 C"], [
-        ["quad", "M1 to M4", f"W = {design.w_um:g} um in {design.candidate.ng} fingers, L = {design.l_um:g} um, "
-         "rfmode=1", f"ID = {typical.tail_current / 4 * 1e6:.1f} uA, gm/ID = {quad['gm_id']:.1f} /V"],
+        ["quad", "M1 to M4", f"W = {design.w_um:g} um in {design.candidate.ng} fingers of {design.finger_um:g} um, "
+         f"L = {design.l_um:g} um, rfmode=1", f"ID = {typical.tail_current / 4 * 1e6:.1f} uA, "
+         f"gm/ID = {quad['gm_id']:.1f} /V"],
         ["tail mirror", "MR, MT", f"unit W = {unit_w:g} um in {unit_ng} fingers, L = {unit_l:g} um, "
          f"1 : {design.candidate.ratio}", f"IT = {typical.tail_current * 1e6:.1f} uA"],
         ["loads", "RLP, RLN", f"{LOAD_UNITS} rppd strips of {LOAD_WIDTH_UM:g} x {design.load_l_um:g} um each "
@@ -1008,21 +1250,30 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
         f"{chosen.gate_tau * 1e9:.2f} ns, which puts the high-pass corner of the gate network at",
         f"{1 / (2 * math.pi * chosen.gate_tau) / 1e6:.0f} MHz.",
         "",
-        f"At 4.2 GHz and tt each quad gate takes {input_cap * 1e15:.0f} fF in series with {tau / input_cap:.0f} ohm, which is",
-        f"{ratio:.2f} of its Cgg of {quad['cgg_per_w'] * design.w_um * 1e15:.0f} fF, and the gate node gets {gain:.3f} of the",
-        "open-circuit voltage of its half of the source.",
+        f"The quad and its dummies are {chosen.rf_cards} RF cards in the extracted netlist and "
+        f"{schematic.rf_cards} in the schematic.",
+        f"At 4.2 GHz and tt each quad gate has a Cgg of {gate_cap * 1e15:.0f} fF from the tables, and takes:",
+        "",
+    ]
+    rows = []
+    for layout, label in (("fingers", "one card per finger"), ("device", "one card per device")):
+        cap, resistance, ratio, gain = inputs[layout]
+        rows.append([label, f"{cap * 1e15:.0f}", f"{resistance:.0f}", f"{ratio:.3f}", f"{gain:.3f}"])
+    lines += table_rows(["Quad written as", "Series C (fF)", "Series R (ohm)", "Of Cgg",
+                         "Gate over open-circuit source"], rows)
+    lines += [
         "",
         "Predicted figures per corner",
         "----------------------------",
         "",
         "Shifts are for 30 mV peak differential from the 100 ohm source with 1 pF on",
-        "each output. The faulted shift is shift_4g2 with every load strip cut to a",
-        "quarter of its length and its heads kept. It is moved from the clean shift by",
-        "the load and by the rise of the drains, which lowers gds/ID and raises ID'' and",
-        "the gate amplitude. The fault counts as caught where the prediction stays under",
-        f"{FAULT_CAUGHT_MV:g} mV with {SHIFT_ERROR * 100:g} % to spare for the error of the model, and as missed where",
-        "it stays over with the same margin. Headroom is the least VDS - VDSAT - 100 mV over",
-        "M1 to M4 and MT.",
+        "each output, with the quad as extracted (one RF card per finger). The faulted",
+        "shift is shift_4g2 with every load strip cut to a quarter of its length and its",
+        "heads kept. It is moved from the clean shift by the load and by the rise of the",
+        "drains, which lowers gds/ID and raises ID'' and the gate amplitude. The fault",
+        f"counts as caught where the prediction stays under {FAULT_CAUGHT_MV:g} mV with {SHIFT_ERROR * 100:g} % to spare for",
+        "the error of the model, and as missed where it stays over with the same margin.",
+        "Headroom is the least VDS - VDSAT - 100 mV over M1 to M4 and MT.",
         "",
     ]
     rows = []
@@ -1038,14 +1289,28 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
         f"The weakest shift is {weakest.shifts_mv['4g2']:.2f} mV at {weakest.corner.name} and the slowest rise",
         f"{slowest.rise_ns:.1f} ns at {slowest.corner.name}.",
     ]
-    if "yes" in verdicts:
-        lines.append(f"The quarter-length load fault is predicted to be caught at {', '.join(verdicts['yes'])}.")
-    else:
-        lines.append("The quarter-length load fault is predicted to be caught at no ci corner.")
-    if "too close" in verdicts:
-        lines.append(f"At {', '.join(verdicts['too close'])} the prediction is too close to the limit to tell.")
-    if "no" in verdicts:
-        lines.append(f"At {', '.join(verdicts['no'])} the faulted shift is predicted to pass.")
+    lines += verdict_lines(chosen)
+    lines += [
+        "",
+        "The same sizes with the schematic's one card per device give the figures",
+        "below. The rise, headroom and supply do not depend on how the quad is written,",
+        "because they take the gate capacitance at low frequency.",
+        "",
+    ]
+    rows = []
+    for result, split in zip(schematic.corners, chosen.corners):
+        change = 100 * (split.shifts_mv["4g2"] / result.shifts_mv["4g2"] - 1)
+        rows.append([result.corner.name, f"{result.shifts_mv['3g1']:.2f}", f"{result.shifts_mv['4g2']:.2f}",
+                     f"{result.shifts_mv['5g3']:.2f}", f"{result.hf_ratio:.3f}", f"{change:+.1f} %",
+                     f"{result.fault_shift_mv:.2f}", fault_verdict(result.fault_shift_mv)])
+    lines += table_rows(["Corner", "Shift 3.1 GHz (mV)", "Shift 4.2 GHz (mV)", "Shift 5.3 GHz (mV)", "hf ratio",
+                         "Split against it", "Faulted shift (mV)", "Fault caught"], rows)
+    lines += [
+        "",
+        f"On the schematic the weakest shift is {schematic_weakest.shifts_mv['4g2']:.2f} mV at "
+        f"{schematic_weakest.corner.name}.",
+    ]
+    lines += verdict_lines(schematic)
     lines += [
         "",
         "Offset",
@@ -1064,21 +1329,44 @@ def write_report(chosen, reason, front, feasible, total, skipped, spec, path=REP
         "",
         f"The estimate {verdict} the {spec.offset_limit_mv:g} mV stretch row.",
         "",
+        "Finger width",
+        "------------",
+        "",
+        "Each row is the point that the same pick takes among the points of one finger",
+        "width that keep every rule. RF cards count the quad and its dummies as the",
+        "extractors write them. The weakest shift is given as extracted and on the",
+        "schematic.",
+        "",
+    ]
+    rows = []
+    for finger, best, card in choices:
+        if best is None:
+            rows.append([f"{finger:g}", "no point keeps every rule", "", "", "", "", "", ""])
+            continue
+        mark = " (picked)" if best is chosen else ""
+        rows.append([f"{finger:g}{mark}", f"{best.design.w_um:g} x {best.design.l_um:g}, ng = {best.design.candidate.ng}",
+                     f"{best.rf_cards}", f"{best.design.load() / 1e3:.2f} k, {best.design.coupling() * 1e12:.2f} p, "
+                     f"1:{best.design.candidate.ratio}", f"{best.offset_mv:.2f}", f"{best.weakest_shift_mv:.2f}",
+                     f"{card.weakest_shift_mv:.2f}", f"{best.hf_ratio:.3f}"])
+    lines += table_rows(["Finger (um)", "W x L (um)", "RF cards", "RL, CC, ratio", "Offset (mV)",
+                         "Weakest shift (mV)", "On the schematic (mV)", "hf ratio"], rows)
+    lines += [
+        "",
         "Pareto front",
         "------------",
         "",
         f"The grid held {total} points, of which {total - sum(skipped.values())} could be biased from the tables at",
         f"every corner. {len(feasible)} of those kept every rule, and {len(front)} of these are on the front",
-        "of offset, hf ratio, rise and weakest shift. The table lists the front point of",
-        "least offset in each 0.1 mV step of weakest shift.",
+        "of offset, hf ratio, rise, weakest shift and RF cards. The table lists the",
+        "front point of least offset in each 0.1 mV step of weakest shift.",
         "",
     ]
     rows = []
     for result in front_rows(front, chosen):
         mark = " (picked)" if result is chosen else ""
-        rows.append([f"{result.design.candidate.label()}{mark}", f"{result.offset_mv:.2f}",
+        rows.append([f"{result.design.candidate.label()}{mark}", f"{result.rf_cards}", f"{result.offset_mv:.2f}",
                      f"{result.hf_ratio:.3f}", f"{result.rise_ns:.1f}", f"{result.weakest_shift_mv:.2f}"])
-    lines += table_rows(["Point", "Offset (mV)", "hf ratio", "Rise (ns)", "Weakest shift (mV)"], rows)
+    lines += table_rows(["Point", "RF cards", "Offset (mV)", "hf ratio", "Rise (ns)", "Weakest shift (mV)"], rows)
     lines += ["", f"The point was picked because {reason}."]
     if front_path:
         lines += [f"The whole front is written to ``{front_path}``."]
@@ -1103,15 +1391,18 @@ def main(argv=None):
         feasible = [result for result in results if not result.failures]
         front = pareto(feasible)
         chosen, reason = pick(front)
+        schematic = evaluate(chosen.design, table, spec, "device")
+        choices = finger_choices(feasible, table, spec)
     except SizingError as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
-    write_sizes(chosen, spec, args.sizes)
+    write_sizes(chosen, schematic, spec, args.sizes)
     write_front(front, args.front)
     shown = args.front.relative_to(ROOT) if args.front.is_relative_to(ROOT) else args.front
-    write_report(chosen, reason, front, feasible, len(results) + sum(skipped.values()), skipped, spec, args.report,
-                 shown)
-    print(f"sizing: picked {chosen.design.candidate.label()}, weakest shift {chosen.weakest_shift_mv:.2f} mV, "
+    write_report(chosen, schematic, reason, front, feasible, choices, len(results) + sum(skipped.values()), skipped,
+                 spec, args.report, shown)
+    print(f"sizing: picked {chosen.design.candidate.label()}, {chosen.rf_cards} RF cards, weakest shift "
+          f"{chosen.weakest_shift_mv:.2f} mV as extracted and {schematic.weakest_shift_mv:.2f} mV on the schematic, "
           f"offset {chosen.offset_mv:.2f} mV, hf ratio {chosen.hf_ratio:.3f}, rise {chosen.rise_ns:.1f} ns")
     return 0
 

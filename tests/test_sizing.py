@@ -31,8 +31,8 @@ def passing(**changes):
     return SimpleNamespace(**values)
 
 
-def point(offset, hf, rise, shift):
-    return SimpleNamespace(offset_mv=offset, hf_ratio=hf, rise_ns=rise, weakest_shift_mv=shift)
+def point(offset, hf, rise, shift, cards=56):
+    return SimpleNamespace(offset_mv=offset, hf_ratio=hf, rise_ns=rise, weakest_shift_mv=shift, rf_cards=cards)
 
 
 # rules
@@ -100,6 +100,16 @@ def test_front_reads_each_sense(order):
     faster = point(8.0, 0.95, 16.0, 2.1)
     slower = point(8.0, 0.95, 17.0, 2.1)
     assert sizing.pareto([faster, slower][::order]) == [faster]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_front_reads_the_card_count(order):
+    fewer = point(8.0, 0.95, 17.0, 2.1, cards=56)
+    more = point(8.0, 0.95, 17.0, 2.1, cards=248)
+    assert sizing.pareto([fewer, more][::order]) == [fewer]
+    cheaper = point(8.5, 0.95, 17.0, 2.1, cards=56)
+    front = sizing.pareto([cheaper, more][::order])
+    assert len(front) == 2
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -186,7 +196,7 @@ def test_table_check_fails_on_a_corner_without_drain_slopes(tmp_path, table):
 
 def test_drain_slopes_against_ngspice(tmp_path):
     study = runpy.run_path(str(ROOT / "benches" / "study" / "drain_voltage.py"), run_name="study")
-    args = SimpleNamespace(width=120.0, length=1.0, build=tmp_path)
+    args = SimpleNamespace(width=120.0, length=1.0, finger=2.0, build=tmp_path)
     slopes, worst, *_ = study["corner_figures"]("tt", 27, args)
     assert slopes == pytest.approx(sizing.DRAIN_SLOPES[("tt", 27)], abs=1.5e-3)
     assert worst < 0.02
@@ -264,45 +274,154 @@ def test_gate_feedback_slows_the_rise():
     assert slow_gate > plain
 
 
-def test_gate_amplitude_by_hand():
-    ratio, tau, _ = sizing.RF_INPUT[1.0][120][4.2e9]
+@pytest.mark.parametrize("layout, table", [("fingers", "RF_FINGERS"), ("device", "RF_INPUT")])
+def test_gate_amplitude_by_hand(layout, table):
+    ratio, tau, _ = getattr(sizing, table)[1.0][10.0][120][4.2e9]
     cap = ratio * 0.4e-12
     omega = 2 * math.pi * 4.2e9
     resistance, reactance = tau / cap, 1 / (omega * cap)
     coupling = 1 / (omega * 1.5e-12)
     hand = math.hypot(resistance, reactance) / math.hypot(50 + resistance, reactance + coupling)
-    assert abs(sizing.gate_amplitude(4.2e9, 1.5e-12, 1e12, 0.4e-12, 1.0, 120.0)) == pytest.approx(hand, rel=1e-6)
-    assert abs(sizing.gate_amplitude(4.2e9, 1.5e-12, 1e3, 0.4e-12, 1.0, 120.0)) < hand
+    assert abs(sizing.gate_amplitude(4.2e9, 1.5e-12, 1e12, 0.4e-12, 1.0, 120.0, 10.0, layout)) == pytest.approx(
+        hand, rel=1e-6)
+    assert abs(sizing.gate_amplitude(4.2e9, 1.5e-12, 1e3, 0.4e-12, 1.0, 120.0, 10.0, layout)) < hand
 
 
 # RF input of the quad device
 
-def test_rf_input_at_a_characterized_width():
-    assert sizing.rf_input(1.0, 120.0, 4.2e9) == sizing.RF_INPUT[1.0][120][4.2e9]
-    assert sizing.rf_input(2.0, 8.0, 3.1e9) == sizing.RF_INPUT[2.0][8][3.1e9]
+@pytest.mark.parametrize("layout, table", [("fingers", "RF_FINGERS"), ("device", "RF_INPUT")])
+def test_rf_input_at_a_characterized_width(layout, table):
+    figures = getattr(sizing, table)
+    assert sizing.rf_input(1.0, 120.0, 4.2e9, 2.0, layout) == figures[1.0][2.0][120][4.2e9]
+    assert sizing.rf_input(2.0, 20.0, 3.1e9, 10.0, layout) == figures[2.0][10.0][20][3.1e9]
 
 
-def test_rf_input_interpolates_in_log_width():
-    low, high = sizing.RF_INPUT[1.0][64][5.3e9], sizing.RF_INPUT[1.0][120][5.3e9]
-    middle = sizing.rf_input(1.0, math.sqrt(64 * 120), 5.3e9)
+@pytest.mark.parametrize("layout, table", [("fingers", "RF_FINGERS"), ("device", "RF_INPUT")])
+def test_rf_input_interpolates_in_log_width(layout, table):
+    figures = getattr(sizing, table)[1.0][5.0]
+    low, high = figures[80][5.3e9], figures[120][5.3e9]
+    middle = sizing.rf_input(1.0, math.sqrt(80 * 120), 5.3e9, 5.0, layout)
     for a, b, value in zip(low, high, middle):
         assert value == pytest.approx((a + b) / 2, rel=1e-9)
 
 
-@pytest.mark.parametrize("l_um, w_um, words", [
-    (1.0, 7.9, "W = 7.9 um"),
-    (1.0, 120.1, "W = 120.1 um"),
-    (1.5, 64.0, "L = 1.5 um"),
+@pytest.mark.parametrize("l_um, w_um, finger_um, words", [
+    (1.0, 7.9, 2.0, "W = 7.9 um"),
+    (1.0, 120.1, 2.0, "W = 120.1 um"),
+    (1.0, 19.9, 10.0, "W = 19.9 um"),
+    (1.5, 64.0, 2.0, "L = 1.5 um"),
+    (1.0, 64.0, 3.0, "3 um fingers"),
+    (1.0, 64.0, 8.0, "8 um fingers"),
 ])
-def test_rf_input_refuses_a_size_just_outside(l_um, w_um, words):
+@pytest.mark.parametrize("layout", ["fingers", "device"])
+def test_rf_input_refuses_a_size_just_outside(l_um, w_um, finger_um, words, layout):
     with pytest.raises(sizing.SizingError, match=re.escape(words)):
-        sizing.rf_input(l_um, w_um, 4.2e9)
+        sizing.rf_input(l_um, w_um, 4.2e9, finger_um, layout)
+
+
+def test_rf_input_refuses_an_unknown_layout():
+    with pytest.raises(sizing.SizingError, match="unknown netlist layout 'split'"):
+        sizing.rf_input(1.0, 64.0, 4.2e9, 2.0, "split")
+
+
+def test_rf_input_refuses_a_carrier_without_figures():
+    with pytest.raises(sizing.SizingError, match="at 4 GHz"):
+        sizing.rf_input(1.0, 64.0, 4.0e9, 2.0)
+
+
+def test_table_check_fails_without_a_finger_width(monkeypatch, table, spec):
+    figures = {length: {finger: rows for finger, rows in fingers.items() if finger != 10.0}
+               for length, fingers in sizing.RF_FINGERS.items()}
+    monkeypatch.setattr(sizing, "RF_FINGERS", figures)
+    with pytest.raises(sizing.SizingError, match="no RF_FINGERS figures for 10 um fingers"):
+        sizing.check_table(table, spec)
+
+
+def test_table_check_fails_on_a_width_short_of_the_grid(monkeypatch, table, spec):
+    figures = {length: {finger: dict(rows) for finger, rows in fingers.items()}
+               for length, fingers in sizing.RF_INPUT.items()}
+    del figures[1.0][5.0][120]
+    monkeypatch.setattr(sizing, "RF_INPUT", figures)
+    with pytest.raises(sizing.SizingError, match="no RF_INPUT figures for W = 120 um in 5 um fingers"):
+        sizing.check_table(table, spec)
+
+
+def test_table_check_fails_on_an_empty_table(monkeypatch, table, spec):
+    monkeypatch.setattr(sizing, "RF_FINGERS", {})
+    with pytest.raises(sizing.SizingError, match="RF_FINGERS holds no figures"):
+        sizing.check_table(table, spec)
 
 
 def test_wide_quad_device_shows_less_of_its_gate_at_the_carrier():
-    for length in sizing.RF_INPUT:
-        ratios = [sizing.rf_input(length, width, 4.2e9)[0] for width in (8.0, 16.0, 32.0, 64.0, 120.0)]
-        assert ratios == sorted(ratios, reverse=True)
+    for length, fingers in sizing.RF_INPUT.items():
+        for finger, rows in fingers.items():
+            ratios = [rows[width][4.2e9][0] for width in sorted(rows)]
+            assert ratios == sorted(ratios, reverse=True), (length, finger)
+
+
+# fingers and RF cards
+
+@pytest.mark.parametrize("w_um, finger_um, ng", [(120.0, 2.0, 60), (120.0, 10.0, 12), (20.0, 10.0, 2),
+                                                  (40.0, 5.0, 8)])
+def test_quad_fingers_of_a_drawable_width(w_um, finger_um, ng):
+    assert sizing.quad_fingers(w_um, finger_um) == ng
+
+
+@pytest.mark.parametrize("w_um, finger_um, words", [
+    (20.0, 3.0, "not a whole number of 3 um fingers"),
+    (120.0, 10.000001 + 1e-5, "not a whole number"),
+    (10.0, 2.0, "ng = 5, not even"),
+    (50.0, 10.0, "ng = 5, not even"),
+    (5.0, 10.0, "not a whole number"),
+    (float("nan"), 2.0, "not a positive number"),
+    (120.0, 0.0, "not a positive number"),
+    (120.0, "2", "not a positive number"),
+    (True, 2.0, "not a positive number"),
+])
+def test_quad_fingers_refuse_a_width_that_cannot_be_drawn(w_um, finger_um, words):
+    with pytest.raises(sizing.SizingError, match=re.escape(words)):
+        sizing.quad_fingers(w_um, finger_um)
+
+
+def test_candidate_refuses_a_finger_that_does_not_divide_w():
+    with pytest.raises(sizing.SizingError, match="not a whole number of 7 um fingers"):
+        sizing.Candidate(120.0, 1.0, 7.0, 4000.0, 1.5e-12, 8)
+
+
+@pytest.mark.parametrize("w_um, finger_um, split, one_card", [
+    (120.0, 2.0, 248, 8), (120.0, 5.0, 104, 8), (120.0, 10.0, 56, 8), (20.0, 10.0, 16, 8),
+])
+def test_rf_cards_of_the_quad_and_its_dummies(w_um, finger_um, split, one_card):
+    ng = sizing.quad_fingers(w_um, finger_um)
+    assert sizing.rf_cards(ng) == split
+    assert sizing.rf_cards(ng, "device") == one_card
+
+
+def test_rf_cards_refuse_an_unknown_layout():
+    with pytest.raises(sizing.SizingError, match="unknown netlist layout"):
+        sizing.rf_cards(12, "merged")
+
+
+def test_grid_holds_only_drawable_widths_of_every_finger(table):
+    seen = {}
+    for candidate in sizing.grid(table):
+        assert candidate.ng % 2 == 0
+        assert candidate.ng * candidate.finger_um == pytest.approx(candidate.w_um)
+        seen.setdefault(candidate.finger_um, set()).add(candidate.w_um)
+    assert sorted(seen) == sizing.GRID_FINGER_UM
+    assert min(seen[10.0]) == 20.0 and 30.0 not in seen[10.0] and 120.0 in seen[10.0]
+    assert min(seen[5.0]) == 10.0 and 15.0 not in seen[5.0]
+
+
+def test_split_quad_predicts_less_shift_than_the_schematic(table, spec):
+    design = sizing.draw(sizing.Candidate(120.0, 1.0, 2.0, 4000.0, 1.5e-12, 8), table, spec)
+    split = sizing.evaluate(design, table, spec, "fingers")
+    schematic = sizing.evaluate(design, table, spec, "device")
+    for first, second in zip(split.corners, schematic.corners):
+        assert first.shifts_mv["4g2"] < 0.85 * second.shifts_mv["4g2"]
+        assert first.rise_ns == second.rise_ns
+    assert split.rf_cards == 248 and schematic.rf_cards == 8
+    assert split.offset_mv == schematic.offset_mv
 
 
 def test_rf_input_against_ngspice(tmp_path, table):
@@ -336,7 +455,7 @@ def test_rf_input_against_ngspice(tmp_path, table):
     assert len(found) == 2, done.stdout + done.stderr
     series_c = -1 / (2 * math.pi * 4.2e9 * float(found["reactance"]))
     cgg = table.at_density("sg13_lv_nmos", 1, "tt", 27, 1.0, 20e-6 / 120)["cgg_per_w"] * 120
-    ratio, tau, _ = sizing.RF_INPUT[1.0][120][4.2e9]
+    ratio, tau, _ = sizing.RF_INPUT[1.0][2.0][120][4.2e9]
     assert series_c / cgg == pytest.approx(ratio, rel=0.01)
     assert float(found["resistance"]) * series_c == pytest.approx(tau, rel=0.02)
 
@@ -442,6 +561,25 @@ def test_main_reports_a_missing_table(tmp_path, capsys):
     assert not (tmp_path / "sizes.toml").exists()
 
 
+@pytest.mark.parametrize("key, change", [("ng", 2), ("ng", 1), ("finger_um", 0.5)])
+def test_sizes_whose_fingers_do_not_make_w_fail(tmp_path, key, change):
+    text = (ROOT / "cells" / "squarer" / "sizes.toml").read_text()
+    found = re.search(rf"^{key} = (\S+)$", text, re.M)
+    value = float(found.group(1)) + change
+    path = tmp_path / "sizes.toml"
+    path.write_text(text.replace(found.group(0), f"{key} = {int(value) if key == 'ng' else value}"))
+    with pytest.raises(sizing.SizingError, match=r"\[quad\] .* not an even ng"):
+        sizing.read_sizes(path)
+
+
+def test_sizes_without_a_finger_width_fail(tmp_path):
+    text = (ROOT / "cells" / "squarer" / "sizes.toml").read_text()
+    path = tmp_path / "sizes.toml"
+    path.write_text(re.sub(r"^finger_um = .*\n", "", text, flags=re.M))
+    with pytest.raises(sizing.SizingError, match="finger_um is None"):
+        sizing.read_sizes(path)
+
+
 def test_garbled_sizes_fail(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text((ROOT / "cells" / "squarer" / "sizes.toml").read_text().replace("[load]", "[loads]"))
@@ -465,10 +603,10 @@ def netlist(schematic, folder, lvs=False):
 
 
 def test_sizes_round_trip_into_the_netlist(tmp_path, table, spec):
-    design = sizing.draw(sizing.Candidate(20.0, 2.0, 5500.0, 1.5e-12, 7), table, spec)
+    design = sizing.draw(sizing.Candidate(20.0, 2.0, 2.0, 5500.0, 1.5e-12, 7), table, spec)
     result = sizing.evaluate(design, table, spec)
     sizes_path = tmp_path / "sizes.toml"
-    sizing.write_sizes(result, spec, sizes_path)
+    sizing.write_sizes(result, sizing.evaluate(design, table, spec, "device"), spec, sizes_path)
     sizes = sizing.read_sizes(sizes_path)
     cell = tmp_path / "squarer"
     cell.mkdir()

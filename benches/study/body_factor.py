@@ -22,7 +22,7 @@ KIT = "ihp-sg13g2"
 def deck(args):
     # The reference device sits where the gm/ID table was swept (VSB = 0, VDS =
     # TABLE_VDS), so the rise is what the sizing adds to the table's VGS.
-    fingers = int(round(args.width / sizing.FINGER_UM))
+    fingers = sizing.quad_fingers(args.width, args.finger)
     device = f"{sizing.QUAD_DEVICE} w={args.width:g}u l={args.length:g}u ng={fingers} m=1 rfmode=1"
     lines = [f"body_factor: VGS of one {sizing.QUAD_DEVICE} at VSB = {args.vsb:g} V and at VSB = 0", "",
              ".lib cornerMOSlv.lib mos_tt", ".temp 27", "",
@@ -60,6 +60,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--width", type=float, default=24.0, help="um")
     parser.add_argument("--length", type=float, default=1.0, help="um")
+    parser.add_argument("--finger", type=float, default=2.0, help="finger width in um, one card of ng fingers")
     parser.add_argument("--current", type=float, default=21.6e-6, help="A")
     parser.add_argument("--vsb", type=float, default=0.29, help="V")
     parser.add_argument("--vds", type=float, default=0.64, help="V, of the raised device")

@@ -62,7 +62,7 @@ def device_deck(corner, point, rfmode):
     # One quad device at the cell's bias, source above the bulk as in the cell, then
     # the same device where the gm/ID table was swept (VSB = 0, VDS = TABLE_VDS).
     width, length = point["w_um"], point["l_um"]
-    fingers = int(round(width / sizing.FINGER_UM))
+    fingers = sizing.quad_fingers(width, point["finger_um"])
     device = f"{sizing.QUAD_DEVICE} w={width:g}u l={length:g}u ng={fingers} m=1 rfmode={rfmode}"
     vsb, vds, vgs = point["vsb"], point["vds"], point["vgs"]
     lines = [f"cell_point: one quad device at {corner.name}, rfmode={rfmode}"] + corner_lines(corner) + [
@@ -122,12 +122,12 @@ def curvature(path, current):
 
 
 def simulate(job):
-    corner, w_um, l_um, build = job
+    corner, w_um, l_um, finger_um, build = job
     text = run(build / corner.name / "cell", cell_deck(corner))
     point = echoed(text, "op ", ("v(ibias)", "v(xdut.tail)", "id_quad", "gm_quad", "gds_quad", "id_tail", "idd",
                                  "vgs", "vds", "vsb"))
     point.update(echoed(text, "ac ", ("gate",)))
-    point.update(w_um=w_um, l_um=l_um)
+    point.update(w_um=w_um, l_um=l_um, finger_um=finger_um)
 
     names = ("cgg", "rin", "cin")
     for rfmode in (1, 0):
@@ -144,18 +144,21 @@ def simulate(job):
 def chosen_design():
     sizes = sizing.read_sizes()
     quad, load, coupling = sizes["quad"], sizes["load"], sizes["coupling"]
-    candidate = sizing.Candidate(quad["w_um"], quad["l_um"], load["ohm"], coupling["farad"], sizes["tail"]["ratio"])
+    candidate = sizing.Candidate(quad["w_um"], quad["l_um"], quad["finger_um"], load["ohm"], coupling["farad"],
+                                 sizes["tail"]["ratio"])
     return sizing.Design(candidate, load["l_um"], coupling["unit_um"], sizes["gate"]["l_um"], sizes["bias"]["l_um"])
 
 
 def predictions(design, table, spec):
-    result = sizing.evaluate(design, table, spec)
+    # the schematic writes one card per device
+    result = sizing.evaluate(design, table, spec, "device")
     rows = {}
     for item in result.corners:
         corner = item.corner
         gain = abs(sizing.gate_amplitude(CARRIER, design.coupling(corner.cap, corner.temp),
                                          design.gate_resistor(corner.res, corner.temp),
-                                         item.quad["cgg_per_w"] * design.w_um, design.l_um, design.w_um))
+                                         item.quad["cgg_per_w"] * design.w_um, design.l_um, design.w_um,
+                                         design.finger_um, "device"))
         rows[corner.name] = {
             "v_gate": item.tail["vgs_v"] + sizing.IBIAS * design.bias_resistor(corner.res, corner.temp),
             "v_tail": item.v_tail, "tail_current": item.tail_current, "gate": gain,
@@ -178,7 +181,7 @@ def main():
     design = chosen_design()
     predicted = predictions(design, table, spec)
 
-    jobs = [(corner, design.w_um, design.l_um, args.build) for corner in spec.corners]
+    jobs = [(corner, design.w_um, design.l_um, design.finger_um, args.build) for corner in spec.corners]
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
         results = list(pool.map(simulate, jobs))
 

@@ -30,7 +30,7 @@ FIT_POINTS = 12
 
 
 def device_line(name, drain, gate, args):
-    fingers = int(round(args.width / sizing.FINGER_UM))
+    fingers = sizing.quad_fingers(args.width, args.finger)
     return (f"{name} {drain} {gate} s 0 {sizing.QUAD_DEVICE} w={args.width:g}u l={args.length:g}u ng={fingers} "
             "m=1 rfmode=1")
 
@@ -133,6 +133,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--width", type=float, default=120.0, help="um")
     parser.add_argument("--length", type=float, default=1.0, help="um")
+    parser.add_argument("--finger", type=float, default=2.0, help="finger width in um, one card of ng fingers")
     parser.add_argument("--spec", type=Path, default=sizing.SPEC)
     parser.add_argument("--build", type=Path, default=BUILD)
     args = parser.parse_args()

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""RF gate input and carrier shift ratio of one quad device per L and W, printed as RF_INPUT."""
+"""RF gate input and carrier shift ratio of one quad device per L, finger and W, printed as RF_INPUT and RF_FINGERS."""
 
 import argparse
 import os
@@ -33,19 +33,45 @@ POINTS = 400
 SETTLE = 10e-9
 WINDOW = 10e-9
 
+# Widths per finger width. Every one is a whole number of fingers, and W = 2 x finger
+# is a node wherever the grid can reach it, because the card's dlq steps below three fingers.
+WIDTHS = {
+    2.0: (8, 16, 32, 64, 120),
+    4.0: (8, 16, 32, 64, 120),
+    5.0: (10, 20, 40, 80, 120),
+    10.0: (20, 40, 80, 120),
+}
 
-def device_line(name, drain, gate, width, length):
-    fingers = int(round(width / sizing.FINGER_UM))
-    return (f"{name} {drain} {gate} s 0 {sizing.QUAD_DEVICE} w={width:g}u l={length:g}u ng={fingers} m=1 "
-            "rfmode=1")
+# one card of ng fingers (the schematic), or ng cards of one finger (both extractors)
+LAYOUTS = ("device", "fingers")
 
 
-def bias_deck(sizes):
+def fingers_of(width, finger):
+    count = round(width / finger)
+    if count < 1 or abs(count * finger - width) > 1e-6:
+        raise ValueError(f"W = {width:g} um is not a whole number of {finger:g} um fingers")
+    return count
+
+
+def device_lines(name, drain, gate, width, length, finger, layout):
+    count = fingers_of(width, finger)
+    if layout == "device":
+        return [f"{name} {drain} {gate} s 0 {sizing.QUAD_DEVICE} w={width:g}u l={length:g}u ng={count} m=1 "
+                "rfmode=1"]
+    return [f"{name}_{index} {drain} {gate} s 0 {sizing.QUAD_DEVICE} w={finger:g}u l={length:g}u ng=1 m=1 rfmode=1"
+            for index in range(1, count + 1)]
+
+
+def solver(klu):
+    return " klu" if klu else ""
+
+
+def bias_deck(sizes, klu):
     lines = ["rf_input bias: drain current against gate voltage of every size", "",
-             ".lib cornerMOSlv.lib mos_tt", ".temp 27", ".options reltol=1e-7", "",
+             ".lib cornerMOSlv.lib mos_tt", ".temp 27", f".options reltol=1e-7{solver(klu)}", "",
              f"Vg g 0 {VSB + 0.2:g}", f"Vs s 0 {VSB:g}"]
-    for index, (width, length) in enumerate(sizes):
-        lines += [device_line(f"X{index}", f"d{index}", "g", width, length), f"Vd{index} d{index} 0 {VSB + VDS:g}"]
+    for index, size in enumerate(sizes):
+        lines += device_lines(f"X{index}", f"d{index}", "g", *size) + [f"Vd{index} d{index} 0 {VSB + VDS:g}"]
     currents = [f"i{index}" for index in range(len(sizes))]
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"dc vg {VSB:g} {VSB + 0.7:g} 0.5m", "let vg = v(g)"]
@@ -54,12 +80,15 @@ def bias_deck(sizes):
     return "\n".join(lines) + "\n"
 
 
-def device_deck(width, length, gate):
-    lines = [f"rf_input: one {sizing.QUAD_DEVICE} of {width:g} x {length:g} um at {CURRENT * 1e6:g} uA", "",
-             ".lib cornerMOSlv.lib mos_tt", ".temp 27", ".options reltol=1e-6 method=trap", "",
+def device_deck(size, gate, klu):
+    width, length, finger, layout = size
+    written = "one card" if layout == "device" else "one card a finger"
+    lines = [f"rf_input: one {sizing.QUAD_DEVICE} of {width:g} x {length:g} um in {finger:g} um fingers, {written}, "
+             f"at {CURRENT * 1e6:g} uA", "",
+             ".lib cornerMOSlv.lib mos_tt", ".temp 27", f".options reltol=1e-6 method=trap{solver(klu)}", "",
              ".param amp=0 freq=1e8",
              f"Vg g 0 dc {gate:.9g} ac 1 sin({gate:.9g} {{amp}} {{freq}})",
-             f"Vs s 0 {VSB:g}", f"Vd d 0 {VSB + VDS:g}", device_line("X1", "d", "g", width, length), "",
+             f"Vs s 0 {VSB:g}", f"Vd d 0 {VSB + VDS:g}"] + device_lines("X1", "d", "g", *size) + ["",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
              "op", "let idc = -i(vd)", 'echo "idc $&idc"']
 
@@ -150,34 +179,38 @@ def figures(folder, width, length, table):
     return row
 
 
-def literal(results):
-    lines = ["RF_INPUT = {"]
+def literal(name, results):
+    lines = [f"{name} = {{"]
     for length in sorted(results):
         lines.append(f"    {length!r}: {{")
-        for width in sorted(results[length]):
-            cells = ", ".join(f"{freq / 1e9:g}e9: ({ratio:.3f}, {tau * 1e12:.1f}e-12, {shift:.3f})"
-                              for freq, (ratio, tau, shift) in results[length][width].items())
-            lines.append(f"        {width:g}: {{{cells}}},")
+        for finger in sorted(results[length]):
+            lines.append(f"        {finger!r}: {{")
+            for width in sorted(results[length][finger]):
+                cells = ", ".join(f"{freq / 1e9:g}e9: ({ratio:.3f}, {tau * 1e12:.1f}e-12, {shift:.3f})"
+                                  for freq, (ratio, tau, shift) in results[length][finger][width].items())
+                lines.append(f"            {width:g}: {{{cells}}},")
+            lines.append("        },")
         lines.append("    },")
     lines.append("}")
     return "\n".join(lines)
 
 
-def comparison(results):
-    """Largest difference of each figure from RF_INPUT in cupel/sizing.py, over the sizes in both."""
+def comparison(name, results, committed):
+    """Largest difference of each figure from the code's table, over the sizes in both."""
     worst = [0.0, 0.0, 0.0]
     compared = 0
-    for length, rows in results.items():
-        for width, row in rows.items():
-            committed = sizing.RF_INPUT.get(length, {}).get(width)
-            if committed is None:
-                continue
-            for freq, measured in row.items():
-                worst = [max(old, abs(a - b)) for old, a, b in zip(worst, measured, committed[freq])]
-                compared += 1
+    for length, fingers in results.items():
+        for finger, rows in fingers.items():
+            for width, row in rows.items():
+                entry = committed.get(length, {}).get(finger, {}).get(width)
+                if entry is None:
+                    continue
+                for freq, measured in row.items():
+                    worst = [max(old, abs(a - b)) for old, a, b in zip(worst, measured, entry[freq])]
+                    compared += 1
     if not compared:
-        return "# no size in common with RF_INPUT in cupel/sizing.py"
-    return (f"# against RF_INPUT in cupel/sizing.py, {compared} entries: Cin/Cgg within {worst[0]:.4f}, "
+        return f"# no size in common with {name} in cupel/sizing.py"
+    return (f"# against {name} in cupel/sizing.py, {compared} entries: Cin/Cgg within {worst[0]:.4f}, "
             f"Rin Cin within {worst[1] * 1e12:.3f} ps, shift ratio within {worst[2]:.4f}")
 
 
@@ -187,36 +220,66 @@ def numbers(text, kind=float):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lengths", type=numbers, default=sorted(sizing.RF_INPUT), help="um, comma separated")
-    parser.add_argument("--widths", type=numbers, help="um, comma separated (default: those of RF_INPUT)")
+    parser.add_argument("--lengths", type=numbers, default=[1.0, 2.0], help="um, comma separated")
+    parser.add_argument("--fingers", type=numbers, default=sorted(WIDTHS), help="finger widths in um")
+    parser.add_argument("--widths", type=numbers, help="um, comma separated (default: WIDTHS per finger)")
+    parser.add_argument("--layouts", type=lambda text: text.split(","), default=list(LAYOUTS),
+                        help="device (one card of ng fingers), fingers (ng cards of one finger), or both")
+    parser.add_argument("--sparse", action="store_true", help="ngspice's sparse solver in place of KLU")
     parser.add_argument("--build", type=Path, default=BUILD)
-    parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once, at most 3")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice processes at once, at most 2")
     args = parser.parse_args()
 
-    sizes = [(width, length) for length in args.lengths
-             for width in (args.widths or sorted(sizing.RF_INPUT.get(length, {})))]
+    unknown = [layout for layout in args.layouts if layout not in LAYOUTS]
+    if unknown:
+        parser.error(f"unknown layout {', '.join(unknown)}; use {' or '.join(LAYOUTS)}")
+    sizes = []
+    for layout in args.layouts:
+        for length in args.lengths:
+            for finger in args.fingers:
+                widths = args.widths or WIDTHS.get(finger)
+                if not widths:
+                    parser.error(f"no widths for {finger:g} um fingers; give --widths")
+                for width in widths:
+                    try:
+                        fingers_of(width, finger)
+                    except ValueError as error:
+                        parser.error(str(error))
+                    sizes.append((float(width), length, finger, layout))
     if not sizes:
         parser.error("no sizes to run")
     table = sizing.read_gmid()
+    klu = not args.sparse
     started = time.monotonic()
 
     # gate bias of every size
-    folder = run("bias", bias_deck(sizes), args.build)
+    folder = run("bias", bias_deck(sizes, klu), args.build)
     rows = gmid.read_wrdata(folder / "bias.txt", ["vg"] + [f"i{index}" for index in range(len(sizes))])
-    jobs = [(f"W{width:g}_L{length:g}", device_deck(width, length, gate_bias(rows, index)), args.build)
-            for index, (width, length) in enumerate(sizes)]
+    jobs = [(f"{layout}_F{finger:g}_W{width:g}_L{length:g}", device_deck(size, gate_bias(rows, index), klu),
+             args.build) for index, size in enumerate(sizes) for width, length, finger, layout in [size]]
 
-    # device runs
-    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 3))) as pool:
-        folders = list(pool.map(lambda job: run(*job), jobs))
+    # device runs, the most cards first
+    order = sorted(range(len(jobs)), key=lambda index: -card_count(sizes[index]))
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+        done = dict(zip(order, pool.map(lambda index: run(*jobs[index]), order)))
 
-    results = {}
-    for (width, length), folder in zip(sizes, folders):
-        results.setdefault(length, {})[width] = figures(folder, width, length, table)
-    print(literal(results))
-    print()
-    print(comparison(results))
-    print(f"# {len(jobs) + 1} ngspice runs in {time.monotonic() - started:.0f} s, under {args.build}")
+    results = {layout: {} for layout in LAYOUTS}
+    for index, (width, length, finger, layout) in enumerate(sizes):
+        results[layout].setdefault(length, {}).setdefault(finger, {})[width] = figures(done[index], width, length,
+                                                                                        table)
+    for layout, name in zip(LAYOUTS, ("RF_INPUT", "RF_FINGERS")):
+        if results[layout]:
+            print(literal(name, results[layout]))
+            print()
+            print(comparison(name, results[layout], getattr(sizing, name, {})))
+            print()
+    solver_name = "sparse" if args.sparse else "KLU"
+    print(f"# {len(jobs) + 1} ngspice runs ({solver_name}) in {time.monotonic() - started:.0f} s, under {args.build}")
+
+
+def card_count(size):
+    width, _, finger, layout = size
+    return fingers_of(width, finger) if layout == "fingers" else 1
 
 
 if __name__ == "__main__":
