@@ -232,9 +232,10 @@ SUPPLY_BUDGET_UA = 100.0
 MARGIN = 1.5
 FAULT_CAUGHT_MV = 1.0
 
-# The shift predictions, clean and faulted, have read from 6.6 % under to 3.3 %
-# over the cw testbench on the schematic, so a faulted shift within 8 % of the
-# limit is left for the simulation of the faulted copy to decide.
+# The shift predictions, clean and faulted, read from 6.6 % under to 3.3 % over
+# the cw testbench on the schematic with 2 um fingers, so a faulted shift within
+# 8 % of the limit is left for the simulation of the faulted copy to decide.
+# With 10 um fingers the clean shift has read up to 9.4 % under.
 SHIFT_ERROR = 0.08
 PICK_SHIFT_MV = 2.0
 

@@ -76,9 +76,9 @@ moves in them.
 
 The window opens 80 ns after the tone starts. The slowest time constants are
 the output, RL (1 pF + about 0.25 pF of drain and wiring), and the gate
-network, RB (CC + Cgate). With the present sizes (RL = 4.0 kohm, RB (CC +
-Cgate) = 2.5 ns, see Squarer sizing) the output is 5.0 ns nominal and about
-5.5 ns with res wcs at 85 C, so seven time constants take 39 ns. An output
+network, RB (CC + Cgate). With the present sizes (RL = 4.5 kohm, RB (CC +
+Cgate) = 2.5 ns, see Squarer sizing) the output is 5.6 ns nominal and about
+6.2 ns with res wcs at 85 C, so seven time constants take 44 ns. An output
 time constant above 11.4 ns needs a later window. That is a nominal RL of
 about 8.2 kohm, which reaches 9.1 kohm at res wcs and 85 C.
 
@@ -198,9 +198,10 @@ Results on the schematic
 ------------------------
 
 These figures come from ``signoff run signoff/squarer.toml -v -j 3`` on the
-schematic netlist ``build/netlist/squarer.spice`` of the sizes in Squarer
-sizing (quad W = 120 um in 60 fingers, L = 1 um, RL = 4.0 kohm, CC = 1.5 pF,
-tail 1:8, RV = 18 kohm). The squarer has no layout yet, so sign-off holds every
+schematic netlist ``build/netlist/squarer.spice`` of the earlier sizes
+(quad W = 120 um in 60 fingers, L = 1 um, RL = 4.0 kohm, CC = 1.5 pF,
+tail 1:8, RV = 18 kohm). The figures of the present sizes are in Squarer
+circuit and sizing (Check against the schematic). The squarer has no layout yet, so sign-off holds every
 row on the schematic (items ``ROW/schematic``) and reports the rows themselves
 as open. Every run's post log shows ``rfmode=1 on XM1 XM2 XM3 XM4``. A later
 ``signoff run signoff/squarer.toml -v -j 2``, made after the post began to

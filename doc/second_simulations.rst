@@ -10,9 +10,10 @@ the quasi-static card in an otherwise equal ``cw`` run at the typical corner.
 The testbenches also open their window long before the bias node VG has
 settled, so we reran them at its slowest corner with a late window.
 
-All runs below use the schematic netlist of the sizes in Squarer sizing (quad
+All runs below use the schematic netlist of the earlier sizes (quad
 W = 120 um in 60 fingers, L = 1 um, RL = 4.0 kohm, CC = 1.5 pF, tail 1:8,
-RV = 18 kohm) unless they say otherwise. The testbench figures come from
+RV = 18 kohm) unless they say otherwise. The present sizes use 10 um fingers
+(Squarer circuit and sizing). The testbench figures come from
 ``signoff run signoff/squarer.toml -v -j 3``.
 
 

@@ -424,12 +424,19 @@ def test_split_quad_predicts_less_shift_than_the_schematic(table, spec):
     assert split.offset_mv == schematic.offset_mv
 
 
-def test_rf_input_against_ngspice(tmp_path, table):
+@pytest.mark.parametrize("finger, layout", [(2.0, "device"), (10.0, "device"), (10.0, "fingers")])
+def test_rf_input_against_ngspice(tmp_path, table, finger, layout):
+    count = sizing.quad_fingers(120.0, finger)
+    if layout == "device":
+        cards = f"X1 d g s 0 sg13_lv_nmos w=120u l=1u ng={count} m=1 rfmode=1\n"
+    else:
+        cards = "".join(f"X1_{index} d g s 0 sg13_lv_nmos w={finger:g}u l=1u ng=1 m=1 rfmode=1\n"
+                        for index in range(1, count + 1))
     deck = tmp_path / "input.sp"
     deck.write_text(
         "gate input of the quad device against the sizing figures\n"
         ".lib cornerMOSlv.lib mos_tt\n"
-        "X1 d g s 0 sg13_lv_nmos w=120u l=1u ng=60 m=1 rfmode=1\n"
+        + cards +
         "Vg g 0 dc 0.5 ac 1\n"
         "Vd d 0 0.9\n"
         "Vs s 0 0.3\n"
@@ -455,7 +462,7 @@ def test_rf_input_against_ngspice(tmp_path, table):
     assert len(found) == 2, done.stdout + done.stderr
     series_c = -1 / (2 * math.pi * 4.2e9 * float(found["reactance"]))
     cgg = table.at_density("sg13_lv_nmos", 1, "tt", 27, 1.0, 20e-6 / 120)["cgg_per_w"] * 120
-    ratio, tau, _ = sizing.RF_INPUT[1.0][2.0][120][4.2e9]
+    ratio, tau, _ = getattr(sizing, sizing.RF_TABLES[layout])[1.0][finger][120][4.2e9]
     assert series_c / cgg == pytest.approx(ratio, rel=0.01)
     assert float(found["resistance"]) * series_c == pytest.approx(tau, rel=0.02)
 
