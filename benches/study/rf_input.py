@@ -214,6 +214,11 @@ def comparison(name, results, committed):
             f"Rin Cin within {worst[1] * 1e12:.3f} ps, shift ratio within {worst[2]:.4f}")
 
 
+def card_count(size):
+    width, _, finger, layout = size
+    return fingers_of(width, finger) if layout == "fingers" else 1
+
+
 def numbers(text, kind=float):
     return [kind(value) for value in text.split(",")]
 
@@ -255,8 +260,10 @@ def main():
     # gate bias of every size
     folder = run("bias", bias_deck(sizes, klu), args.build)
     rows = gmid.read_wrdata(folder / "bias.txt", ["vg"] + [f"i{index}" for index in range(len(sizes))])
-    jobs = [(f"{layout}_F{finger:g}_W{width:g}_L{length:g}", device_deck(size, gate_bias(rows, index), klu),
-             args.build) for index, size in enumerate(sizes) for width, length, finger, layout in [size]]
+    jobs = []
+    for index, (width, length, finger, layout) in enumerate(sizes):
+        deck = device_deck(sizes[index], gate_bias(rows, index), klu)
+        jobs.append((f"{layout}_F{finger:g}_W{width:g}_L{length:g}", deck, args.build))
 
     # device runs, the most cards first
     order = sorted(range(len(jobs)), key=lambda index: -card_count(sizes[index]))
@@ -275,11 +282,6 @@ def main():
             print()
     solver_name = "sparse" if args.sparse else "KLU"
     print(f"# {len(jobs) + 1} ngspice runs ({solver_name}) in {time.monotonic() - started:.0f} s, under {args.build}")
-
-
-def card_count(size):
-    width, _, finger, layout = size
-    return fingers_of(width, finger) if layout == "fingers" else 1
 
 
 if __name__ == "__main__":
