@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirror_test resarray_test caparray_test
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers fingers-10um clean
+.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers clean
 
 all: klvs signoff
 
@@ -66,23 +66,15 @@ size:
 	$(PYTHON) -m cupel.squarer_schematic
 
 # The binding benches on the schematic split into one card per finger, as both
-# extractors will write it, at the ci corners. Outside CI because it takes about
-# 20 times as long as the schematic run.
+# extractors will write it, at the ci corners. Outside CI, at about six times
+# the schematic's cost per step.
 FINGERS_JOBS ?= 2
 
 build/netlist/squarer_fingers.spice: build/netlist/squarer.spice cupel/fingers.py
 	$(PYTHON) -m cupel.fingers $< $@
 
-build/netlist/squarer_fingers10.spice: build/netlist/squarer.spice cupel/fingers.py
-	$(PYTHON) -m cupel.fingers --finger-um 10 $< $@
-
 fingers: build/netlist/squarer_fingers.spice $(BENCH_DECKS)
 	signoff run signoff/squarer.toml --only spec -D cards=_fingers -j $(FINGERS_JOBS) --out build/signoff/squarer-fingers
-
-# The same at tt with the quad redrawn in 10 um fingers, a second point of the finger width
-fingers-10um: build/netlist/squarer_fingers10.spice $(BENCH_DECKS)
-	signoff sim signoff/squarer.toml $(BENCHES) --corner tt_27c_1v20 -D cards=_fingers10 -j $(FINGERS_JOBS) \
-	  --out build/signoff/squarer-fingers10
 
 clean:
 	rm -rf build

@@ -4,10 +4,12 @@ Simulation time of the squarer's sign-off
 CI must finish within 60 minutes on a 2-core machine, so everything that
 ``.ci/run`` does shares 120 core-minutes. On the schematic the squarer's
 testbenches cost well under a millisecond per transient step. Both extractors
-write one MOS card per finger, and at the present 2 um fingers that netlist
-costs 26 to 33 times as much per step (Squarer on per-finger device cards). The
-extracted squarer, not the schematic, therefore sets the budget, and the finger
-width is the largest lever on it.
+write one MOS card per finger. With the earlier 2 um fingers that netlist cost
+26 to 33 times as much per step, and with the present 10 um fingers it costs
+about six times as much (Squarer on per-finger device cards). The extracted
+squarer, not the schematic, therefore sets the budget, and the finger width is
+the largest lever on it. The cost figures below were measured while the sizes
+still held 2 um fingers, with the quad redrawn for the 10 um row.
 
 
 Steps per testbench
@@ -85,7 +87,8 @@ summed over the four runs of ``cw`` at tt_27c_1v20 and divided by their steps.
 Each row comes from ``python3 -m cupel.variants cw RUN OUT --variants
 sparse,klu -j 2``, where RUN is the tt run folder of ``signoff sim
 signoff/squarer.toml cw --corner tt_27c_1v20`` on that netlist (``-D
-cards=_fingers`` or ``-D cards=_fingers10`` for the per-finger ones). The
+cards=_fingers`` for the per-finger ones, with the 10 um netlist written by
+``python3 -m cupel.fingers --finger-um 10`` from the 2 um schematic netlist). The
 machine was shared with other jobs at a load average of 2 to 4 on 8 cores, and
 at most two ngspice runs of ours ran at once. CPU time moves less with load
 than wall time does, but the figures can still be 10 to 20 % off a quiet
@@ -111,9 +114,11 @@ machine.
      - 14.4
      - 9.30
 
-The six-corner ``make fingers`` run agrees: 50.0 min of CPU time for its
-321,642 steps is 9.33 ms per step with KLU, start-up and operating points
-included.
+The six-corner ``make fingers`` runs agree. On the earlier 2 um sizes, 50.0 min
+of CPU time for 321,642 steps is 9.33 ms per step with KLU, start-up and
+operating points included. On the present 10 um sizes, ``make fingers
+FINGERS_JOBS=4`` took 13.1 min of CPU time for about the same steps, 2.4 ms per
+step, on a quiet machine.
 
 
 The solver

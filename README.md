@@ -27,8 +27,7 @@ Other targets:
 | `make rulecheck` | ring and row-end dummies of every declared matched group (also run by `make test`) |
 | `make gmid` | regenerate the gm/ID table `cupel/data/gmid.csv` (committed) |
 | `make size` | rerun the squarer's sizing, which rewrites its sizes, schematic and report |
-| `make fingers` | the squarer's binding benches at the ci corners on its netlist split into one MOS card per finger, as the extractors write it (outside CI, about 25 minutes on 2 cores) |
-| `make fingers-10um` | the same at tt with the quad redrawn in 10 um fingers |
+| `make fingers` | the squarer's binding benches at the ci corners on its netlist split into one MOS card per finger, as the extractors write it (outside CI, 13 CPU-minutes) |
 
 ## Tools
 
