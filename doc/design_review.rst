@@ -118,8 +118,8 @@ A second review ran every check of ours against planted inputs, repeated the squ
    * - 18
      - With every load strip cut to a quarter of its length (heads kept), the schematic reads 1.030 mV at tt_27c_1v20 against the 0.947 mV predicted, so ``shift_4g2`` passes there, while the documents said that the fault was caught at tt. The prediction held the quad at the table's VDS of 0.6 V, but the cut load lifts the drains by 0.10 to 0.13 V, which raises ID'' and the gate amplitude and lowers gds/ID. The faulted shift was predicted 7.0 to 8.1 % low at five of the six ci corners.
      - Medium
-     - The fault prediction moves ID'', gds/ID and the input capacitance at 4.2 GHz by their slopes in VDS, from ``benches/study/drain_voltage.py``, and now lands within -5.8 to +2.1 % of the testbench. The report calls a corner caught only with 8 % to spare. The design is not changed, so the fault passes at tt and at the two -40 C corners.
-     - The ``load_quarter_length`` fault in ``signoff run signoff/squarer.toml`` fails ``shift_4g2`` at the three 85 C corners (0.652 to 0.818 mV) and meets it at tt_27c_1v20, ss_m40c_1v08_rcwcs and ff_m40c_1v32 (1.030, 1.627 and 1.613 mV), as Squarer circuit and sizing (Quarter-length load fault) records. ``tests/test_sizing.py`` holds a hand case of the faulted shift and the cases on each side of the 8 % margin.
+     - The fault prediction moves ID'', gds/ID and the input capacitance at 4.2 GHz by their slopes in VDS, from ``benches/study/drain_voltage.py``, and now lands within -5.8 to +2.1 % of the testbench. The report calls a corner caught only with 8 % to spare. The design was not changed for the fault. The later resizing for per-finger cards (10 um fingers, 4.5 kohm loads) was made for the extracted netlist, and with it the fault reads 0.984 mV at tt.
+     - The ``load_quarter_length`` fault in ``signoff run signoff/squarer.toml`` fails ``shift_4g2`` at tt_27c_1v20 and at the three 85 C corners (0.984, 0.620, 0.632 and 0.776 mV) and meets it at ss_m40c_1v08_rcwcs and ff_m40c_1v32 (1.583 and 1.560 mV), as Squarer circuit and sizing (Quarter-length load fault) records. On the earlier 2 um sizes it met the row at tt (1.030 mV). ``tests/test_sizing.py`` holds a hand case of the faulted shift and the cases on each side of the 8 % margin.
    * - 19
      - ``pair_id_systematic_offset``, ``pair_cc_systematic_offset`` and ``quad_systematic_offset`` read 1e-9 to 2e-9 mV, because their cells were extracted with capacitance only and the benches are DC, so no wiring resistance reached them and the rows could not fail. The comment above the stretch rows said that every bound was twice its hand value, which does not hold for ``pair_id_offset_sigma`` (3.0 against 1.96 mV) or ``caparray_ratio_sigma`` (0.2 against 0.139 %).
      - Medium
