@@ -124,10 +124,23 @@ step, on a quiet machine.
 The solver
 ----------
 
-Sign-off runs the squarer with KLU (``[spice] options = "klu"`` in
-``signoff/squarer.toml``), and every run log says ``Using KLU as Direct Linear
-Solver``. The kit's .spiceinit leaves KLU off because it does not yet work for
-every simulation, so we checked it against the sparse solver first:
+Sign-off runs the squarer with ngspice's sparse solver. The kit's .spiceinit
+leaves KLU off because it does not yet work for every simulation, so we
+checked it against the sparse solver before using it. KLU gave the sparse
+solver's figures on every clean run below, and for a while sign-off ran the
+squarer with it (``[spice] options = "klu"``). It failed one run, so it is off
+again:
+
+* With the present 10 um sizes, the load fault's ``cw`` run at ff_m40c_1v32
+  stops its 5.3 GHz tone at the last time point under KLU ("Timestep too
+  small; time = 1e-07, timestep = 1.4881e-23: trouble with node outn"), and
+  sign-off then fails the fault as a run that gave no value. The same deck
+  with ``.option klu`` removed runs through with the sparse solver. We have not
+  found the cause. The failing deck is the fault's run folder
+  ``build/signoff/squarer-ci/faults/load_quarter_length/run/spec/cw/ff_m40c_1v32``
+  of a sign-off run with KLU.
+
+The clean runs that agreed:
 
 * ``cw`` at tt_27c_1v20 gave the same four figures to six digits with both
   solvers, on the schematic, on the 10 um and on the 2 um per-finger netlist
@@ -146,14 +159,15 @@ every simulation, so we checked it against the sparse solver first:
   that corner's operating point, and we take the difference to come from
   there.
 
-A testbench added to the configuration needs the same sparse check before it
-relies on KLU.
+KLU saves a fifth to a third of the time per step, so it is worth another
+look once the extracted netlist sets the budget. It must then pass every run
+of the configuration, faults included.
 
 
 Budget
 ------
 
-The figures below multiply the steps by the KLU cost per step. They leave out
+The figures below multiply the steps by the KLU cost per step, the lower of the two, to show the least that each netlist needs. They leave out
 everything else in ``.ci/run`` (tests, layouts, DRC, LVS, extraction and the
 primitives' sign-off), which was not timed for this note, and the wiring that
 the extracted netlist adds, which will raise the cost per step by a factor we
@@ -185,7 +199,7 @@ cannot measure before the layout exists.
 
 The schematic column agrees with the whole ``signoff run signoff/squarer.toml
 -j 2`` with KLU, which took 1 min 45 s of wall time and 3.3 CPU minutes for
-its six corners and the load fault, and ended ``SIGNOFF OPEN`` with the fault
+its six corners and the load fault on the earlier 2 um sizes, and ended ``SIGNOFF OPEN`` with the fault
 caught.
 
 At 2 um fingers the present three testbenches and the load fault already take
