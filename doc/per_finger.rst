@@ -69,13 +69,14 @@ Figures at the ci corners
 
 These are the figures of ``make fingers FINGERS_JOBS=4`` on the present sizes,
 which runs ``signoff run signoff/squarer.toml --only spec -D cards=_fingers -j
-4 --out build/signoff/squarer-fingers`` with KLU (see Simulation time of the
-squarer's sign-off). The ``cards`` entry of ``[vars]`` only selects
-``build/netlist/squarer_fingers.spice`` as the cell netlist, and is empty in
-the default run. Sign-off labels the figures "met on the schematic" because the
-squarer has no layout. The run took 3 min 24 s of wall time and 13 CPU-minutes
-on an otherwise quiet machine. The figures below are read from the posts' logs
-in the run folder.
+4 --out build/signoff/squarer-fingers`` with the sparse solver. The ``cards``
+entry of ``[vars]`` only selects ``build/netlist/squarer_fingers.spice`` as the
+cell netlist, and is empty in the default run. Sign-off labels the figures
+"met on the schematic" because the squarer has no layout. The run took 4 min
+24 s of wall time and 17.2 CPU-minutes on four cores of a machine that was
+also running ``.ci/run`` on two others. An earlier run of the same sizes with
+KLU gave the same figures to five digits (Simulation time of the squarer's
+sign-off). The figures below are read from the posts' logs in the run folder.
 
 .. list-table:: Binding figures on the per-finger netlist, 10 um fingers
    :header-rows: 1
@@ -211,8 +212,8 @@ The earlier 2 um sizes
 
 Before the sizing code took the finger width as a variable, the quad had 60
 fingers of 2 um (248 RF cards). ``make fingers`` on those sizes (commit of the
-splitter, 25 min 21 s on 2 cores, machine shared at a load of about 2.5) gave
-these figures, which led to the change.
+splitter, 25 min 21 s on 2 cores with KLU, machine shared at a load of about 2.5)
+gave these figures, which led to the change.
 
 .. list-table:: Binding figures on the per-finger netlist, earlier 2 um sizes
    :header-rows: 1

@@ -117,8 +117,9 @@ machine.
 The six-corner ``make fingers`` runs agree. On the earlier 2 um sizes, 50.0 min
 of CPU time for 321,642 steps is 9.33 ms per step with KLU, start-up and
 operating points included. On the present 10 um sizes, ``make fingers
-FINGERS_JOBS=4`` took 13.1 min of CPU time for about the same steps, 2.4 ms per
-step, on a quiet machine.
+FINGERS_JOBS=4`` took 13.1 min of CPU time with KLU for about the same steps,
+2.4 ms per step, on a quiet machine, and 17.2 min with the sparse solver,
+3.2 ms per step, with the figures equal to five digits.
 
 
 The solver
