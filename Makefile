@@ -18,6 +18,8 @@ include cells/netlist.mk
 
 # Testbenches of the squarer, netlisted as top levels into plain ngspice decks
 BENCHES     := cw law supply
+# burst bench
+BENCHES     += burst
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 
 benches: $(BENCH_DECKS)

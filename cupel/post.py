@@ -1,6 +1,7 @@
 """Figures of the squarer's RF testbenches, from the settled windows that their runs write."""
 
 import argparse
+import bisect
 import math
 import os
 import re
@@ -58,6 +59,7 @@ class Bench:
     shifts: tuple = ()
     ratios: tuple = ()
     supply: tuple = ()
+    burst: str = ""
 
 
 BENCHES = {
@@ -73,7 +75,14 @@ BENCHES = {
         ratios=(Ratio("ratio", "shift_30_mv", "shift_15_mv"),),
     ),
     "supply": Bench(supply=("supply_zero.txt", "supply_4g2.txt")),
+    "burst": Bench(burst="burst.txt"),
 }
+
+# Burst: the deck's .param names for the carrier and the switching times, and
+# the settled windows, which end at the stop of the burst and at the end of the run
+BURST_PARAMS = ("freq", "ton", "toff")
+SETTLED_WINDOW = 10e-9
+RISE_LEVELS = (0.1, 0.9)
 
 
 # Deck
@@ -174,6 +183,32 @@ def deck_windows(path):
                 raise PostError(f"{path.name} line {number}: {words[1]} is written twice")
             windows[words[1]] = current
     return windows
+
+
+def deck_params(path):
+    """Numeric .param values of the deck outside its control block, as {name: value}."""
+    path = Path(path)
+    if not path.is_file():
+        raise PostError(f"deck {path} not found, so the burst's timing is unknown")
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"deck {path} cannot be read ({error})") from None
+
+    params, inside = {}, False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        command = words[0].lower()
+        if command == ".control":
+            inside = True
+        elif command == ".endc":
+            inside = False
+        elif command == ".param" and not inside:
+            for name, text in re.findall(r"(\w+)\s*=\s*(\S+)", line.split(None, 1)[1] if len(words) > 1 else ""):
+                params[name.lower()] = _value(text)
+    return params
 
 
 def _tran(words, variables, where):
@@ -346,12 +381,125 @@ def supply_current(folder, windows, bench):
     return max(currents)
 
 
+# Burst
+
+def burst_timing(deck, window):
+    """Carrier frequency, burst start and burst stop from the deck, checked against the run's window."""
+    params = deck_params(deck)
+    values = {}
+    for name in BURST_PARAMS:
+        if params.get(name) is None:
+            raise PostError(f"the deck sets no numeric .param {name}, so the burst's timing is unknown")
+        values[name] = params[name]
+    freq, on, off = (values[name] for name in BURST_PARAMS)
+    period = 1 / freq if freq > 0 else math.inf
+
+    if not window.start + 2 * period <= on:
+        raise PostError(f"the burst starts at {on * 1e9:.6g} ns, less than two carrier periods into the run "
+                        f"from {window.start * 1e9:.6g} ns, so the value before it is unknown")
+    for name, begin, end in (("on", on, off), ("off", off, window.stop)):
+        if end - begin <= SETTLED_WINDOW + period:
+            raise PostError(f"the burst is {name} for {(end - begin) * 1e9:.6g} ns, which leaves no room before "
+                            f"its {SETTLED_WINDOW * 1e9:g} ns settled window")
+    return period, on, off
+
+
+def cumulative(times, values):
+    """Running trapezoidal integral of the waveform at each sample."""
+    total = [0.0]
+    for index in range(len(times) - 1):
+        total.append(total[-1] + 0.5 * (values[index] + values[index + 1]) * (times[index + 1] - times[index]))
+    return total
+
+
+def integral_to(times, values, totals, time):
+    """Integral of the piecewise-linear waveform from its first sample to time."""
+    index = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
+    length = time - times[index]
+    slope = (values[index + 1] - values[index]) / (times[index + 1] - times[index])
+    return totals[index] + values[index] * length + 0.5 * slope * length * length
+
+
+def period_average(times, values, period, start, stop):
+    """The waveform averaged over one period centred on each sample from start to stop, as (times, values)."""
+    totals = cumulative(times, values)
+    half = period / 2
+    centres = [time for time in times if start <= time <= stop and times[0] + half <= time <= times[-1] - half]
+    averages = [(integral_to(times, values, totals, time + half) - integral_to(times, values, totals, time - half))
+                / period for time in centres]
+    return centres, averages
+
+
+def crossing(centres, averages, level, direction):
+    """First time the averaged waveform reaches level, rising (direction +1) or falling (-1), or None."""
+    for index, value in enumerate(averages):
+        if (value - level) * direction >= 0:
+            if index == 0:
+                return centres[0]
+            earlier = averages[index - 1]
+            share = (level - earlier) / (value - earlier)
+            return centres[index - 1] + share * (centres[index] - centres[index - 1])
+    return None
+
+
+def transition(name, centres, averages, start_value, end_value, what):
+    """10-90 % time of the averaged waveform from start_value to end_value, in s."""
+    direction = 1 if end_value > start_value else -1
+    times = []
+    for level in RISE_LEVELS:
+        target = start_value + level * (end_value - start_value)
+        time = crossing(centres, averages, target, direction)
+        if time is None:
+            raise PostError(f"{name}: the output never reaches {level:.0%} of its {what} "
+                            f"({target * 1e3:.4g} mV) before the settled window")
+        if time == centres[0]:
+            raise PostError(f"{name}: the output is past {level:.0%} of its {what} when the burst switches")
+        times.append(time)
+    return times[1] - times[0]
+
+
+def burst_times(folder, windows, deck, bench):
+    """10-90 % rise and 90-10 % fall of the output, each averaged over one carrier period, in s."""
+    name = bench.burst
+    if name not in windows:
+        raise PostError(f"the deck writes no {name}, so its window is unknown")
+    window = windows[name]
+    period, on, off = burst_timing(deck, window)
+    wave = read_waveform(folder / name, window)
+    times, values = wave["time"], wave["vout"]
+
+    # before, during and after the burst
+    levels = []
+    for begin, end in ((max(window.start, on - SETTLED_WINDOW), on), (off - SETTLED_WINDOW, off),
+                       (window.stop - SETTLED_WINDOW, window.stop)):
+        first = _integral(times, values, begin, (begin + end) / 2) / ((end - begin) / 2)
+        second = _integral(times, values, (begin + end) / 2, end) / ((end - begin) / 2)
+        levels.append((first, second, begin, end))
+    before, settled, after = (0.5 * (first + second) for first, second, _, _ in levels)
+
+    step = settled - before
+    if step < RATIO_FLOOR_V:
+        raise PostError(f"{name}: the burst moves the output by {step * 1e3:.4g} mV, below the "
+                        f"{RATIO_FLOOR_V * 1e3:g} mV that a rise needs")
+    for (first, second, begin, end), what in zip(levels, ("before the burst", "with the burst on",
+                                                          "after the burst")):
+        check_flat(f"{name} from {begin * 1e9:.6g} to {end * 1e9:.6g} ns ({what})", first, second, step,
+                   f"the step {step * 1e3:.4g} mV")
+
+    centres, averages = period_average(times, values, period, on, off - SETTLED_WINDOW)
+    rise = transition(name, centres, averages, before, settled, "rise")
+    centres, averages = period_average(times, values, period, off, window.stop - SETTLED_WINDOW)
+    fall = transition(name, centres, averages, settled, after, "fall")
+    return rise, fall
+
+
 def figures(bench_name, folder, deck=None):
     if bench_name not in BENCHES:
         raise PostError(f"unknown bench '{bench_name}', expected one of {', '.join(BENCHES)}")
     bench = BENCHES[bench_name]
     folder = Path(folder)
-    windows = deck_windows(deck or folder / DECK_FILE)
+    deck = deck or folder / DECK_FILE
+    windows = deck_windows(deck)
     result = {}
     if bench.shifts:
         values = shifts(folder, windows, bench)
@@ -359,6 +507,9 @@ def figures(bench_name, folder, deck=None):
         result.update(ratios(bench, values))
     if bench.supply:
         result["idd_ua"] = supply_current(folder, windows, bench) * 1e6
+    if bench.burst:
+        rise, fall = burst_times(folder, windows, deck, bench)
+        result.update(rise_ns=rise * 1e9, fall_ns=fall * 1e9)
     return result
 
 
