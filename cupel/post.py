@@ -421,10 +421,11 @@ def integral_to(times, values, totals, time):
 
 
 def period_average(times, values, period, start, stop):
-    """The waveform averaged over one period centred on each sample from start to stop, as (times, values)."""
+    """The waveform averaged over one period centred on each sample from start on, as (times, values).
+    No period reaches past stop."""
     totals = cumulative(times, values)
     half = period / 2
-    centres = [time for time in times if start <= time <= stop and times[0] + half <= time <= times[-1] - half]
+    centres = [time for time in times if start <= time and times[0] + half <= time and time + half <= stop]
     averages = [(integral_to(times, values, totals, time + half) - integral_to(times, values, totals, time - half))
                 / period for time in centres]
     return centres, averages

@@ -303,7 +303,7 @@ def test_deck_given_on_the_command_line(tmp_path, capsys):
 # gaps between samples
 
 def test_case_waveforms_fit_their_decks():
-    for bench in ("cw", "law", "supply"):
+    for bench in ("cw", "law", "supply", "burst"):
         windows = post.deck_windows(CASES / bench / "run.sp")
         for name, window in windows.items():
             times = post.read_waveform(CASES / bench / name, window)["time"]
@@ -537,3 +537,101 @@ def test_step_cost_fails_on_an_incomplete_log(log, reason):
 def test_solver_must_be_named():
     with pytest.raises(variants.VariantError, match="which linear solver"):
         variants.solvers_used("Transient timepoints = 1000\n")
+
+
+# burst
+
+def test_burst_rise_and_fall_of_one_time_constant(tmp_path):
+    """3 mV steps with a 6 ns time constant, so 10-90 % is 6 ns x ln 9 = 13.18 ns both ways."""
+    result = post.figures("burst", run_folder(tmp_path, "burst"))
+    assert result["rise_ns"] == pytest.approx(13.17, abs=0.02)
+    assert result["fall_ns"] == pytest.approx(13.17, abs=0.02)
+
+
+def test_burst_rise_just_past_30_ns_is_printed_as_it_is(tmp_path, capsys):
+    """A straight ramp over 37.625 ns, whose 10-90 % is 30.1 ns."""
+    folder = run_folder(tmp_path, "burst", burst="burst_ramp_30p1ns")
+    assert post.main(["burst", "--dir", str(folder), *SIZES]) == 0
+    figures = printed(capsys)
+    assert list(figures) == ["rise_ns", "fall_ns"]
+    assert float(figures["rise_ns"]) == pytest.approx(30.1, abs=1e-3)
+
+
+def test_burst_that_never_reaches_90_percent_fails(tmp_path):
+    """The output stops at 85 % and jumps to its settled value only where the settled window opens."""
+    with pytest.raises(post.PostError, match="burst.txt: the output never reaches 90% of its rise"):
+        post.figures("burst", run_folder(tmp_path, "burst", burst="burst_85pct_then_jump"))
+
+
+def test_burst_still_rising_in_its_window_fails(tmp_path):
+    with pytest.raises(post.PostError, match=r"from 50 to 60 ns \(with the burst on\): not settled"):
+        post.figures("burst", run_folder(tmp_path, "burst", burst="burst_slow_25ns"))
+
+
+@pytest.mark.parametrize("share, end", [(0.9, "103.4"), (0.45, "51.6")])
+def test_truncated_burst_fails(tmp_path, share, end):
+    folder = run_folder(tmp_path, "burst")
+    cut(folder / "burst.txt", share)
+    with pytest.raises(post.PostError, match=f"burst.txt: ends at {end} ns, but its deck asks for a window "
+                                             "from 0 ns to 115 ns"):
+        post.figures("burst", folder)
+
+
+def test_missing_burst_waveform_fails(tmp_path, capsys):
+    folder = run_folder(tmp_path, "burst", burst=None)
+    assert post.main(["burst", "--dir", str(folder), *SIZES]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "burst.txt not found" in output.err
+
+
+def flipped(rows):
+    result = []
+    for time, rest in rows:
+        words = rest.split()
+        result.append((time, "  ".join([f"{2e-4 - float(words[0]):.10e}"] + words[1:])))
+    return result
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda rows: [(time, "1.0e-04  -8.0e-05  -1.0e-05") for time, _ in rows], "by -?[0-9.e-]+ mV"),
+    (flipped, "by -2.999 mV"),
+])
+def test_dead_or_inverted_burst_fails(tmp_path, change, words):
+    folder = run_folder(tmp_path, "burst")
+    rewrite(folder / "burst.txt", change)
+    with pytest.raises(post.PostError, match=f"the burst moves the output {words}, below the 0.01 mV"):
+        post.figures("burst", folder)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (" toff=60n", "", ".param toff"),
+    (".param vp=0.03 freq=4.2e9 ton=5n toff=60n\n", "", ".param freq"),
+    ("ton=5n", "ton={delay}", ".param ton"),
+    ("ton=5n", "ton=0.3n", "less than two carrier periods"),
+    ("toff=60n", "toff=14n", "on for 9 ns"),
+    ("toff=60n", "toff=106n", "off for 9 ns"),
+])
+def test_burst_timing_from_the_deck(tmp_path, old, new, words):
+    folder = run_folder(tmp_path, "burst")
+    deck = folder / "run.sp"
+    assert old in deck.read_text()
+    deck.write_text(deck.read_text().replace(old, new, 1))
+    with pytest.raises(post.PostError, match=re.escape(words)):
+        post.figures("burst", folder)
+
+
+def test_burst_post_fails_on_a_netlist_without_rfmode(tmp_path, capsys):
+    folder = run_folder(tmp_path, "burst")
+    shutil.copy(CASES / "rfcheck" / "no_rfmode.spice", folder / "cells.spice")
+    assert post.main(["burst", "--dir", str(folder), *SIZES]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "has no rfmode" in output.err
+
+
+def test_period_average_of_a_ramp_is_the_ramp():
+    times = [index * 0.1 for index in range(101)]
+    centres, averages = post.period_average(times, times, 1.0, 2.0, 9.0)
+    assert centres[0] == pytest.approx(2.0) and centres[-1] == pytest.approx(8.5)
+    assert averages == pytest.approx(centres)
