@@ -320,6 +320,162 @@ window shows that the response has settled at 80 ns even at the corner with
 the slowest output.
 
 
+Burst
+-----
+
+The ``burst`` testbench measures how fast the output follows the input power.
+It has the source, loads and IBIAS rail of the other benches, but a single
+run. The run starts from the operating point with no input, a 30 mV burst at
+4.2 GHz is switched on at ``ton`` and off again at ``toff``, and the whole
+waveform is written to ``burst.txt``. Each half of the source is two sine
+sources in series. The first starts at ``ton`` (``sin(0 vp/2 freq ton)``) and
+the second, of opposite sign, starts at ``toff`` and cancels it from then on.
+A sine source with a delay starts at a zero crossing, and ``toff - ton`` is
+231 carrier periods, so the burst starts and ends at a zero crossing. The
+parameters ``freq``, ``ton`` and ``toff`` are set with ``.param`` in the deck,
+and the post-processing reads them from the run's ``run.sp``.
+
+.. list-table:: Timing of the burst run
+   :header-rows: 1
+
+   * - Part
+     - Time (ns)
+     - Averaged for
+   * - lead-in
+     - 0 to 5
+     - the value before the burst
+   * - burst on
+     - 5 to 60
+     - the settled value, from 50 to 60
+   * - burst off
+     - 60 to 115
+     - the value after the burst, from 105 to 115
+
+The run starts from the operating point, so nothing moves before the burst and
+the lead-in only has to hold a few carrier periods. The slowest time constant
+after each switch is the output node. An AC run on the schematic netlist
+(below) gives 4.26 kohm and 1.19 pF at ff_85c_1v08_rcwcs, which is 5.1 ns,
+and the plan's 6 ns with the full 0.25 pF allowance. Seven times 6.3 ns is 44
+ns, so each settled window opens 45 ns after its switch. The window is 10 ns
+long, and each half holds 21 carrier periods. The step is one twentieth of the
+carrier period (11.9 ps) throughout, and the run takes 9,681 time points at
+every corner (``rusage tranpoints`` at tt_27c_1v20 and ff_85c_1v08_rcwcs). On
+the schematic that is 3.5 s of transient time. At about 40 times the
+schematic's cost per step, as the extracted squarer is expected to run, it
+comes to about 140 s a corner and 14 core-minutes for the six ci corners.
+
+.. list-table:: Figures of the burst testbench
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+     - Unit
+   * - ``burst.rise_ns``
+     - 10-90 % rise of V(OUTP) - V(OUTN), averaged over one carrier period,
+       from the value before the burst to the settled value
+     - ns
+   * - ``burst.fall_ns``
+     - 90-10 % fall from the settled value to the value after the burst,
+       averaged the same way (a datasheet figure with no specification row)
+     - ns
+
+The average over one carrier period is centred on each sample, and a crossing
+is interpolated between neighbouring samples. A crossing is searched from the
+switch up to the start of the settled window, and no averaged period reaches
+into that window. The post-processing fails the run when the lead-in or
+either settled window is not flat (halves more than 2 % of the step apart, as
+in ``cw``), when the burst moves the output by less than 0.01 mV or the wrong
+way, when the output does not reach 90 % before the settled window, when the
+waveform does not span the deck's ``tran`` window or has gaps, when the deck
+sets no numeric ``freq``, ``ton`` or ``toff``, and when M1 to M4 lack
+``rfmode=1``.
+
+.. list-table:: Burst figures on the schematic
+   :header-rows: 1
+
+   * - Corner
+     - rise_ns
+     - fall_ns
+   * - tt_27c_1v20
+     - 10.83
+     - 10.83
+   * - ss_m40c_1v08_rcwcs
+     - 11.74
+     - 11.74
+   * - ss_85c_1v08_rcbcs
+     - 9.72
+     - 9.72
+   * - ff_85c_1v08_rcbcs
+     - 9.78
+     - 9.78
+   * - ff_85c_1v08_rcwcs
+     - 11.65
+     - 11.63
+   * - ff_m40c_1v32
+     - 11.06
+     - 11.07
+
+These come from ``make netlists benches && signoff run signoff/squarer.toml
+-j 2`` on the schematic netlist of the present sizes (RL = 4.5 kohm nominal,
+CC = 2.0 pF, RB = 1.01 kohm), which ended with ``SIGNOFF OPEN`` and every
+burst post log showing ``rfmode=1 on XM1 XM2 XM3 XM4``. The slowest rise is
+11.74 ns, against the 30 ns of the specification. It comes at
+ss_m40c_1v08_rcwcs, 0.8 % above ff_85c_1v08_rcwcs, where the plan expects
+the slowest rise, because the cold corner has a larger output capacitance. The
+burst moves the output by 3.19 mV at tt and 2.46 mV at ff_85c_1v08_rcwcs.
+
+We compared the rise with a hand calculation and with the sizing code at the
+two corners of the rise study. The hand figure is 2.2 R C, where R and C are
+the output node's resistance and capacitance in the netlist, taken from an AC
+run at 10 MHz with a differential current into OUTP and OUTN
+(``python3 benches/study/output_node.py build/signoff/squarer-ci/spec/burst/*/``).
+R is RL in parallel with the quad's output resistance, and C holds the 1 pF
+load, the drains of the quad and the loads' own capacitance. The sizing
+code's two-pole response is given bare and with its 0.25 pF allowance on each
+output (``python3 benches/study/burst_rise.py``, which also repeats the
+bench's rise in a deck of its own).
+
+.. list-table:: Rise against the hand calculation and the sizing code
+   :header-rows: 1
+
+   * - Corner
+     - Bench (ns)
+     - R (kohm)
+     - C (pF)
+     - 2.2 R C (ns)
+     - Sizing, bare / with allowance (ns)
+     - Rise study (ns)
+   * - tt_27c_1v20
+     - 10.83
+     - 4.00
+     - 1.191
+     - 10.47
+     - 10.50 / 12.68
+     - 10.83
+   * - ff_85c_1v08_rcwcs
+     - 11.65
+     - 4.26
+     - 1.193
+     - 11.18
+     - 11.55 / 13.96
+     - 11.65
+
+The single pole falls short of the bench by 3 to 4 %, which is about what the
+gate network's second pole (RB (CC + Cgate) near 2.5 ns) adds to the rise.
+The netlist carries 0.19 pF on each output beyond the 1 pF load, less than the
+sizing code's 0.25 pF allowance, so the prediction with the allowance is 17 to
+20 % above the bench and the bare one 1 to 3 % below it.
+
+A copy of the sign-off run with 100 points per carrier period (``python3 -m
+cupel.variants burst build/signoff/squarer-ci/spec/burst/CORNER
+build/scratch/burst/variants_CORNER --variants steps,fine``) moved the rise by
+-0.26 % at tt_27c_1v20 and -0.39 % at ff_85c_1v08_rcwcs, and the fall by
+0.01 % at most. At tt the value after the burst sits about 4 uV (0.1 % of the
+step) below the value before it, which we have not traced. The burst was run
+on the schematic only, not on the per-finger netlist, and not with the load
+fault.
+
+
 Not run
 -------
 
