@@ -38,7 +38,7 @@ Most of the covering tests belong to the squarer and are not written yet. Each r
      - At ss, -40 C, 1.08 V with res and cap wcs and RB CC = 100 ns, the step at OUTN returns to GP and GN through Cgd (0.013 to 0.018 of it), a loop gain of 0.08 to 0.14. The fast part settles at 0.88 to 0.93 of the final value and the rest follows RB CC, which gives a 10-90 % rise of 32 to 44 ns against 30 ns.
      - High
      - RB (CC + Cgate) is 2 to 3 ns, with RB near 2.5 kohm at a cost of about 4 % of the shift. The gm/ID tables carry Cgd/W, and the sizing code computes the two-pole burst response.
-     - The sizing code's two-pole rise with Cgd feedback, with RB (CC + Cgate) held at 2 to 3 ns by a rule tested in ``tests/test_sizing.py``, compared once with a transient of the schematic (Squarer circuit and sizing). The burst bench is not written yet.
+     - The sizing code's two-pole rise with Cgd feedback, with RB (CC + Cgate) held at 2 to 3 ns by a rule tested in ``tests/test_sizing.py``, compared once with a transient of the schematic (Squarer circuit and sizing). The burst bench runs in every squarer sign-off, and its rise is 9.7 to 11.7 ns on the schematic at the six ci corners (Testbenches of the squarer, Burst).
    * - 6
      - With RB CC = 1 us, stepping the law bench from 15 to 30 mV at a carrier peak leaves 13.6 mV on the gates when the window opens. ``shift_30`` then reads 41 % high and the ratio comes out at 5.6 against the 3.3 to 4.7 range.
      - Medium
@@ -58,7 +58,7 @@ Most of the covering tests belong to the squarer and are not written yet. Each r
      - With 2 pi f (50 ohm) C = 1 at 3.1 GHz the hf ratio is 0.51, and 0.497 once the NQS loss is added, against a minimum of 0.5. RL = 7.5 kohm gives a 22.9 ns rise at 85 C with res wcs (rppd tc1 is positive), and that corner was not in the ci set.
      - Medium
      - The input capacitance per side stays under about 0.45 pF with NQS included, and RL is near 6.5 kohm for a 20 ns rise. The ci set holds ff 85 C 1.08 V with res and cap wcs.
-     - The sizing rules hold the hf ratio and the 20 ns rise at every ci corner, including ff 85 C 1.08 V with res and cap wcs, where cw runs in every sign-off run. The quasi-static model against the RF card at tt is in Second simulations of the squarer's shift. The burst bench is not written yet.
+     - The sizing rules hold the hf ratio and the 20 ns rise at every ci corner, including ff 85 C 1.08 V with res and cap wcs, where cw runs in every sign-off run. The quasi-static model against the RF card at tt is in Second simulations of the squarer's shift. The burst bench runs at every ci corner, ff 85 C 1.08 V with res and cap wcs included (11.65 ns on the schematic).
    * - 10
      - When the transient PSD comes out below .noise, a signed ``psd_error_db`` is negative and meets the 1 dB max only through its sign, and sign-off fails such a figure.
      - Medium

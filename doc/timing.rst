@@ -55,8 +55,8 @@ duration of each is our assumption where the plan gives none.
      - Steps
      - Corners
    * - ``burst``
-     - one run of 110 ns at 4.2 GHz (10 ns at rest, then the burst)
-     - 9.2 k
+     - one run of 115 ns at 4.2 GHz (burst from 5 to 60 ns), as built
+     - 9.7 k
      - all six
    * - ``compression``
      - ten power levels at 4.2 GHz, 100 ns each
