@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirror_test resarray_test caparray_test
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers clean
+.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers mc clean
 
 all: klvs signoff
 
@@ -75,6 +75,36 @@ build/netlist/squarer_fingers.spice: build/netlist/squarer.spice cupel/fingers.p
 
 fingers: build/netlist/squarer_fingers.spice $(BENCH_DECKS)
 	signoff run signoff/squarer.toml --only spec -D cards=_fingers -j $(FINGERS_JOBS) --out build/signoff/squarer-fingers
+
+# Offset at zero input with the kit's mismatch sections. The deck joins the
+# other benches through these prerequisites, and make mc runs it for 500
+# samples at tt and writes doc/offset_mc.rst from the values.
+OFFSET_DECK := build/benches/offset.spice
+
+benches signoff fingers: $(OFFSET_DECK)
+
+MC_SAMPLES := 500
+MC_JOBS ?= 2
+
+MC_PART_SAMPLES := 200
+MC_RUN = signoff sim signoff/squarer.toml offset --corner tt_27c_1v20 -j $(MC_JOBS)
+
+# The schematic netlist with the kit's mismatch switched off (mm_ok=0) on the
+# passives (_mosmm) or on the MOS devices (_passivemm)
+build/netlist/squarer_mosmm.spice: build/netlist/squarer.spice
+	sed -E '/^X[^ ]+( [^ ]+)+ (rppd|cap_cmim) /s/$$/ mm_ok=0/' $< > $@
+
+build/netlist/squarer_passivemm.spice: build/netlist/squarer.spice
+	sed -E '/^X[^ ]+( [^ ]+)+ sg13_lv_nmos /s/$$/ mm_ok=0/' $< > $@
+
+mc: build/netlist/squarer.spice build/netlist/squarer_mosmm.spice build/netlist/squarer_passivemm.spice $(OFFSET_DECK)
+	$(MC_RUN) --samples $(MC_SAMPLES) --out build/signoff/offset-mc
+	$(MC_RUN) --samples $(MC_PART_SAMPLES) -D cards=_mosmm --out build/signoff/offset-mc-mos
+	$(MC_RUN) --samples $(MC_PART_SAMPLES) -D cards=_passivemm --out build/signoff/offset-mc-passive
+	$(PYTHON) -m cupel.mc_report build/signoff/offset-mc/spec/offset doc/offset_mc.rst \
+	  --samples $(MC_SAMPLES) --command "make mc" \
+	  --part "MOS only" build/signoff/offset-mc-mos/spec/offset $(MC_PART_SAMPLES) \
+	  --part "rppd and cap_cmim only" build/signoff/offset-mc-passive/spec/offset $(MC_PART_SAMPLES)
 
 clean:
 	rm -rf build
