@@ -320,11 +320,54 @@ window shows that the response has settled at 80 ns even at the corner with
 the slowest output.
 
 
+Offset
+------
+
+The ``offset`` testbench keeps the source, loads and bias rail of the others,
+with both source halves at 0 V. Its ``.control`` block takes the operating
+point and prints ``offset_mv``, V(OUTP) - V(OUTN) in mV. Sign-off runs it
+with the kit's mismatch sections for MOS, rppd and cap_cmim, one sample per
+run with a fixed seed, and the locked ``offset`` row takes |mean| + 3 sigma of
+40 samples at tt_27c_1v20. The row is a stretch row and gates nothing.
+
+``make mc`` runs the same deck for 500 samples and writes Offset Monte Carlo,
+the committed report with the mean, sigma, |mean| + 3 sigma and a histogram.
+It also runs 200 samples with the mismatch on the MOS devices only and 200
+with it on the passives only. For those it switches the kit's mismatch off on
+the other kind by appending ``mm_ok=0`` to their instance lines, in the
+netlists ``build/netlist/squarer_mosmm.spice`` and
+``build/netlist/squarer_passivemm.spice``, which sign-off takes through
+``-D cards=_mosmm`` and ``-D cards=_passivemm``. Squarer circuit and sizing
+(Offset against Monte Carlo) compares the parts with the sizing code's terms.
+
+.. list-table:: Offset runs
+   :header-rows: 1
+
+   * - Run
+     - Samples
+     - Mean (mV)
+     - Sigma (mV)
+     - \|mean\| + 3 sigma (mV)
+   * - ``signoff run signoff/squarer.toml -j 2``
+     - 40
+     - -0.758
+     - 1.732
+     - 5.953
+   * - ``make mc``
+     - 500
+     - +0.028
+     - 1.696
+     - 5.116
+
+The run of 40 samples and the first 40 of ``make mc`` use the same seeds and
+netlist, so they give the same values.
+
+
 Not run
 -------
 
 No extracted netlist was simulated, because the squarer has no layout yet, so
 the RF card rule has been run on extracted netlists only in the form of
 synthetic cases. The testbenches have only the short form that sign-off runs,
-and no longer form for make targets. Mismatch was not simulated in these
-testbenches. The planted faults were not run through them.
+and no longer form for make targets, apart from ``make mc``. The planted
+faults were not run through them.

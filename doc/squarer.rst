@@ -458,11 +458,68 @@ corners at 85 C (see Quarter-length load fault). At the two corners at -40 C
 the faulted copy still meets the row.
 
 
+Offset against Monte Carlo
+--------------------------
+
+``make mc`` runs the offset testbench at tt_27c_1v20 with fixed seeds, 500
+samples with every mismatch section of the kit on, and 200 samples each with
+the mismatch left on the MOS devices only or on the passives only (Testbenches
+of the squarer, Offset). Its figures are in Offset Monte Carlo. The table sets
+them against the sizing code's terms for the present sizes (Squarer sizing,
+Offset). The model's MOS sigma is the root sum of squares of its threshold
+(1.49 mV) and current-factor (0.32 mV) terms.
+
+.. list-table:: Output offset sigma at tt_27c_1v20
+   :header-rows: 1
+
+   * - Part
+     - Sizing model (mV)
+     - ``make mc`` (mV)
+     - Samples
+     - Difference
+   * - MOS devices
+     - 1.52
+     - 1.67
+     - 200
+     - +9.8 %
+   * - rppd and cap_cmim
+     - 0.44 (RLP against RLN)
+     - 0.45
+     - 200
+     - +2 %
+   * - all
+     - 1.59
+     - 1.70
+     - 500
+     - +6.9 %
+   * - \|mean\| + 3 sigma
+     - 4.77
+     - 5.12
+     - 500
+     - +7.3 %
+
+The passives agree with the load term alone. RB, RV and the capacitors carry
+no DC current that differs between the halves, so their mismatch adds nothing
+at the operating point, which the run bears out. The MOS part reads about
+10 % above the model. That is about two standard errors of a sigma from 200
+samples (5 %), so the run suggests, without settling it, that the model is
+low there. We did not split the MOS mismatch into its threshold, current
+factor, W and L parts, so which term falls short is not known. One candidate
+is the 2 nm sigma of L, which the model counts only as a current factor.
+The mean is +0.03 mV over 500 samples, in line with the zero that the model
+assumes.
+
+The sign-off row with 40 samples (the first 40 seeds of the same run) reads
+5.95 mV, from a mean of -0.76 mV and a sigma of 1.73 mV. It meets the 6 mV
+stretch row by less than 1 %, mostly because those 40 samples happen to
+lean negative. The 500-sample figure of 5.12 mV is the better estimate.
+
+
 Not run
 -------
 
-Nothing here is extracted, since there is no layout yet, and the offset is a
-hand model with no Monte Carlo behind it. The per-finger prediction was checked
+Nothing here is extracted, since there is no layout yet, and the Monte Carlo
+runs of the offset are on the schematic only. The per-finger prediction was checked
 on a schematic netlist split by hand, without RC, at two corners only. Only
 the six ci corners were predicted and checked, and the ngspice check covered
 the shift, hf ratio, square law, rise, bias and supply of the schematic. Noise
