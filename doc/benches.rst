@@ -355,7 +355,8 @@ The run starts from the operating point, so nothing moves before the burst and
 the lead-in only has to hold a few carrier periods. The slowest time constant
 after each switch is the output node. An AC run on the schematic netlist
 (below) gives 4.26 kohm and 1.19 pF at ff_85c_1v08_rcwcs, which is 5.1 ns,
-and the plan's 6 ns with the full 0.25 pF allowance. Seven times 6.3 ns is 44
+and 6 ns with the full 0.25 pF allowance of cupel-blocks architecture
+(Budgets). Seven times 6.3 ns is 44
 ns, so each settled window opens 45 ns after its switch. The window is 10 ns
 long, and each half holds 21 carrier periods. The step is one twentieth of the
 carrier period (11.9 ps) throughout, and the run takes 9,681 time points at
@@ -420,8 +421,8 @@ These come from ``make netlists benches && signoff run signoff/squarer.toml
 CC = 2.0 pF, RB = 1.01 kohm), which ended with ``SIGNOFF OPEN`` and every
 burst post log showing ``rfmode=1 on XM1 XM2 XM3 XM4``. The slowest rise is
 11.74 ns, against the 30 ns of the specification. It comes at
-ss_m40c_1v08_rcwcs, 0.8 % above ff_85c_1v08_rcwcs, where the plan expects
-the slowest rise, because the cold corner has a larger output capacitance. The
+ss_m40c_1v08_rcwcs, 0.8 % above ff_85c_1v08_rcwcs, where cupel-blocks
+architecture (Corners and mismatch) expects the slowest rise, because the cold corner has a larger output capacitance. The
 burst moves the output by 3.19 mV at tt and 2.46 mV at ff_85c_1v08_rcwcs.
 
 We compared the rise with a hand calculation and with the sizing code at the

@@ -131,7 +131,8 @@ sign-off). The figures below are read from the posts' logs in the run folder.
      - 3.967
      - 87.84
 
-Every binding row holds with the margin of the plan's budgets. The weakest
+Every binding row holds with the margin of the budgets in cupel-blocks
+architecture. The weakest
 shift at 4.2 GHz is 2.079 mV at ss_85c_1v08_rcbcs, 39 % above the 1.5 mV that
 a 50 % margin on the 1.0 mV floor asks for. The lowest hf ratio is 0.877
 (0.75 needed), the law ratio stays between 3.97 and 3.99, and the largest

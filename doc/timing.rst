@@ -44,8 +44,8 @@ took 26,295 steps in ``cw`` at tt_27c_1v20.
      - 53,607
 
 The planned testbenches are not written yet. The estimates below follow the
-stimulus of the plan's Testbenches section with the same step rules, and the
-duration of each is our assumption where the plan gives none.
+stimulus of cupel-blocks architecture (Testbenches) with the same step rules,
+and the duration of each is our assumption where that section gives none.
 
 .. list-table:: Estimated steps of the planned testbenches
    :header-rows: 1
@@ -226,7 +226,7 @@ order of gain:
   the squarer, Time step and window). A tone whose 20 ns window opens at 40 ns
   is 60 ns long, which takes ``cw``, ``law``, ``supply``, the load fault and
   ``compression`` to 0.6 of their steps, provided the bias node's bound still
-  holds at the earlier window. The plan's 35 ns tone read over its last 10 ns
+  holds at the earlier window. A 35 ns tone read over its last 10 ns
   (within 0.22 % of a 100 ns one, cupel-blocks architecture, Verification and
   CI) would save more, but its window opens before seven time constants and
   its halves hold no whole number of periods at 3.1 GHz, so the window rule
