@@ -144,15 +144,19 @@ def evaluate(expression, variables):
     return value
 
 
+def _deck_lines(path, needed_for):
+    if not path.is_file():
+        raise PostError(f"deck {path} not found, so {needed_for} is unknown")
+    try:
+        return path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise PostError(f"deck {path} cannot be read ({error})") from None
+
+
 def deck_windows(path):
     """The window, as {file: Window}, that each wrdata of the deck's control block writes."""
     path = Path(path)
-    if not path.is_file():
-        raise PostError(f"deck {path} not found, so the window of each waveform is unknown")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PostError(f"deck {path} cannot be read ({error})") from None
+    lines = _deck_lines(path, "the window of each waveform")
 
     variables, windows, current, inside = {}, {}, None, False
     for number, line in enumerate(lines, 1):
@@ -188,12 +192,7 @@ def deck_windows(path):
 def deck_params(path):
     """Numeric .param values of the deck outside its control block, as {name: value}."""
     path = Path(path)
-    if not path.is_file():
-        raise PostError(f"deck {path} not found, so the burst's timing is unknown")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PostError(f"deck {path} cannot be read ({error})") from None
+    lines = _deck_lines(path, "the burst's timing")
 
     params, inside = {}, False
     for line in lines:

@@ -3,10 +3,7 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,9 +11,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from cupel import sizing  # noqa: E402
+from kit_ngspice import run_deck  # noqa: E402
 
 BUILD = ROOT / "build" / "study" / "body_factor"
-KIT = "ihp-sg13g2"
 
 
 def deck(args):
@@ -37,19 +34,9 @@ def deck(args):
 
 
 def run(text, folder):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    shutil.copy(pdk_root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
+    code, text = run_deck(folder, text)
     values = dict(re.findall(r"^(vgs_raised|vgs_table)\s*=\s*(\S+)", text, re.M))
-    if done.returncode != 0 or len(values) != 2:
+    if code != 0 or len(values) != 2:
         raise RuntimeError(f"{folder / 'run.log'}: no VGS found")
     return float(values["vgs_raised"]), float(values["vgs_table"])
 

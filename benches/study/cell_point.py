@@ -5,8 +5,6 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from cupel import gmid, sizing  # noqa: E402
+from kit_ngspice import run_deck  # noqa: E402
 
 BUILD = ROOT / "build" / "study" / "cell_point"
 NETLIST = ROOT / "build" / "netlist" / "squarer.spice"
@@ -83,18 +82,8 @@ def device_deck(corner, point, rfmode):
 
 
 def run(folder, deck):
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    shutil.copy(pdk_root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log,
-                              stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
+    code, text = run_deck(folder, deck)
+    if code != 0 or re.search(r"^\s*error", text, re.I | re.M):
         raise RuntimeError(f"{folder / 'run.log'}: ngspice failed")
     return text
 

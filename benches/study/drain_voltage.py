@@ -3,10 +3,8 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,9 +14,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from cupel import sizing  # noqa: E402
+from kit_ngspice import run_deck  # noqa: E402
 
 BUILD = ROOT / "build" / "study" / "drain_voltage"
-KIT = "ihp-sg13g2"
 
 # operating point, as in rf_input.py
 CURRENT = 20e-6
@@ -71,17 +69,10 @@ def point_deck(process, temp, gates, args):
 
 
 def run(text, folder, name):
-    folder.mkdir(parents=True, exist_ok=True)
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    shutil.copy(pdk_root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / f"{name}.sp").write_text(text)
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment, stdout=log,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
+    code, log = run_deck(folder, text, name, fresh=False)
+    if code != 0:
         raise RuntimeError(f"{folder / name}.log: ngspice failed")
-    return (folder / f"{name}.log").read_text()
+    return log
 
 
 def curvature(gates, current):

@@ -2,10 +2,7 @@
 """RF gate input and carrier shift ratio of one quad device per L, finger and W, printed as RF_INPUT and RF_FINGERS."""
 
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -17,9 +14,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from cupel import gmid, sizing  # noqa: E402
+from kit_ngspice import run_deck  # noqa: E402
 
 BUILD = ROOT / "build" / "study" / "rf_input"
-KIT = "ihp-sg13g2"
 
 # operating point
 CURRENT = 20e-6
@@ -116,18 +113,9 @@ def device_deck(size, gate, klu):
 
 def run(name, deck, build):
     folder = build / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    shutil.copy(pdk_root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise RuntimeError(f"{folder / 'run.log'}: ngspice exited with {done.returncode}")
+    code, _ = run_deck(folder, deck)
+    if code != 0:
+        raise RuntimeError(f"{folder / 'run.log'}: ngspice exited with {code}")
     return folder
 
 
