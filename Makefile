@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirror_test resarray_test caparray_test
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers mc clean
+.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers mc ook clean
 
 all: klvs signoff
 
@@ -17,21 +17,26 @@ NETLIST_CELLS := $(CELLS) squarer
 include cells/netlist.mk
 
 # Testbenches of the squarer, netlisted as top levels into plain ngspice decks
-BENCHES     := cw law supply burst offset
+BENCHES     := cw law supply burst offset ook
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 
 benches: $(BENCH_DECKS)
 
-# The benches find the squarer's symbol through the cells folder
+# The benches find the squarer's symbol through the cells folder, and the OOK
+# bench its stimulus (benches/ook/) through the benches folder
 build/benches/%.spice: benches/%.sch cells/squarer/squarer.sym cells/squarer/squarer.sch
 	@mkdir -p "$(HOME)/.xschem" $(@D)
 	@rm -f $@
-	PDK=$(NETLIST_PDK) PDK_ROOT=$(PDK_ROOT) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells \
+	PDK=$(NETLIST_PDK) PDK_ROOT=$(PDK_ROOT) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/cells:$(CURDIR)/benches \
 	  $(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 0' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $< </dev/null
 	@head -n 1 $@ | grep -q '[^[:space:]]' || { echo "benches: $@ has no title line" >&2; rm -f $@; exit 1; }
 	@grep -Eqi '^x[^ ]*( [^ ]+)+ squarer *$$' $@ || { echo "benches: $@ does not instantiate squarer" >&2; rm -f $@; exit 1; }
 	@grep -qi '^\.end *$$' $@ || { echo "benches: $@ has no .end" >&2; rm -f $@; exit 1; }
+
+OOK_STIMULUS := $(wildcard benches/ook/*.sch benches/ook/*.sym)
+
+build/benches/ook.spice: $(OOK_STIMULUS)
 
 layouts: $(GDS)
 
@@ -51,7 +56,7 @@ signoff: layouts netlists klvs $(BENCH_DECKS)
 	signoff run signoff/primitives.toml
 	signoff run signoff/squarer.toml
 
-test: layouts netlists rulecheck
+test: layouts netlists rulecheck benches
 	$(PYTHON) -m pytest -q tests
 
 # gm/ID table of the LV devices, committed as cupel/data/gmid.csv
@@ -100,6 +105,21 @@ mc: build/netlist/squarer.spice build/netlist/squarer_mosmm.spice build/netlist/
 	  --samples $(MC_SAMPLES) --command "make mc" \
 	  --part "MOS only" build/signoff/offset-mc-mos/spec/offset $(MC_PART_SAMPLES) \
 	  --part "rppd and cap_cmim only" build/signoff/offset-mc-passive/spec/offset $(MC_PART_SAMPLES)
+
+# The ook bench's long form at tt: two bits 1 us apart and 100 points per
+# carrier period, against the short form that sign-off runs
+OOK_RUN := signoff sim signoff/squarer.toml ook --corner tt_27c_1v20
+OOK_DIR := spec/ook/tt_27c_1v20
+
+build/benches/ook_long.spice: build/benches/ook.spice
+	sed -e 's|^let bits = 1$$|let bits = 2|' -e 's|^let step = 1/(20\*4e9)$$|let step = 1/(100*4e9)|' $< > $@
+	@grep -q '^let bits = 2$$' $@ && grep -q '^let step = 1/(100\*4e9)$$' $@ || \
+	  { echo "ook: $@ has not got the long form's bits and step" >&2; rm -f $@; exit 1; }
+
+ook: build/netlist/squarer.spice build/benches/ook.spice build/benches/ook_long.spice
+	$(OOK_RUN) --out build/signoff/ook-short
+	$(OOK_RUN) -D form=_long --out build/signoff/ook-long
+	$(PYTHON) -m cupel.ook --compare build/signoff/ook-short/$(OOK_DIR) build/signoff/ook-long/$(OOK_DIR)
 
 clean:
 	rm -rf build

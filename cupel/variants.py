@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cupel import post, rfcheck
+from cupel import ook, post, rfcheck
 
 QUAD_LINE = re.compile(r"^(X\S+\s+\S+\s+(\S+)\s+\S+\s+\S+\s+sg13_lv_nmos\b.*?\brfmode=)1\b", re.I | re.M)
 TONE_STEP = "1/(20*"
@@ -117,6 +117,10 @@ VARIANTS = {
 
 # Runs
 
+def bench_figures(bench, folder):
+    return ook.figures(folder) if bench == "ook" else post.figures(bench, folder)
+
+
 def prepare(source, target, variant, spiceinit):
     if target.exists():
         shutil.rmtree(target)
@@ -146,7 +150,7 @@ def main(argv=None):
         prog="python3 -m cupel.variants",
         description="Rerun one sign-off run of a squarer testbench in variants and compare the figures.",
     )
-    parser.add_argument("bench", choices=sorted(post.BENCHES))
+    parser.add_argument("bench", choices=sorted([*post.BENCHES, "ook"]))
     parser.add_argument("source", type=Path, help="run folder of signoff (holds run.sp and cells.spice)")
     parser.add_argument("build", type=Path, help="folder for the variant runs")
     parser.add_argument("--variants", default=",".join(VARIANTS), help="comma-separated list of " + ", ".join(VARIANTS))
@@ -165,7 +169,7 @@ def main(argv=None):
         return 1
 
     try:
-        reference = post.figures(options.bench, options.source)
+        reference = bench_figures(options.bench, options.source)
         folders = {name: options.build / name for name in names}
         for name, folder in folders.items():
             prepare(options.source, folder, name, spiceinit)
@@ -184,7 +188,7 @@ def main(argv=None):
                       f"{sum(seconds):.4g} s, {cost:.4g} ms per point ({' and '.join(sorted(solvers_used(log)))})")
             if name == "steps":
                 continue
-            figures = post.figures(options.bench, folder)
+            figures = bench_figures(options.bench, folder)
             print(f"{name}: " + " ".join(f"{key} = {value:.6g} ({100 * (value / reference[key] - 1):+.3f} %)"
                                          for key, value in figures.items()))
     except (VariantError, post.PostError, OSError) as error:

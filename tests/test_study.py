@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "study"
 import bias_window  # noqa: E402
 import burst_rise  # noqa: E402
 import cell_point  # noqa: E402
+import ook_hand  # noqa: E402
 
 
 def test_late_window_moves_every_window():
@@ -65,3 +66,22 @@ def test_curvature_refuses_a_current_outside_the_sweep(tmp_path):
     write_wave(tmp_path / "sweep.txt", ("v-sweep", "vgate", "id"), (gates, gates, 1e-9 * numpy.exp(gates / 0.035)))
     with pytest.raises(RuntimeError, match="not inside the sweep"):
         cell_point.curvature(tmp_path / "sweep.txt", 1.0)
+
+
+def test_single_pole_of_a_rectangular_drive():
+    # 1 ns of 4 mV into a 5 ns pole peaks at 4 mV x (1 - exp(-1/5)) when the drive stops
+    tau = 5e-9
+    times = numpy.linspace(0, 20e-9, 8001)
+    drive = numpy.where((times >= 5e-9) & (times <= 6e-9), 4e-3, 0.0)
+    response = ook_hand.single_pole(times, drive, tau)
+    assert response.max() == pytest.approx(4e-3 * (1 - math.exp(-0.2)), rel=2e-3)
+    assert times[response.argmax()] == pytest.approx(6e-9, abs=5e-12)
+    assert response[-1] == pytest.approx(response.max() * math.exp(-14 / 5), rel=1e-2)
+
+
+def test_envelope_of_a_gated_tone():
+    # 4 GHz for 4 ns under a smooth window, whose envelope is the window itself
+    times = numpy.arange(0, 20e-9, 0.5e-12)
+    window = numpy.exp(-(((times - 10e-9) / 1.5e-9) ** 2))
+    wave = 0.03 * window * numpy.sin(2 * math.pi * 4e9 * times)
+    assert ook_hand.envelope(times, wave) == pytest.approx(0.03 * window, abs=3e-5)

@@ -1,0 +1,21 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+L 4 60 0 80 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=IN dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=out}
+T {IN} -55 -6 0 0 0.2 0.2 {}
+T {OUT} 55 -6 0 1 0.2 0.2 {}
+T {@symname} -45 10 0 0 0.2 0.2 {}
+T {@name} 65 -40 0 0 0.2 0.2 {}

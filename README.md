@@ -29,6 +29,7 @@ Other targets:
 | `make size` | rerun the squarer's sizing, which rewrites its sizes, schematic and report |
 | `make fingers` | the squarer's binding benches at the ci corners on its netlist split into one MOS card per finger, as the extractors write it (outside CI, 13 CPU-minutes) |
 | `make mc` | the offset bench for 500 fixed-seed samples at tt, and 200 each with the mismatch on the MOS devices or on the passives only; rewrites the committed report `doc/offset_mc.rst` (about 3 CPU-minutes) |
+| `make ook` | the OOK bench at tt in its short form and in its long form (two bits at 100 points per carrier period), and the comparison of the two (about 2.5 CPU-minutes) |
 
 ## Tools
 
