@@ -113,8 +113,8 @@ steps. The -3 dB points, taken against the largest gain of the sweep, must lie
 within 0.01 % of 3.1 and 5.3 GHz, and the check used on altered filters allows
 0.1 %. That check also holds the largest gain to 1/2 within 0.1 % and the
 whole response to the Butterworth magnitude within 0.05 dB. It fails on each
-of nine altered filters (L1 and L2 or C1 and C2 exchanged in either order,
-each L and C 1 % high, RL 5 % high).
+of nine altered filters (L1 or L2 given the other's value, likewise C1 or C2,
+each L and C 1 % high, and RL 5 % high).
 
 
 Lead-in and baseline
@@ -232,7 +232,7 @@ Forms and cost
 The short form, which ``signoff/squarer.toml`` runs, records one pulse. It
 runs from 0 to 25 ns at a largest step of one twentieth of the carrier period
 (12.5 ps), so the lead-in takes 20 ns, the pulse starts at 20 ns and the output
-peaks 1.35 to 1.41 ns later. The remaining 3.6 ns show the fall after the
+peaks 1.35 to 1.42 ns later. The remaining 3.6 ns or so show the fall after the
 peak (to 48 % of the peak at tt). It takes 2,044 time points at four corners
 and 2,045 at the two -40 C corners, and 0.69 to 1.23 s of transient time on the
 schematic (``python3 -m cupel.variants ook
