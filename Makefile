@@ -52,9 +52,15 @@ klvs: layouts netlists
 rulecheck: klvs
 	$(PYTHON) -m cupel.rulecheck --all
 
+# signoff run skips the ook bench, which no row uses, so signoff sim prints its
+# figure at the ci corners and a short check requires it at each
+SIGNOFF_JOBS ?= 2
+
 signoff: layouts netlists klvs $(BENCH_DECKS)
 	signoff run signoff/primitives.toml
 	signoff run signoff/squarer.toml
+	signoff sim signoff/squarer.toml ook -j $(SIGNOFF_JOBS) --out build/signoff/ook-ci > build/signoff/ook-ci.txt
+	$(PYTHON) -m cupel.simfigures build/signoff/ook-ci.txt --bench ook --figure peak_mv --limits signoff/squarer-ci.limits.toml
 
 test: layouts netlists rulecheck benches
 	$(PYTHON) -m pytest -q tests
