@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirror_test resarray_test caparray_test
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers mc clean
+.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers mc compression clean
 
 all: klvs signoff
 
@@ -17,7 +17,7 @@ NETLIST_CELLS := $(CELLS) squarer
 include cells/netlist.mk
 
 # Testbenches of the squarer, netlisted as top levels into plain ngspice decks
-BENCHES     := cw law supply burst offset
+BENCHES     := cw law supply burst offset compression
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 
 benches: $(BENCH_DECKS)
@@ -100,6 +100,17 @@ mc: build/netlist/squarer.spice build/netlist/squarer_mosmm.spice build/netlist/
 	  --samples $(MC_SAMPLES) --command "make mc" \
 	  --part "MOS only" build/signoff/offset-mc-mos/spec/offset $(MC_PART_SAMPLES) \
 	  --part "rppd and cap_cmim only" build/signoff/offset-mc-passive/spec/offset $(MC_PART_SAMPLES)
+
+# The compression bench at the ci corners in its short form and in 1 dB steps
+# (-D sweep=_long), then doc/compression_sweep.rst and its plot from the two
+COMPRESSION_JOBS ?= 2
+COMPRESSION_RUN = signoff sim signoff/squarer.toml compression -j $(COMPRESSION_JOBS)
+
+compression: build/netlist/squarer.spice build/benches/compression.spice build/benches/compression_long.spice
+	$(COMPRESSION_RUN) --out build/signoff/compression-short
+	$(COMPRESSION_RUN) -D sweep=_long --out build/signoff/compression-long
+	$(PYTHON) -m cupel.compression_report build/signoff/compression-long/spec/compression \
+	  doc/compression_sweep.rst doc/compression_sweep.svg --short build/signoff/compression-short/spec/compression
 
 clean:
 	rm -rf build

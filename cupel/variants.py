@@ -8,12 +8,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from cupel import post, rfcheck
+from cupel import compression, post, rfcheck
 
 QUAD_LINE = re.compile(r"^(X\S+\s+\S+\s+(\S+)\s+\S+\s+\S+\s+sg13_lv_nmos\b.*?\brfmode=)1\b", re.I | re.M)
-TONE_STEP = "1/(20*"
-WINDOW = " 100n 80n "
-LATE_WINDOW = " 220n 200n "
+TONE_STEP = re.compile(r"1/\((\d+)\*")
+WINDOW = re.compile(r"^(tran \S+ )(\d+)n (\d+)n(?=\s|$)", re.M)
+LATE_NS = 120
 STEPS = re.compile(r"Transient timepoints\s*=\s*(\d+)")
 SECONDS = re.compile(r"Transient analysis time\s*=\s*(\S+)")
 SOLVER = re.compile(r"Using (\S+) .*as Direct Linear Solver")
@@ -22,6 +22,12 @@ SOLVER_NAMES = {"klu": "KLU", "sparse": "SPARSE"}
 
 class VariantError(RuntimeError):
     pass
+
+
+def bench_figures(bench, folder):
+    if bench == "compression":
+        return {"p1db_dbm": compression.sweep(folder).p1db}
+    return post.figures(bench, folder)
 
 
 # Rewrites
@@ -44,17 +50,22 @@ def quasi_static(cells):
 
 
 def fine_step(deck):
-    """Deck with 100 points per carrier period in place of 20."""
-    if TONE_STEP not in deck:
-        raise VariantError(f"the deck has no tone step '{TONE_STEP}'")
-    return deck.replace(TONE_STEP, "1/(100*")
+    """Deck with 100 points per carrier period in place of the deck's own."""
+    text, count = TONE_STEP.subn("1/(100*", deck)
+    if count == 0:
+        raise VariantError("the deck has no tone step '1/(POINTS*FREQ)'")
+    return text
 
 
 def late_window(deck):
-    """Deck whose window runs from 200 ns to 220 ns."""
-    if WINDOW not in deck:
-        raise VariantError(f"the deck has no window '{WINDOW.strip()}'")
-    return deck.replace(WINDOW, LATE_WINDOW)
+    """Deck whose every window opens LATE_NS later, as long as before (80 to 100 ns becomes 200 to 220 ns)."""
+    def later(match):
+        return f"{match.group(1)}{int(match.group(2)) + LATE_NS}n {int(match.group(3)) + LATE_NS}n"
+
+    text, count = WINDOW.subn(later, deck)
+    if count == 0:
+        raise VariantError("the deck has no window 'tran STEP STOPn STARTn'")
+    return text
 
 
 def counted(deck):
@@ -73,6 +84,13 @@ def solver(name):
             raise VariantError("the deck has no .control block")
         return text
     return rewrite
+
+
+def change(key, value, reference):
+    """A level in dB or dBm moves by a difference, every other figure by a share."""
+    if key.endswith(("_db", "_dbm")):
+        return f"{value - reference:+.4f} dB"
+    return f"{100 * (value / reference - 1):+.3f} %"
 
 
 def step_count(log):
@@ -146,7 +164,7 @@ def main(argv=None):
         prog="python3 -m cupel.variants",
         description="Rerun one sign-off run of a squarer testbench in variants and compare the figures.",
     )
-    parser.add_argument("bench", choices=sorted(post.BENCHES))
+    parser.add_argument("bench", choices=sorted([*post.BENCHES, "compression"]))
     parser.add_argument("source", type=Path, help="run folder of signoff (holds run.sp and cells.spice)")
     parser.add_argument("build", type=Path, help="folder for the variant runs")
     parser.add_argument("--variants", default=",".join(VARIANTS), help="comma-separated list of " + ", ".join(VARIANTS))
@@ -165,7 +183,7 @@ def main(argv=None):
         return 1
 
     try:
-        reference = post.figures(options.bench, options.source)
+        reference = bench_figures(options.bench, options.source)
         folders = {name: options.build / name for name in names}
         for name, folder in folders.items():
             prepare(options.source, folder, name, spiceinit)
@@ -184,8 +202,8 @@ def main(argv=None):
                       f"{sum(seconds):.4g} s, {cost:.4g} ms per point ({' and '.join(sorted(solvers_used(log)))})")
             if name == "steps":
                 continue
-            figures = post.figures(options.bench, folder)
-            print(f"{name}: " + " ".join(f"{key} = {value:.6g} ({100 * (value / reference[key] - 1):+.3f} %)"
+            figures = bench_figures(options.bench, folder)
+            print(f"{name}: " + " ".join(f"{key} = {value:.6g} ({change(key, value, reference[key])})"
                                          for key, value in figures.items()))
     except (VariantError, post.PostError, OSError) as error:
         print(f"variants: {error}", file=sys.stderr)

@@ -525,5 +525,6 @@ Not run
 No extracted netlist was simulated, because the squarer has no layout yet, so
 the RF card rule has been run on extracted netlists only in the form of
 synthetic cases. The testbenches have only the short form that sign-off runs,
-and no longer form for make targets, apart from ``make mc``. The planted
-faults were not run through them.
+and no longer form for make targets, apart from ``make mc`` and ``make
+compression`` (Compression testbench). The planted faults were not run
+through them.

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "study"
 import bias_window  # noqa: E402
 import burst_rise  # noqa: E402
 import cell_point  # noqa: E402
+import compression_hand  # noqa: E402
 
 
 def test_late_window_moves_every_window():
@@ -65,3 +66,35 @@ def test_curvature_refuses_a_current_outside_the_sweep(tmp_path):
     write_wave(tmp_path / "sweep.txt", ("v-sweep", "vgate", "id"), (gates, gates, 1e-9 * numpy.exp(gates / 0.035)))
     with pytest.raises(RuntimeError, match="not inside the sweep"):
         cell_point.curvature(tmp_path / "sweep.txt", 1.0)
+
+
+def test_weak_inversion_average_follows_its_series():
+    # tanh^2 x = x^2 - 2 x^4 / 3 + ..., and a sine of peak x averages to x^2 / 2 (1 - x^2 / 2)
+    for peak in (0.05, 0.1):
+        expected = peak ** 2 / 2 * (1 - peak ** 2 / 2)
+        assert compression_hand.sine_average(compression_hand.weak, peak) == pytest.approx(expected, rel=1e-4)
+
+
+def test_square_law_is_continuous_where_devices_cut_off():
+    for squared in (1 / 3, 2):
+        edges = numpy.sqrt([squared * (1 - 1e-9), squared * (1 + 1e-9)])
+        below, above = compression_hand.strong(edges)
+        assert below == pytest.approx(above, abs=1e-6)
+    assert compression_hand.strong(numpy.array([0.5, 3.0])) == pytest.approx([0.25, 1.0])
+
+
+def test_one_db_peaks():
+    for model in (compression_hand.weak, compression_hand.strong):
+        peak = compression_hand.one_db_peak(model)
+        ratio = compression_hand.sine_average(model, peak) / (peak * peak / 2)
+        assert 20 * math.log10(ratio) == pytest.approx(-1, abs=1e-6)
+    # the square law holds exactly until a device cuts off at a peak of 1/3
+    assert compression_hand.one_db_peak(compression_hand.strong) ** 2 > 1 / 3
+
+
+def test_ekv_quad_runs_between_the_two_limits():
+    weak = compression_hand.one_db_peak(compression_hand.weak) ** 2
+    strong = compression_hand.one_db_peak(compression_hand.strong) ** 2
+    assert compression_hand.one_db_peak(compression_hand.moderate(1e-3)) ** 2 == pytest.approx(weak, rel=0.01)
+    assert compression_hand.one_db_peak(compression_hand.moderate(200)) ** 2 == pytest.approx(strong, rel=0.01)
+    assert weak < compression_hand.one_db_peak(compression_hand.moderate(0.2)) ** 2 < strong

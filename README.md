@@ -29,6 +29,7 @@ Other targets:
 | `make size` | rerun the squarer's sizing, which rewrites its sizes, schematic and report |
 | `make fingers` | the squarer's binding benches at the ci corners on its netlist split into one MOS card per finger, as the extractors write it (outside CI, 13 CPU-minutes) |
 | `make mc` | the offset bench for 500 fixed-seed samples at tt, and 200 each with the mismatch on the MOS devices or on the passives only; rewrites the committed report `doc/offset_mc.rst` (about 3 CPU-minutes) |
+| `make compression` | the compression bench at the ci corners in its short form and in 1 dB steps; rewrites the committed page `doc/compression_sweep.rst` and its plot (about 11 CPU-minutes) |
 
 ## Tools
 
