@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirror_test resarray_test caparray_test
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers mc ook clean
+.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers mc ook compression clean
 
 all: klvs signoff
 
@@ -17,7 +17,7 @@ NETLIST_CELLS := $(CELLS) squarer
 include cells/netlist.mk
 
 # Testbenches of the squarer, netlisted as top levels into plain ngspice decks
-BENCHES     := cw law supply burst offset ook
+BENCHES     := cw law supply burst offset ook compression
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 
 benches: $(BENCH_DECKS)
@@ -126,6 +126,17 @@ ook: build/netlist/squarer.spice build/benches/ook.spice build/benches/ook_long.
 	$(OOK_RUN) --out build/signoff/ook-short
 	$(OOK_RUN) -D form=_long --out build/signoff/ook-long
 	$(PYTHON) -m cupel.ook --compare build/signoff/ook-short/$(OOK_DIR) build/signoff/ook-long/$(OOK_DIR)
+
+# The compression bench at the ci corners in its short form and in 1 dB steps
+# (-D sweep=_long), then doc/compression_sweep.rst and its plot from the two
+COMPRESSION_JOBS ?= 2
+COMPRESSION_RUN = signoff sim signoff/squarer.toml compression -j $(COMPRESSION_JOBS)
+
+compression: build/netlist/squarer.spice build/benches/compression.spice build/benches/compression_long.spice
+	$(COMPRESSION_RUN) --out build/signoff/compression-short
+	$(COMPRESSION_RUN) -D sweep=_long --out build/signoff/compression-long
+	$(PYTHON) -m cupel.compression_report build/signoff/compression-long/spec/compression \
+	  doc/compression_sweep.rst doc/compression_sweep.svg --short build/signoff/compression-short/spec/compression
 
 clean:
 	rm -rf build
