@@ -17,7 +17,7 @@ NETLIST_CELLS := $(CELLS) squarer
 include cells/netlist.mk
 
 # Testbenches of the squarer, netlisted as top levels into plain ngspice decks
-BENCHES     := cw law supply burst offset
+BENCHES     := cw law supply burst offset noise
 BENCH_DECKS := $(BENCHES:%=build/benches/%.spice)
 
 benches: $(BENCH_DECKS)

@@ -519,6 +519,19 @@ The run of 40 samples and the first 40 of ``make mc`` use the same seeds and
 netlist, so they give the same values.
 
 
+Noise
+-----
+
+The ``noise`` testbench keeps the source, loads and bias rail of the others,
+with both source halves at 0 V, and adds a trnoise current into each output.
+Its ``.control`` block sizes the two sources from ``.noise`` and ``.ac``,
+runs one transient, and ``python3 -m cupel.noise`` prints ``psd_error_db``,
+the magnitude of the difference between the Welch band power of the record
+and ``.noise`` over 3.125 to 100 MHz. Transient-noise testbench has the
+method, the band and the figures. The locked ``noise_psd`` row is a stretch
+row.
+
+
 Not run
 -------
 

@@ -65,3 +65,41 @@ def test_curvature_refuses_a_current_outside_the_sweep(tmp_path):
     write_wave(tmp_path / "sweep.txt", ("v-sweep", "vgate", "id"), (gates, gates, 1e-9 * numpy.exp(gates / 0.035)))
     with pytest.raises(RuntimeError, match="not inside the sweep"):
         cell_point.curvature(tmp_path / "sweep.txt", 1.0)
+
+
+def test_noise_fit_recovers_white_and_flicker():
+    import noise_contributions
+    freqs = 3.125e6 * 2 ** (numpy.arange(41) / 8)
+    transfer = 4e3 / numpy.sqrt(1 + (freqs / 33e6) ** 2)
+    basis = 2 * transfer ** 2 * numpy.sinc(freqs * 2e-9) ** 4
+    white, flicker, model = noise_contributions.fit(freqs, basis * (2.4e-23 + 1e-17 / freqs), transfer, 2e-9)
+    assert white == pytest.approx(2.4e-23, rel=1e-9)
+    assert flicker == pytest.approx(1e-17, rel=1e-6)
+
+
+def test_noise_fit_sets_a_negative_flicker_to_zero():
+    import noise_contributions
+    freqs = 3.125e6 * 2 ** (numpy.arange(41) / 8)
+    transfer = numpy.full_like(freqs, 4e3)
+    basis = 2 * transfer ** 2 * numpy.sinc(freqs * 2e-9) ** 4
+    white, flicker, model = noise_contributions.fit(freqs, basis * 2.4e-23 * (1 + freqs / 1e8), transfer, 2e-9)
+    assert flicker == 0
+    assert numpy.mean(freqs * model) == pytest.approx(numpy.mean(freqs * basis * 2.4e-23 * (1 + freqs / 1e8)))
+
+
+def test_noise_sources_without_the_osdi_instance_totals():
+    import noise_contributions
+    values = {"": 4.0, "n.xdut.xm1.nsg13_lv_nmos": 99.0, "n.xdut.xm1.nsg13_lv_nmos_idid": 3.0,
+              "n.xdut.xm1.nsg13_lv_nmos_flicker": 1.0, "rinp": 5.0, "rinp_thermal": 5.0}
+    assert noise_contributions.leaves(values) == {"n.xdut.xm1.nsg13_lv_nmos_idid": 3.0,
+                                                  "n.xdut.xm1.nsg13_lv_nmos_flicker": 1.0, "rinp_thermal": 5.0}
+    assert noise_contributions.classify("n.xdut.xm1.nsg13_lv_nmos_idid") == ("quad M1 to M4", "channel thermal")
+    assert noise_contributions.classify("n.xdut.xrbr2.nr1_body thermal noise") == ("gate resistors RB", "body thermal")
+    assert noise_contributions.classify("rinp_thermal") == ("50 ohm source halves", "thermal")
+
+
+def test_trnoise_white_density():
+    import trnoise_scale
+    assert trnoise_scale.white_psd(numpy.array([0.0]), 1e-6, 2e-9)[0] == pytest.approx(4e-21)
+    assert trnoise_scale.white_psd(numpy.array([250e6]), 1e-6, 2e-9)[0] == pytest.approx(4e-21 * (2 / math.pi) ** 4)
+    assert trnoise_scale.flicker_psd(numpy.array([1e6]), 1e-6)[0] == pytest.approx(1e-12 / (math.pi * 1e6))
