@@ -236,40 +236,46 @@ including ``.noise`` and ``.ac``).
      - Analysis time (s)
    * - tt_27c_1v20
      - 170.1
-     - +0.259
-     - 0.259
+     - -0.196
+     - 0.196
      - 10,137
      - 5.1
    * - ss_m40c_1v08_rcwcs
      - 173.0
-     - -0.040
-     - 0.040
-     - 10,140
-     - 4.3
+     - -0.125
+     - 0.125
+     - 10,144
+     - 6.5
    * - ss_85c_1v08_rcbcs
      - 159.4
-     - +0.111
-     - 0.111
+     - -0.053
+     - 0.053
      - 10,144
-     - 3.8
+     - 3.7
    * - ff_85c_1v08_rcbcs
      - 162.7
-     - -0.119
-     - 0.119
+     - -0.357
+     - 0.357
      - 10,144
-     - 3.9
+     - 5.3
    * - ff_85c_1v08_rcwcs
      - 178.4
-     - +0.143
-     - 0.143
+     - -0.538
+     - 0.538
      - 10,133
-     - 4.5
+     - 4.1
    * - ff_m40c_1v32
      - 173.7
-     - +0.012
-     - 0.012
+     - +0.066
+     - 0.066
      - 10,139
      - 4.4
+
+An earlier run of the same command, on the deck before comment lines were
+added to its control block, read 0.012 to 0.259 dB. The two runs differ by as
+much as the spread below, because the trnoise draws differ. The analysis time
+varies by more than the steps do, because each run shared two cores with the
+other benches.
 
 At 17.6 ms per step, 40 times a schematic step, the bench would take about
 3 minutes per corner on an extracted netlist.
@@ -277,7 +283,8 @@ At 17.6 ms per step, 40 times a schematic step, the bench would take about
 trnoise does not repeat from run to run, and sign-off says so in its notes,
 so the figure is a random draw. Twenty runs at tt
 (``signoff sim signoff/squarer.toml noise --corner tt_27c_1v20 --schematic
---out build/signoff/noise_spread_N`` for N = 1 to 20) read a signed error of
+--out build/signoff/noise_spread_N`` for N = 1 to 20, on the deck before the
+comment lines) read a signed error of
 mean 0.000 dB and standard deviation 0.28 dB, from -0.56 to +0.52 dB. The
 1 dB row is 3.6 standard deviations away, so about 3 runs in 10,000 would
 fail it on chance alone.
