@@ -4,7 +4,10 @@ Testbenches of the squarer
 The squarer turns the power of an RF tone into a DC shift of V(OUTP) -
 V(OUTN). Three testbenches measure that shift and the current the cell draws:
 ``cw`` over the band, ``law`` at two amplitudes, and ``supply`` with and
-without a tone. Each is an xschem schematic in ``benches/`` that instantiates
+without a tone. ``burst`` measures how fast the shift follows the input,
+``offset`` the output at zero input with mismatch, and ``ook``,
+``compression`` and ``noise`` repeat the thesis's pulse, compression and
+noise studies. Each is an xschem schematic in ``benches/`` that instantiates
 the cell through its symbol ``cells/squarer/squarer.sym`` (instance ``xdut``)
 and is netlisted to a plain ngspice deck in ``build/benches/``. Sign-off runs
 the decks from ``signoff/squarer.toml`` at every corner, and a Python script
@@ -192,8 +195,8 @@ the step is fixed.
      - 53,607
 
 The three testbenches take about 54 k steps at each ci corner. What that costs
-on the per-finger netlist, and what it leaves for the benches still to come,
-is in Simulation time of the squarer's sign-off. The ``cw`` run at
+on the per-finger netlist, and the steps of the other testbenches, are in
+Simulation time of the squarer's sign-off. The ``cw`` run at
 ff_85c_1v08_rcwcs takes 26,287. The whole ``signoff run signoff/squarer.toml
 -v -j 3`` on the schematic spent 62 s of wall time on its six corners.
 
@@ -517,6 +520,30 @@ netlists ``build/netlist/squarer_mosmm.spice`` and
 
 The run of 40 samples and the first 40 of ``make mc`` use the same seeds and
 netlist, so they give the same values.
+
+
+OOK
+---
+
+The ``ook`` testbench drives the squarer with the thesis's 1 ns pulse on a
+4 GHz carrier, band-limited to 3.1 to 5.3 GHz by a Butterworth band-pass, at
+33.78 mV peak, and ``python3 -m cupel.ook`` prints ``peak_mv``, the peak of
+the output above its value before the pulse. No row uses the figure, so
+``signoff run`` skips the bench and ``make signoff`` runs it with ``signoff
+sim`` at the ci corners. OOK testbench of the squarer has the stimulus, its
+check and the figures.
+
+
+Compression
+-----------
+
+The ``compression`` testbench steps a 4.2 GHz tone in available power from
+-45 dBm, one run per level, and ``python3 -m cupel.compression`` prints
+``p1db_dbm``, the input power at which 20 log10(shift) leaves its tangent of
+slope 2 by 1 dB. Its 50 ns tones are read from 40 to 50 ns at 10 points per
+carrier period. Compression testbench has the levels, the checks against the
+long form and the hand calculation. The locked ``deviation_1db`` row is a
+stretch row.
 
 
 Noise

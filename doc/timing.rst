@@ -15,14 +15,17 @@ still held 2 um fingers, with the quad redrawn for the 10 um row.
 Steps per testbench
 -------------------
 
-Every transient of the testbenches runs at a fixed largest step, 20 points per
-carrier period during a tone and 0.1 ns at zero input, so the step count
-depends on the stimulus alone. We counted the steps with ngspice's ``rusage
-tranpoints`` in copies of each run of ``signoff run signoff/squarer.toml --only
-spec -j 2`` on the schematic, made by ``python3 -m cupel.variants BENCH RUN OUT
---variants steps``, for all three testbenches at all six ci corners. The
-counts at the 85 C corners are 1 to 3 steps lower, and the per-finger netlist
-took 26,295 steps in ``cw`` at tt_27c_1v20.
+Every transient of the testbenches runs at a fixed largest step, so the step
+count depends on the stimulus alone. The tone runs of ``cw``, ``law``,
+``supply`` and ``burst`` take 20 points per carrier period and their
+zero-input runs 0.1 ns. We counted the steps with ngspice's ``rusage
+tranpoints`` in copies of the runs of ``signoff run signoff/squarer.toml
+--only spec -j 2`` on the schematic, made by ``python3 -m cupel.variants
+BENCH RUN OUT --variants steps``, at all six ci corners. The counts at the 85 C
+corners are 1 to 3 steps lower, and the per-finger netlist took 26,295 steps
+in ``cw`` at tt_27c_1v20. The ``ook``, ``compression`` and ``noise`` counts
+and times come from the same command, as given in OOK testbench of the
+squarer, Compression testbench and Transient-noise testbench.
 
 .. list-table:: Steps at every ci corner, testbenches as built
    :header-rows: 1
@@ -30,53 +33,54 @@ took 26,295 steps in ``cw`` at tt_27c_1v20.
    * - Testbench
      - Runs
      - Steps
+     - Transient CPU time per corner, schematic
    * - ``cw``
      - zero input, 3.1, 4.2 and 5.3 GHz, 100 ns each
      - 1,027 + 6,222 + 8,421 + 10,620 = 26,290
+     - 13.5 s (tt_27c_1v20)
    * - ``law``
      - zero input, 15 mV and 30 mV at 4.2 GHz
      - 1,027 + 8,421 + 8,421 = 17,869
+     - 9.0 s (tt_27c_1v20)
    * - ``supply``
      - zero input, 30 mV at 4.2 GHz
      - 1,027 + 8,421 = 9,448
-   * - all three
-     -
-     - 53,607
-
-The planned testbenches are not written yet. The estimates below follow the
-stimulus of cupel-blocks architecture (Testbenches) with the same step rules,
-and the duration of each is our assumption where that section gives none.
-
-.. list-table:: Estimated steps of the planned testbenches
-   :header-rows: 1
-
-   * - Testbench
-     - Assumed form
-     - Steps
-     - Corners
+     - 4.5 s (tt_27c_1v20)
    * - ``burst``
-     - one run of 115 ns at 4.2 GHz (burst from 5 to 60 ns), as built
-     - 9.7 k
-     - all six
-   * - ``compression``
-     - ten power levels at 4.2 GHz, 100 ns each
-     - 84 k
-     - all six
+     - one run of 115 ns at 4.2 GHz, burst from 5 to 60 ns
+     - 9,681 (tt_27c_1v20)
+     - 3.8 s (tt_27c_1v20)
    * - ``ook``
-     - two bits at 1 Mbps on a 4 GHz carrier, 2 us at 20 points per period
-     - 160 k
-     - all six
+     - one 1 ns pulse, 25 ns at 20 points per 4 GHz period
+     - 2,044 to 2,045
+     - 0.7 to 1.2 s
+   * - ``compression``
+     - zero input, then 11 levels of 50 ns at 4.2 GHz and 10 points per
+       period
+     - 527 + 11 x about 2,124 = 23,888
+     - 11.7 to 12.7 s
    * - ``noise``
-     - ``.noise``, then a trnoise transient of 16 us at 0.1 ns
-     - 160 k
-     - all six
-   * - ``offset``
-     - 40 samples of the 100 ns zero-input run
-     - 41 k
-     - tt only
+     - ``.noise`` and ``.ac``, then a trnoise transient of 4.58 us with a
+       sample every 2 ns
+     - 10,133 to 10,144
+     - 3.7 to 6.5 s, with ``.noise`` and ``.ac``
+   * - all seven
+     -
+     - about 99.4 k
+     -
 
-The load fault reruns ``cw`` at the six corners (``fails = "spec:shift_4g2"``),
-which adds another 158 k steps to the run.
+``offset`` is an operating point per sample and takes no transient step. The
+load fault reruns ``cw`` at the six corners (``fails = "spec:shift_4g2"``),
+which adds another 158 k steps to the run. ``ook`` is not run by ``signoff
+run`` at all, because no row uses it, and ``make signoff`` runs it with
+``signoff sim`` (12.3 k steps for the six corners).
+
+The short forms of the last three were sized by steps, not by their first
+estimates. One ``ook`` pulse replaced two bits a microsecond apart (160 k
+steps), the ``compression`` tones became 50 ns at 10 points per period in place
+of 100 ns at 20 (84 k), and the ``noise`` record is 4.58 us at one trnoise
+sample every 2 ns (160 k estimated at 0.1 ns). Each testbench's note shows
+that its figure moves by under the allowed amount against its long form.
 
 
 Cost per step
@@ -168,84 +172,77 @@ of the configuration, faults included.
 Budget
 ------
 
-The figures below multiply the steps by the KLU cost per step, the lower of the two, to show the least that each netlist needs. They leave out
-everything else in ``.ci/run`` (tests, layouts, DRC, LVS, extraction and the
-primitives' sign-off), which was not timed for this note, and the wiring that
-the extracted netlist adds, which will raise the cost per step by a factor we
-cannot measure before the layout exists.
+The cupel-blocks architecture (Verification and CI) budgets an extracted
+squarer step at about 40 times a schematic step, 20 ms, which gives about 16
+core-minutes, or 45 k steps, to each ci corner for every testbench and fault.
+The binding testbenches take their share first, and the other three get what
+is left. The table multiplies the steps of the testbenches as built by that
+figure, and by the cost of the per-finger netlist with 10 um fingers measured
+above (3.09 ms with the sparse solver, which sign-off uses), which has no
+wiring yet. Tests, layouts, DRC, LVS, extraction and the primitives' sign-off
+are not in it.
 
-.. list-table:: Core-minutes of the squarer's simulations, KLU
+.. list-table:: Core-minutes of the squarer's simulations at six ci corners
    :header-rows: 1
 
    * - Testbenches
      - Steps
-     - Schematic
-     - 10 um fingers
-     - 2 um fingers
-   * - ``cw``, ``law``, ``supply``, per ci corner
-     - 53.6 k
-     - 0.32
-     - 1.9
-     - 8.3
-   * - the same at six corners, and the load fault
-     - 479 k
-     - 2.8
-     - 16.7
-     - 74
-   * - with the planned testbenches as assumed above
-     - 3.0 M
-     - 18
-     - 105
-     - 465
+     - At 20 ms per step
+     - At 3.09 ms per step
+   * - ``cw``, ``law``, ``supply``, ``burst`` and the load fault
+     - 538 k
+     - 179
+     - 27.7
+   * - ``ook`` (by ``signoff sim``), ``compression`` and ``noise``
+     - 216 k
+     - 72
+     - 11.1
+   * - all
+     - 754 k
+     - 251
+     - 38.8
 
-The schematic column agrees with the whole ``signoff run signoff/squarer.toml
--j 2`` with KLU, which took 1 min 45 s of wall time and 3.3 CPU minutes for
-its six corners and the load fault on the earlier 2 um sizes, and ended ``SIGNOFF OPEN`` with the fault
+At the architecture's 20 ms per step the binding testbenches and the load
+fault alone take 179 core-minutes, half as much again as the whole budget, so
+nothing is left for the other three. They are therefore kept at the least that
+their figures need. At the cost measured on the per-finger netlist, everything
+takes 39 core-minutes, and the wiring of the extracted netlist may raise that
+by a factor we cannot measure before the layout exists.
+
+For comparison, the whole ``signoff run signoff/squarer.toml -j 2`` on the
+schematic with all seven testbenches and the load fault took 3 min 46 s of
+wall time and 7.3 CPU minutes, and ended ``SIGNOFF OPEN`` with the fault
 caught.
-
-At 2 um fingers the present three testbenches and the load fault already take
-74 of the 120 core-minutes, and with the planned testbenches the run would take
-four times the budget. At 10 um fingers the present set fits with room to
-spare, but the planned set as assumed would still use almost all of it before
-wiring and the rest of CI.
 
 
 What must shrink
 ----------------
 
-Before the extracted squarer enters CI, these forms must shrink, in this
-order of gain:
+If the extracted squarer costs much more than the per-finger netlist, these
+levers remain, in the order of the architecture:
 
-* ``ook`` and ``noise`` dominate the estimate. ``ook`` needs one pulse and its
-  settling (about 100 ns, 8 k steps), not a second bit a microsecond later.
-  The ``noise`` transient needs a record only as long as the PSD's resolution
-  over the output band asks for, taken here as 4 us (40 k steps), and its step
-  count must be fixed when the bench is written.
-* Tones of settling plus the window. The window now opens at 80 ns, but seven
-  output time constants take only 39 ns at the slowest corner (Testbenches of
-  the squarer, Time step and window). A tone whose 20 ns window opens at 40 ns
-  is 60 ns long, which takes ``cw``, ``law``, ``supply``, the load fault and
-  ``compression`` to 0.6 of their steps, provided the bias node's bound still
-  holds at the earlier window. A 35 ns tone read over its last 10 ns
-  (within 0.22 % of a 100 ns one, cupel-blocks architecture, Verification and
-  CI) would save more, but its window opens before seven time constants and
-  its halves hold no whole number of periods at 3.1 GHz, so the window rule
-  would have to change first.
-* ``compression`` with its levels near the deviation only, once the tones are
-  short.
 * Fewer RF cards. The finger width is the sizing code's choice, and the cost
-  per step falls somewhat faster than the card count (4.5 times for 3.5 times
+  per step fell somewhat faster than the card count (4.5 times for 3.5 times
   fewer cards from 2 um to 10 um).
-
-With all of these (60 ns tones, one ``ook`` pulse and a 4 us ``noise``
-record, about 140 k steps a corner and 0.98 M in all), the 2 um netlist would
-still need about 151 core-minutes with KLU and does not fit. 10 um fingers
-would need about 34, which leaves room for the wiring and the rest of CI.
+* KLU, once it passes every run of the configuration, faults included (see
+  The solver). It saves a fifth to a third.
+* Tones of settling plus a short window. The window of ``cw``, ``law`` and
+  ``supply`` opens at 80 ns, but seven output time constants take only 39 ns
+  at the slowest corner (Testbenches of the squarer, Time step and window).
+  A 50 ns tone with its window from 40 to 50 ns, as ``compression`` already
+  uses, takes ``cw``, ``law``, ``supply`` and the load fault to about half of
+  their steps (from 80 k to 40 k a corner), provided the bias node's bound
+  still holds at the earlier window.
+* No run made twice. ``law`` and ``supply`` each repeat the 30 mV, 4.2 GHz
+  tone of ``cw``, and all three repeat its zero-input run.
+* Fewer ``compression`` levels near the deviation (2 dB in place of 1 dB
+  apart), once it is shown that the figure moves by under 0.1 dB.
+* Parallel runs, which save wall time but no core-minutes.
 
 
 Not run
 -------
 
-``.ci/run`` was not timed. No extracted netlist exists yet, so the cost of its
-wiring is not in these figures. The planned testbenches are estimates, not
-runs. The KLU check covers the three testbenches as built and no other.
+No extracted netlist exists yet, so the cost of its wiring is not in these
+figures, and no testbench was timed on the per-finger netlist but ``cw``. The
+KLU check covers ``cw``, ``law`` and ``supply`` and no other testbench.
