@@ -2,13 +2,12 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cupel import post, rfcheck
+from cupel import post
 
 SOURCE_OHM = 100.0
 PARAM = "vp"
@@ -198,30 +197,12 @@ def main(argv=None):
         prog="python3 -m cupel.compression",
         description="Check the rfmode rule, then print the 1 dB deviation point of one run of the compression deck.",
     )
-    parser.add_argument("--dir", help="run folder with the waveforms (default $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", help=f"netlist of the run (default {rfcheck.CELLS_FILE} in the run folder)")
-    parser.add_argument("--deck", help=f"deck of the run, which sets each level and window (default {post.DECK_FILE} "
-                                       "in the run folder)")
-    parser.add_argument("--sizes", type=Path, default=rfcheck.SIZES_FILE, help="sizes file with the [quad] table")
+    post.add_run_options(parser)
     options = parser.parse_args(argv)
 
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+    result = post.checked_run(options, "post", sweep, "compression")
+    if result is None:
         return 1
-    netlist = Path(options.netlist) if options.netlist else Path(folder) / rfcheck.CELLS_FILE
-
-    try:
-        devices = rfcheck.check_file(netlist, quad=rfcheck.read_quad(options.sizes))
-        result = sweep(folder, options.deck)
-    except rfcheck.RfcheckError as error:
-        print(f"post: rfmode rule failed: {error}", file=sys.stderr)
-        return 1
-    except post.PostError as error:
-        print(f"post: compression: {error}", file=sys.stderr)
-        return 1
-
-    print(f"post: rfmode=1 on {' '.join(devices)}", file=sys.stderr)
     for line in table(result):
         print(f"post: {line}", file=sys.stderr)
     print(f"p1db_dbm = {result.p1db:.6g}")

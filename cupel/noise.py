@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from cupel import post, rfcheck
+from cupel import post
 from cupel.post import PostError
 
 BAND_FILE = "noise_band.txt"
@@ -198,29 +197,12 @@ def main(argv=None):
         prog="python3 -m cupel.noise",
         description="Check the rfmode rule, then print psd_error_db of one run of the noise testbench.",
     )
-    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", help=f"netlist of the run (default {rfcheck.CELLS_FILE} in the run folder)")
-    parser.add_argument("--deck", help=f"deck of the run (default {post.DECK_FILE} in the run folder)")
-    parser.add_argument("--sizes", type=Path, default=rfcheck.SIZES_FILE, help="sizes file with the [quad] table")
+    post.add_run_options(parser)
     options = parser.parse_args(argv)
 
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("noise: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+    result = post.checked_run(options, "noise", figures)
+    if result is None:
         return 1
-    netlist = Path(options.netlist) if options.netlist else Path(folder) / rfcheck.CELLS_FILE
-
-    try:
-        devices = rfcheck.check_file(netlist, quad=rfcheck.read_quad(options.sizes))
-        result = figures(folder, options.deck)
-    except rfcheck.RfcheckError as error:
-        print(f"noise: rfmode rule failed: {error}", file=sys.stderr)
-        return 1
-    except PostError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        return 1
-
-    print(f"noise: rfmode=1 on {' '.join(devices)}", file=sys.stderr)
     print(f"noise: Welch {result['pwelch']:.6g} V^2 against .noise {result['pnoise']:.6g} V^2 "
           f"({result['signed_db']:+.3f} dB), {result['segments']} segments of {result['segment_us']:.4g} us, "
           f"{result['steps'] if result['steps'] is not None else 'unknown'} transient timepoints", file=sys.stderr)

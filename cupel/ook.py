@@ -2,13 +2,12 @@
 
 import argparse
 import bisect
-import os
 import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from cupel import post, rfcheck
+from cupel import post
 
 WAVEFORM = "ook.txt"
 STIMULUS = ("ook_source", "ook_filter")
@@ -171,10 +170,7 @@ def main(argv=None):
         prog="python3 -m cupel.ook",
         description="Check the rfmode rule, then print the peak of the squarer output for one OOK bit.",
     )
-    parser.add_argument("--dir", help="run folder with the waveform (default $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", help=f"netlist of the run (default {rfcheck.CELLS_FILE} in the run folder)")
-    parser.add_argument("--deck", help=f"deck of the run (default {post.DECK_FILE} in the run folder)")
-    parser.add_argument("--sizes", type=Path, default=rfcheck.SIZES_FILE, help="sizes file with the [quad] table")
+    post.add_run_options(parser)
     parser.add_argument("--compare", nargs=2, metavar=("SHORT", "LONG"), type=Path,
                         help="run folders of the short and the long form at one corner, compared instead")
     options = parser.parse_args(argv)
@@ -188,23 +184,9 @@ def main(argv=None):
         print("\n".join(lines))
         return 0
 
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("ook: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+    result = post.checked_run(options, "ook", figures)
+    if result is None:
         return 1
-    netlist = Path(options.netlist) if options.netlist else Path(folder) / rfcheck.CELLS_FILE
-
-    try:
-        devices = rfcheck.check_file(netlist, quad=rfcheck.read_quad(options.sizes))
-        result = figures(folder, options.deck)
-    except rfcheck.RfcheckError as error:
-        print(f"ook: rfmode rule failed: {error}", file=sys.stderr)
-        return 1
-    except post.PostError as error:
-        print(f"ook: {error}", file=sys.stderr)
-        return 1
-
-    print(f"ook: rfmode=1 on {' '.join(devices)}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0

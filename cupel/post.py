@@ -513,36 +513,47 @@ def figures(bench_name, folder, deck=None):
     return result
 
 
+def add_run_options(parser):
+    parser.add_argument("--dir", help="run folder with the waveforms (default $SIGNOFF_DIR)")
+    parser.add_argument("--netlist", help=f"netlist of the run (default {rfcheck.CELLS_FILE} in the run folder)")
+    parser.add_argument("--deck", help=f"deck of the run (default {DECK_FILE} in the run folder)")
+    parser.add_argument("--sizes", type=Path, default=rfcheck.SIZES_FILE, help="sizes file with the [quad] table")
+
+
+def checked_run(options, prefix, measure, bench=None):
+    """The rfmode rule on the run's netlist, then measure(folder, deck); None after a printed failure."""
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"{prefix}: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return None
+    netlist = Path(options.netlist) if options.netlist else Path(folder) / rfcheck.CELLS_FILE
+
+    try:
+        devices = rfcheck.check_file(netlist, quad=rfcheck.read_quad(options.sizes))
+        result = measure(folder, options.deck)
+    except rfcheck.RfcheckError as error:
+        print(f"{prefix}: rfmode rule failed: {error}", file=sys.stderr)
+        return None
+    except PostError as error:
+        print(f"{prefix}: {bench + ': ' if bench else ''}{error}", file=sys.stderr)
+        return None
+
+    print(f"{prefix}: rfmode=1 on {' '.join(devices)}", file=sys.stderr)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m cupel.post",
         description="Check the rfmode rule, then print the figures of one run of a squarer testbench.",
     )
     parser.add_argument("bench", choices=sorted(BENCHES))
-    parser.add_argument("--dir", help="run folder with the waveforms (default $SIGNOFF_DIR)")
-    parser.add_argument("--netlist", help=f"netlist of the run (default {rfcheck.CELLS_FILE} in the run folder)")
-    parser.add_argument("--deck", help=f"deck of the run, which sets each waveform's window (default {DECK_FILE} "
-                                       "in the run folder)")
-    parser.add_argument("--sizes", type=Path, default=rfcheck.SIZES_FILE, help="sizes file with the [quad] table")
+    add_run_options(parser)
     options = parser.parse_args(argv)
 
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+    result = checked_run(options, "post", lambda folder, deck: figures(options.bench, folder, deck), options.bench)
+    if result is None:
         return 1
-    netlist = Path(options.netlist) if options.netlist else Path(folder) / rfcheck.CELLS_FILE
-
-    try:
-        devices = rfcheck.check_file(netlist, quad=rfcheck.read_quad(options.sizes))
-        result = figures(options.bench, folder, options.deck)
-    except rfcheck.RfcheckError as error:
-        print(f"post: rfmode rule failed: {error}", file=sys.stderr)
-        return 1
-    except PostError as error:
-        print(f"post: {options.bench}: {error}", file=sys.stderr)
-        return 1
-
-    print(f"post: rfmode=1 on {' '.join(devices)}", file=sys.stderr)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
     return 0
