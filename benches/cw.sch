@@ -50,7 +50,7 @@ set wr_vecnames
 * zero input
 alterparam vp=0
 reset
-tran 0.1n 100n 80n 0.1n
+tran 0.1n 60n 40n 0.1n
 let vout = v(outp) - v(outn)
 wrdata cw_zero.txt vout i(vdd) i(vref)
 
@@ -59,7 +59,7 @@ alterparam vp=0.03
 alterparam freq=3.1e9
 reset
 let step = 1/(20*3.1e9)
-tran $&step 100n 80n $&step
+tran $&step 60n 40n $&step
 let vout = v(outp) - v(outn)
 wrdata cw_3g1.txt vout i(vdd) i(vref)
 
@@ -67,7 +67,7 @@ wrdata cw_3g1.txt vout i(vdd) i(vref)
 alterparam freq=4.2e9
 reset
 let step = 1/(20*4.2e9)
-tran $&step 100n 80n $&step
+tran $&step 60n 40n $&step
 let vout = v(outp) - v(outn)
 wrdata cw_4g2.txt vout i(vdd) i(vref)
 
@@ -75,7 +75,7 @@ wrdata cw_4g2.txt vout i(vdd) i(vref)
 alterparam freq=5.3e9
 reset
 let step = 1/(20*5.3e9)
-tran $&step 100n 80n $&step
+tran $&step 60n 40n $&step
 let vout = v(outp) - v(outn)
 wrdata cw_5g3.txt vout i(vdd) i(vref)
 .endc

@@ -50,7 +50,7 @@ set wr_vecnames
 * zero input
 alterparam vp=0
 reset
-tran 0.1n 100n 80n 0.1n
+tran 0.1n 60n 40n 0.1n
 let vout = v(outp) - v(outn)
 wrdata law_zero.txt vout i(vdd) i(vref)
 
@@ -59,7 +59,7 @@ alterparam vp=0.015
 alterparam freq=4.2e9
 reset
 let step = 1/(20*4.2e9)
-tran $&step 100n 80n $&step
+tran $&step 60n 40n $&step
 let vout = v(outp) - v(outn)
 wrdata law_15.txt vout i(vdd) i(vref)
 
@@ -68,7 +68,7 @@ alterparam vp=0.03
 alterparam freq=4.2e9
 reset
 let step = 1/(20*4.2e9)
-tran $&step 100n 80n $&step
+tran $&step 60n 40n $&step
 let vout = v(outp) - v(outn)
 wrdata law_30.txt vout i(vdd) i(vref)
 .endc

@@ -52,7 +52,7 @@ def fine_step(deck):
 
 
 def late_window(deck):
-    """Deck whose every window opens LATE_NS later, as long as before (80 to 100 ns becomes 200 to 220 ns)."""
+    """Deck whose every window opens LATE_NS later, as long as before (40 to 60 ns becomes 160 to 180 ns)."""
     def later(match):
         return f"{match.group(1)}{int(match.group(2)) + LATE_NS}n {int(match.group(3)) + LATE_NS}n"
 

@@ -77,13 +77,21 @@ at 3.1 GHz, 11.9 ps at 4.2 GHz, 9.4 ps at 5.3 GHz), given as both the print
 step and the largest step. The zero-input runs use 0.1 ns, because nothing
 moves in them.
 
-The window opens 80 ns after the tone starts. The slowest time constants are
-the output, RL (1 pF + about 0.25 pF of drain and wiring), and the gate
-network, RB (CC + Cgate). With the present sizes (RL = 4.5 kohm, RB (CC +
-Cgate) = 2.5 ns, see Squarer sizing) the output is 5.6 ns nominal and about
-6.2 ns with res wcs at 85 C, so seven time constants take 44 ns. An output
-time constant above 11.4 ns needs a later window. That is a nominal RL of
-about 8.2 kohm, which reaches 9.1 kohm at res wcs and 85 C.
+The window opens 40 ns after the tone starts. The slowest time constants are
+the output, RL in parallel with the quad's drains against 1 pF and the drain
+and wiring capacitance, and the gate network, RB (CC + Cgate) = 2.5 ns (see
+Squarer sizing). An AC run into the outputs of the schematic (``python3
+benches/study/output_node.py build/signoff/squarer-ci/spec/compression/*/``)
+gives 5.11 ns at ss_m40c_1v08_rcwcs, the slowest ci corner (4.214 kohm and
+1.214 pF), so seven time constants take 36 ns. The 100 fF that the layout may
+add to each output would take them to 39 ns.
+
+The window opened at 80 ns until the timing of the extracted squarer asked for
+shorter tones. Moving it to 40 ns (tones of 60 ns in place of 100 ns) moved no
+figure of ``cw``, ``law`` or ``supply`` by more than 0.04 % at any ci corner,
+in copies of the sign-off runs with the windows rewritten and rerun with
+ngspice. The bias node's bound at the earlier window is in Second simulations
+of the squarer's shift.
 
 The window is 20 ns long. Each half of it (10 ns) holds a whole number of
 carrier periods at all three carriers (31, 42 and 53), so the ripple at twice
@@ -319,8 +327,8 @@ build/scratch/benches/signoff_real_run/spec/cw/ff_85c_1v08_rcwcs
 build/scratch/benches/variants/cw_ff85wcs --variants late,steps``, where
 ``build/scratch/benches/signoff_real_run`` is a copy of the sign-off run
 folder. The fine step moves the figures by about 0.3 % at most, and the later
-window shows that the response has settled at 80 ns even at the corner with
-the slowest output.
+window shows that the response had settled at 80 ns, the window of that time,
+even at the corner with the slowest output.
 
 
 Burst

@@ -126,7 +126,7 @@ A second review ran every check of ours against planted inputs, repeated the squ
      - ``pair_id_test``, ``pair_cc_test``, ``quad_test`` and ``mirror_test`` are extracted with rc. The rows now read 0.0014, 0.0095 to 0.0098 and 0.0172 to 0.0174 mV. The comment gives each factor, and no bound moved. In the ABAB pair only the end fingers' sources are unshared, so half of the source bus must sit behind about 92 ohm before the row fails, and a strap thinned to minimum width (about 1 ohm) cannot fail it.
      - The ``thin_source_strap`` fault in every ``signoff run signoff/primitives.toml`` feeds half of ``pair_id_test``'s source bus through a 152 ohm Metal3 strap, and the row fails at 0.327 to 0.333 mV at the three corners (0.33 mV by hand, Offset of the interdigitated pair, Source wiring). ``pair_cc_systematic_offset`` and ``quad_systematic_offset`` have no fault of their own.
    * - 20
-     - The bias node VG settles through RV and the diode MR against CCP, CCN, CR and the gates, with a time constant of 200.6 ns at ss_m40c_1v08_rcwcs (25.66 kohm and 7.82 pF), while the cw, law and supply windows open 80 ns after each tone starts.
+     - The bias node VG settles through RV and the diode MR against CCP, CCN, CR and the gates, with a time constant of 251.3 ns at ss_m40c_1v08_rcwcs (25.66 kohm and 9.80 pF with the present coupling units), while the cw, law and supply windows open 40 ns after each tone starts (80 ns before the tones were shortened).
      - Low
-     - None needed. VG moves GP, GN and GR together, so the differential output hardly sees it, and the windows stay at 80 to 100 ns.
-     - ``python3 benches/study/bias_window.py --trace "4.2,20;4.2,40"`` reruns every bench at that corner with its window at 1420 to 1440 ns. No figure moves by more than 0.063 %, against the 0.5 % allowed, and a trace at 40 points a period puts VG's own share at 0.0012 % (Second simulations of the squarer's shift, Settling of the bias node).
+     - None needed. VG moves GP, GN and GR together, so the differential output hardly sees it, and the windows stay at 40 to 60 ns.
+     - ``python3 benches/study/bias_window.py`` reruns every bench at that corner with its window at 1760 to 1780 ns. No figure moves by more than 0.028 %, against the 0.5 % allowed. With the earlier 80 ns window a trace at 40 points a period put VG's own share at 0.0012 % (Second simulations of the squarer's shift, Settling of the bias node).

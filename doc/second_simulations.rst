@@ -235,19 +235,18 @@ Settling of the bias node
 VG, the IBIAS pin, is the slowest node of the cell. It sees RV in series with
 the diode MR against CCP and CCN (each through its 50 ohm half of the source),
 CR, the gates and the resistor bodies. A tone that starts from the operating
-point disturbs it, and it then settles over far more than the 80 ns that the
+point disturbs it, and it then settles over far more than the 40 ns that the
 testbenches wait. It moves the three gate nodes together, so the difference
 should hardly see it. We bounded its effect at ss_m40c_1v08_rcwcs, where res
 and cap wcs and the cold make the node slowest, with::
 
-    python3 benches/study/bias_window.py --trace "4.2,20;4.2,40"
+    python3 benches/study/bias_window.py
 
 The script runs ``cw``, ``law`` and ``supply`` at that corner with
 ``signoff sim``, finds the time constant of VG from the operating point and an
 AC run into IBIAS at 100 kHz, and reruns each deck with every window moved
-seven time constants after the stimulus, 20 ns long as before. It then writes
-one 4.2 GHz tone of ``cw`` from its start, at 20 and at 40 points per carrier
-period.
+seven time constants after the stimulus, 20 ns long as before. With
+``--trace`` it also writes one 4.2 GHz tone of ``cw`` from its start.
 
 .. list-table:: Time constant of VG at ss_m40c_1v08_rcwcs
    :header-rows: 1
@@ -260,68 +259,62 @@ period.
      - 6.07 kohm
    * - Resistance of the node at 100 kHz
      - 25.66 kohm
-   * - CCP, CCN and CR (16 units of 412.2 fF)
-     - 6.60 pF
+   * - CCP, CCN and CR (16 units of 549.3 fF)
+     - 8.79 pF
    * - The rest of the node (gates and resistor bodies)
-     - 1.22 pF
+     - 1.01 pF
    * - Time constant, and seven of them
-     - 200.6 ns, 1404 ns
+     - 251.3 ns, 1759 ns
 
-The late windows run from 1420 to 1440 ns.
+The late windows run from 1760 to 1780 ns.
 
-.. list-table:: Figures at ss_m40c_1v08_rcwcs, window at 80 ns against 1420 ns
+.. list-table:: Figures at ss_m40c_1v08_rcwcs, window at 40 ns against 1760 ns
    :header-rows: 1
 
    * - Figure
-     - 80 to 100 ns (testbench)
-     - 1420 to 1440 ns
+     - 40 to 60 ns (testbench)
+     - 1760 to 1780 ns
      - Change
    * - cw.shift_3g1_mv
-     - 5.4196
-     - 5.4196
-     - below 0.001 %
+     - 5.2697
+     - 5.2706
+     - +0.017 %
    * - cw.shift_4g2_mv
-     - 5.1626
-     - 5.1659
-     - +0.063 %
+     - 4.9785
+     - 4.9798
+     - +0.025 %
    * - cw.shift_5g3_mv
-     - 4.8861
-     - 4.8861
-     - below 0.001 %
+     - 4.7259
+     - 4.7267
+     - +0.017 %
    * - cw.ratio_5g3_3g1
-     - 0.90157
-     - 0.90158
+     - 0.89681
+     - 0.89681
      - below 0.001 %
    * - law.shift_15_mv
-     - 1.3015
-     - 1.3020
-     - +0.033 %
+     - 1.2534
+     - 1.2538
+     - +0.028 %
    * - law.shift_30_mv
-     - 5.1626
-     - 5.1659
-     - +0.063 %
+     - 4.9785
+     - 4.9798
+     - +0.025 %
    * - law.ratio
-     - 3.9666
-     - 3.9678
-     - +0.031 %
+     - 3.9719
+     - 3.9718
+     - -0.003 %
    * - supply.idd_ua
-     - 83.309
-     - 83.310
-     - +0.001 %
+     - 84.709
+     - 84.706
+     - -0.004 %
 
 Every change is far inside 0.5 % of the shift, so the testbenches keep their
-window at 80 to 100 ns. Only the 4.2 GHz tone moves at all, and the traces
-show that VG is not the cause. At 40 points per period, VG settles by 15 uV
-from the 80 ns block to the last, and the output follows by 0.06 uV
-(0.0012 %). At the testbenches' 20 points per period, the 20 ns means of VG
-and of the output jump back and forth (the output by -3.4 uV between 400 and
-600 ns and by +5.1 uV between 1200 and 1400 ns), which a settling RC node
-cannot do. We therefore read the 0.063 % as error of the fixed time step,
-which lands a little differently in each window. It is smaller than the
-0.3 % that the step itself costs (Testbenches of the squarer, Step and window
-checks).
+window at 40 to 60 ns. The same check with the earlier sizes and the earlier
+window at 80 to 100 ns moved the 4.2 GHz shift by 0.063 %, and traces of that
+tone at 20 and 40 points per carrier period showed that error of the fixed
+time step, not VG, caused most of it.
 
-The late runs take 377 k time points for ``cw``, 256 k for ``law`` and 135 k
+The late runs take 466 k time points for ``cw``, 317 k for ``law`` and 167 k
 for ``supply`` on the schematic, which is why they stay outside CI.
 
 

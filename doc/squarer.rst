@@ -68,11 +68,10 @@ GN together: the same time constant and the same share of its output coupled
 back through Cgd. A step on VG, or one common to both outputs, then moves both
 halves alike and leaves the difference alone. This matters because VG is the
 slowest node of the cell. It sees RV and MR against CCP, CCN, CR and the
-gates, which takes 200 ns at ss_m40c_1v08_rcwcs, far longer than the 80 ns
+gates, which takes 251 ns at ss_m40c_1v08_rcwcs, far longer than the 40 ns
 that the testbenches wait. At that corner a window seven of these time
-constants late moves no shift by more than 0.07 %, and most of that is error
-of the fixed time step (Second simulations of the squarer's shift, Settling of
-the bias node). The coupling capacitors have their top plate on the gate, so
+constants late moves no shift by more than 0.03 % (Second simulations of the
+squarer's shift, Settling of the bias node). The coupling capacitors have their top plate on the gate, so
 the bottom plate's capacitance to the substrate loads the 50 ohm source and
 not the gate node.
 

@@ -35,17 +35,17 @@ squarer, Compression testbench and Transient-noise testbench.
      - Steps
      - Transient CPU time per corner, schematic
    * - ``cw``
-     - zero input, 3.1, 4.2 and 5.3 GHz, 100 ns each
-     - 1,027 + 6,222 + 8,421 + 10,620 = 26,290
-     - 13.5 s (tt_27c_1v20)
+     - zero input, 3.1, 4.2 and 5.3 GHz, 60 ns each
+     - 627 + 3,742 + 5,061 + 6,381 = 15,811
+     - 7.1 s (tt_27c_1v20)
    * - ``law``
-     - zero input, 15 mV and 30 mV at 4.2 GHz
-     - 1,027 + 8,421 + 8,421 = 17,869
-     - 9.0 s (tt_27c_1v20)
+     - zero input, 15 mV and 30 mV at 4.2 GHz, 60 ns each
+     - 627 + 5,061 + 5,061 = 10,749
+     - 4.7 s (tt_27c_1v20)
    * - ``supply``
-     - zero input, 30 mV at 4.2 GHz
-     - 1,027 + 8,421 = 9,448
-     - 4.5 s (tt_27c_1v20)
+     - zero input, 30 mV at 4.2 GHz, 60 ns each
+     - 627 + 5,061 = 5,688
+     - 2.9 s (tt_27c_1v20)
    * - ``burst``
      - one run of 115 ns at 4.2 GHz, burst from 5 to 60 ns
      - 9,681 (tt_27c_1v20)
@@ -66,17 +66,20 @@ squarer, Compression testbench and Transient-noise testbench.
      - 3.7 to 6.5 s, with ``.noise`` and ``.ac``
    * - all seven
      -
-     - about 99.4 k
+     - about 78.0 k
      -
 
 ``offset`` is an operating point per sample and takes no transient step. The
 load fault reruns ``cw`` at the six corners (``fails = "spec:shift_4g2"``),
-which adds another 158 k steps to the run. ``ook`` is not run by ``signoff
+which adds another 95 k steps to the run. ``ook`` is not run by ``signoff
 run`` at all, because no row uses it, and ``make signoff`` runs it with
 ``signoff sim`` (12.3 k steps for the six corners).
 
-The short forms of the last three were sized by steps, not by their first
-estimates. One ``ook`` pulse replaced two bits a microsecond apart (160 k
+The tones of ``cw``, ``law`` and ``supply`` were 100 ns long with their window
+from 80 to 100 ns (26,290, 17,869 and 9,448 steps). They are now 60 ns with
+the window from 40 to 60 ns, which moved no figure by more than 0.04 % at any
+ci corner (Testbenches of the squarer, Time step and window). The short forms
+of the last three were sized by steps, not by their first estimates. One ``ook`` pulse replaced two bits a microsecond apart (160 k
 steps), the ``compression`` tones became 50 ns at 10 points per period in place
 of 100 ns at 20 (84 k), and the ``noise`` record is 4.58 us at one trnoise
 sample every 2 ns (160 k estimated at 0.1 ns). Each testbench's note shows
@@ -190,28 +193,29 @@ are not in it.
      - At 20 ms per step
      - At 3.09 ms per step
    * - ``cw``, ``law``, ``supply``, ``burst`` and the load fault
-     - 538 k
-     - 179
-     - 27.7
+     - 346 k
+     - 115
+     - 17.8
    * - ``ook`` (by ``signoff sim``), ``compression`` and ``noise``
      - 216 k
      - 72
      - 11.1
    * - all
-     - 754 k
-     - 251
-     - 38.8
+     - 563 k
+     - 188
+     - 29.0
 
 At the architecture's 20 ms per step the binding testbenches and the load
-fault alone take 179 core-minutes, half as much again as the whole budget, so
-nothing is left for the other three. They are therefore kept at the least that
-their figures need. At the cost measured on the per-finger netlist, everything
-takes 39 core-minutes, and the wiring of the extracted netlist may raise that
-by a factor we cannot measure before the layout exists.
+fault alone take 115 of the 120 core-minutes, even with the shorter tones,
+so nothing is left for the other three. They are therefore kept at the
+least that their figures need. At the cost measured on the per-finger
+netlist, everything takes 29 core-minutes, and the wiring of the extracted
+netlist may raise that by a factor we cannot measure before the layout exists.
 
 For comparison, the whole ``signoff run signoff/squarer.toml -j 2`` on the
-schematic with all seven testbenches and the load fault took 3 min 46 s of
-wall time and 7.3 CPU minutes, and ended ``SIGNOFF OPEN`` with the fault
+schematic with all seven testbenches, the load fault and one ngspice thread a
+run took 2 min 48 s of wall time and 5.5 CPU minutes, and ended ``SIGNOFF
+OPEN`` with the fault
 caught.
 
 
@@ -226,13 +230,11 @@ levers remain, in the order of the architecture:
   fewer cards from 2 um to 10 um).
 * KLU, once it passes every run of the configuration, faults included (see
   The solver). It saves a fifth to a third.
-* Tones of settling plus a short window. The window of ``cw``, ``law`` and
-  ``supply`` opens at 80 ns, but seven output time constants take only 39 ns
-  at the slowest corner (Testbenches of the squarer, Time step and window).
-  A 50 ns tone with its window from 40 to 50 ns, as ``compression`` already
-  uses, takes ``cw``, ``law``, ``supply`` and the load fault to about half of
-  their steps (from 80 k to 40 k a corner), provided the bias node's bound
-  still holds at the earlier window.
+* Tones of settling plus a short window. ``cw``, ``law`` and ``supply`` now
+  run 60 ns tones with the window from 40 to 60 ns, and ``compression`` 50 ns
+  tones with the window from 40 to 50 ns. The window cannot open much earlier,
+  because seven output time constants take 36 ns at the slowest corner on the
+  schematic and up to 39 ns with the wiring allowed on the outputs.
 * No run made twice. ``law`` and ``supply`` each repeat the 30 mV, 4.2 GHz
   tone of ``cw``, and all three repeat its zero-input run.
 * Fewer ``compression`` levels near the deviation (2 dB in place of 1 dB

@@ -17,10 +17,10 @@ import trnoise_scale  # noqa: E402
 
 
 def test_late_window_moves_every_window():
-    deck = "tran 0.1n 100n 80n 0.1n\nwrdata a.txt vout\ntran $&step 100n 80n $&step\nwrdata b.txt vout\n"
+    deck = "tran 0.1n 60n 40n 0.1n\nwrdata a.txt vout\ntran $&step 60n 40n $&step\nwrdata b.txt vout\n"
     text = bias_window.late(deck, 1420)
     assert text.count(" 1440n 1420n ") == 2
-    assert " 100n 80n " not in text
+    assert " 60n 40n " not in text
     assert text.count("rusage tranpoints") == 2
 
 

@@ -20,7 +20,7 @@ from cupel import post, variants  # noqa: E402
 BUILD = ROOT / "build" / "study" / "bias_window"
 CONFIG = "signoff/squarer.toml"
 BENCHES = ("cw", "law", "supply")
-WINDOW = " 100n 80n "
+WINDOW = " 60n 40n "
 LENGTH_NS = 20
 TIME_CONSTANTS = 7
 LIMIT = 0.005
@@ -193,8 +193,8 @@ def main():
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
         results = list(pool.map(rerun, jobs))
 
-    print(f"# window {start:g} to {start + LENGTH_NS:g} ns against 80 to 100 ns, at most {LIMIT:.1%} of a shift")
-    print(f"{'figure':16s} {'80-100 ns':>10s} {'late':>10s} {'change':>9s}")
+    print(f"# window {start:g} to {start + LENGTH_NS:g} ns against 40 to 60 ns, at most {LIMIT:.1%} of a shift")
+    print(f"{'figure':16s} {'40-60 ns':>10s} {'late':>10s} {'change':>9s}")
     worst = 0.0
     for bench, figures, steps in results:
         for key, value in figures.items():
