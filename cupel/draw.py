@@ -31,6 +31,15 @@ PSD_ENCLOSURE = 0.03  # pSD.c1
 NWELL_ENCLOSURE_PTAP = 0.31  # NW.c
 NWELL_ENCLOSURE_NTAP = 0.24  # NW.e
 
+VIA = 0.19           # Vn.a
+VIA_PAD = 0.38       # Mn.d, 0.144 um2 of Metal2 to Metal5 around a lone via
+TOP_VIA1 = 0.42      # TV1.a
+TOP_VIA1_IN_M5 = 0.10  # TV1.c
+TM1_WIDTH = 1.64     # TM1.a
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
 GRID = 0.005
 
 
@@ -96,6 +105,38 @@ class Painter:
         self.rect("Metal1.drawing", box(snap(x - pad1), snap(y - pad1), snap(x + pad1), snap(y + pad1)))
         pad2 = half + VIA1_END
         self.rect("Metal2.drawing", box(snap(x - pad2), snap(y - pad2), snap(x + pad2), snap(y + pad2)))
+
+
+    def square(self, name, x, y, size):
+        half = size / 2
+        self.rect(name, box(snap(x - half), snap(y - half), snap(x - half) + size, snap(y - half) + size))
+
+    def via_stack(self, x, y, low, high):
+        """Cuts and landing pads from metal low up to metal high (names from METALS), centred on x, y."""
+        first, last = METALS.index(low), METALS.index(high)
+        if first >= last:
+            raise ValueError(f"a via stack runs upward, got {low} to {high}")
+        for level in range(first, last):
+            if level == 0:
+                self.via1(x, y)
+                continue
+            self.square(METALS[level] + ".drawing", x, y, VIA_PAD)
+            self.square(METALS[level + 1] + ".drawing", x, y, VIA_PAD)
+            if CUTS[level] == "TopVia1":
+                self.square("Metal5.drawing", x, y, TOP_VIA1 + 2 * TOP_VIA1_IN_M5)
+                self.square("TopMetal1.drawing", x, y, TM1_WIDTH)
+                self.square("TopVia1.drawing", x, y, TOP_VIA1)
+            else:
+                self.square(CUTS[level] + ".drawing", x, y, VIA)
+
+    def wire(self, metal, points, width):
+        """Manhattan path through the points, each end carried half a width past its point."""
+        half = width / 2
+        for start, end in zip(points, points[1:]):
+            if abs(start[0] - end[0]) > 1e-9 and abs(start[1] - end[1]) > 1e-9:
+                raise ValueError(f"wire segment {start} to {end} is not horizontal or vertical")
+            self.rect(f"{metal}.drawing", box(snap(min(start[0], end[0]) - half), snap(min(start[1], end[1]) - half),
+                                              snap(max(start[0], end[0]) + half), snap(max(start[1], end[1]) + half)))
 
 
 def to_microns(layout, region_box):

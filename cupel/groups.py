@@ -100,6 +100,7 @@ class _Builder:
         self.metal1 = {}
         self.vias = []
         self.dummy_bars = []
+        self.straps = {}
 
     def track(self, net, y, left, right):
         entry = [snap(y), left, right]
@@ -163,13 +164,16 @@ class _Builder:
                 self.vias.append((bar.center().x, levels[RAIL]))
         return levels
 
-    def side_straps(self, nets, left, right):
-        """Vertical Metal1 straps beside the rows for every net with more than one track."""
-        sides = {"left": 0, "right": 0}
-        for index, net in enumerate(nets):
-            side = "left" if index % 2 == 0 else "right"
-            slot = sides[side]
-            sides[side] += 1
+    def side_straps(self, nets, left, right, sides=None):
+        """Vertical Metal1 straps beside the rows for every net with more than one track.
+
+        sides maps "left" and "right" to nets, innermost first; without it the nets alternate.
+        A net named on both sides gets a strap on each, and its tracks run the full width.
+        """
+        if sides is None:
+            sides = {"left": nets[0::2], "right": nets[1::2]}
+        placed = [(side, slot, net) for side in ("left", "right") for slot, net in enumerate(sides.get(side, []))]
+        for side, slot, net in placed:
             if side == "left":
                 x = snap(left - STRAP_GAP - BUS / 2 - slot * STRAP_PITCH)
             else:
@@ -182,6 +186,7 @@ class _Builder:
             low = min(entry[0] for entry in entries) - BUS / 2
             high = max(entry[0] for entry in entries) + BUS / 2
             self.riser(x, snap(low), snap(high))
+            self.straps[(net, side)] = box(snap(x - BUS / 2), snap(low), snap(x - BUS / 2) + BUS, snap(high))
 
     def draw_tracks(self):
         least = math.ceil(M2_AREA / BUS / (2 * draw.GRID)) * 2 * draw.GRID
@@ -204,13 +209,46 @@ def _outward(inner):
                math.ceil(inner.right / grid - 1e-6) * grid, math.ceil(inner.top / grid - 1e-6) * grid)
 
 
+def _gate_order(gate_order, rows, devices):
+    """Gate nets of each row, nearest track first, or None for the group's own order."""
+    if gate_order is None:
+        return None
+    if not isinstance(gate_order, (list, tuple)) or len(gate_order) != len(rows):
+        raise DeviceError(f"gate_order needs one list of gate nets per row ({len(rows)}), got {gate_order!r}")
+    orders = []
+    for index, (row, nets) in enumerate(zip(rows, gate_order)):
+        wanted = {devices[name][0] for name in row}
+        if not isinstance(nets, (list, tuple)) or len(set(nets)) != len(nets) or set(nets) != wanted:
+            raise DeviceError(f"gate_order of row {index + 1} must name the gate nets {', '.join(sorted(wanted))} "
+                              f"once each, got {nets!r}")
+        orders.append(list(nets))
+    return orders
+
+
+def _strap_sides(straps, joined):
+    """Strap sides as {"left": nets, "right": nets}, innermost first, covering every joined net."""
+    if straps is None:
+        return None
+    if not isinstance(straps, dict) or set(straps) - {"left", "right"}:
+        raise DeviceError(f"straps must map 'left' and 'right' to lists of nets, got {straps!r}")
+    sides = {side: list(straps.get(side, [])) for side in ("left", "right")}
+    named = set(sides["left"]) | set(sides["right"])
+    twice = [net for nets in sides.values() for net in set(nets) if nets.count(net) > 1]
+    if named != set(joined) or twice:
+        raise DeviceError(f"straps must place each of the nets {', '.join(joined)} once on a side, "
+                          f"got {straps!r}")
+    return sides
+
+
 def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pattern=None, source="S",
-          dummies=2, ring=True, ring_space=0.6, name=None):
-    """The group, its ports, and every Metal1 shape of each net for callers that label on Metal1.
+          dummies=2, ring=True, ring_space=0.6, name=None, gate_order=None, straps=None, marker=None):
+    """The group, its ports, every Metal1 shape of each net, and the Metal1 straps as {(net, side): box}.
 
     Wiring runs in two directions only: Metal2 horizontally (buses over the rows, gate tracks
     outside them) and Metal1 vertically (gate risers, dummy straps and the straps beside the rows
     that join the tracks of one net), so any number of nets fits without a third metal.
+    gate_order gives each row's gate tracks nearest first, straps the side and order of the
+    straps, and marker a text on TEXT.drawing over the ring (the kit's "rfnmos" ring mark).
     """
 
     # parameters
@@ -223,7 +261,10 @@ def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pat
     source = _net_name(source, "source")
     devices = _devices(devices, source)
     rows = _rows(pattern, devices)
+    orders = _gate_order(gate_order, rows, devices)
     order = _net_order(devices, source)
+    if marker is not None and (not ring or not isinstance(marker, str) or not marker.strip()):
+        raise DeviceError(f"a ring marker needs a ring and a non-empty text, got {marker!r} with ring={ring}")
     stacks = [_stack(row, devices, order, source) for row in rows]
     buses = max(len(stack) for stack in stacks)
     least = _least_width(buses)
@@ -270,6 +311,8 @@ def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pat
 
         # gate sides: two rows face outward, one row splits its gate nets above and below
         gate_nets = [net for net in order if any(net == gate for _, gate in units)]
+        if orders is not None:
+            gate_nets = orders[index]
         if len(rows) == 1:
             up = {net for position, net in enumerate(gate_nets) if position % 2 == 0}
             dummy_up = True
@@ -289,7 +332,7 @@ def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pat
     # straps beside the rows
     extent = cell.dbbox()
     joined = [net for net in order if len(builder.tracks.get(net, [])) > 1 and not (ring and net == RAIL)]
-    builder.side_straps(joined, extent.left, extent.right)
+    builder.side_straps(joined, extent.left, extent.right, _strap_sides(straps, joined))
     builder.draw_tracks()
 
     # ports on Metal2, the rail on Metal1
@@ -304,6 +347,9 @@ def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pat
         cell.insert(db.DCellInstArray(ring_cell.cell_index(), db.DTrans()))
         outer = rings.metal_box(inner, RING_WIDTH)
         ports[RAIL] = box(outer.left, outer.bottom, outer.right, inner.bottom)
+        if marker is not None:
+            corner = db.DPoint(snap(inner.left - RING_WIDTH / 2), snap(inner.bottom - RING_WIDTH / 2))
+            cell.shapes(builder.painter.layer("TEXT.drawing")).insert(db.DText(marker, db.DTrans(corner)))
 
         # dummy straps into the ring's Metal1
         for bar, upward in builder.dummy_bars:
@@ -325,7 +371,7 @@ def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pat
     if device == "pmos" and not ring and len(rows) > 1:
         wells = db.Region(cell.begin_shapes_rec(builder.painter.layer("NWell.drawing")))
         builder.painter.rect("NWell.drawing", wells.bbox().to_dtype(layout.dbu))
-    return cell, ports, builder.metal1
+    return cell, ports, builder.metal1, builder.straps
 
 
 def matched_group(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pattern=None, source="S",
@@ -333,8 +379,8 @@ def matched_group(layout, device="nmos", finger_width=2.0, length=1.0, devices=N
     """Matched MOS group: devices maps each name to (gate_net, drain_net), pattern gives one or two rows
     of names, one per two-finger unit. Returns (cell, ports) with a Metal2 box for every net and a
     Metal1 box for RAIL (the ring, the dummy gates and any net named RAIL)."""
-    cell, ports, _ = build(layout, device, finger_width, length, devices, pattern, source, dummies, ring,
-                           ring_space, name)
+    cell, ports, _, _ = build(layout, device, finger_width, length, devices, pattern, source, dummies, ring,
+                              ring_space, name)
     return cell, ports
 
 
@@ -385,9 +431,9 @@ def pair(layout, device="nmos", finger_width=2.0, length=1.0, fingers=4, dummies
     if dummies < 0:
         raise DeviceError(f"dummies per row end cannot be negative, got {dummies}")
     pattern = _pair_pattern(pattern, fingers // 2)
-    cell, ports, metal1 = build(layout, device, finger_width, length, {"A": ("G1", "D1"), "B": ("G2", "D2")},
-                                pattern, source="S", dummies=dummies, ring=ring, ring_space=ring_space,
-                                name=name or f"pair_{device}")
+    cell, ports, metal1, _ = build(layout, device, finger_width, length, {"A": ("G1", "D1"), "B": ("G2", "D2")},
+                                   pattern, source="S", dummies=dummies, ring=ring, ring_space=ring_space,
+                                   name=name or f"pair_{device}")
     ports["G1"] = metal1["G1"][0]
     ports["G2"] = metal1["G2"][0]
     return cell, ports

@@ -98,37 +98,41 @@ def _heads(layout, unit):
     return heads
 
 
-def _links(pattern, dummies):
+def _links(pattern, dummies, start=None):
     """Series joins and terminals of every resistor as strip columns.
 
     The units of a resistor are chained in column order and joined alternately
-    at the top and bottom. Resistors take turns to start at the bottom or the top.
+    at the top and bottom. Resistors take turns to start at the bottom or the top,
+    or all start at the given end.
     """
     links = {"top": [], "bottom": []}
     terminals = {}
     other = {"bottom": "top", "top": "bottom"}
     for order, letter in enumerate(dict.fromkeys(pattern)):
         columns = [dummies + index for index, owner in enumerate(pattern) if owner == letter]
-        start = "bottom" if order % 2 == 0 else "top"
-        end = other[start]
+        first = start or ("bottom" if order % 2 == 0 else "top")
+        end = other[first]
         for left, right in zip(columns, columns[1:]):
             links[end].append((left, right, order))
             end = other[end]
-        terminals[letter + "1"] = (columns[0], start)
+        terminals[letter + "1"] = (columns[0], first)
         terminals[letter + "2"] = (columns[-1], end)
     return links, terminals
 
 
 def resistor_array(layout, width=1.0, length=6.0, units=4, resistors=None, pattern=None, dummies=1,
-                   space=SPACE_LEAST, ring=True, ring_space=0.6, name=None):
+                   space=SPACE_LEAST, ring=True, ring_space=0.6, name=None, start=None):
     """Row of straight rppd strips, every resistor's units in series, dummies at both row ends.
 
     Resistors are named by the letters of the pattern (default ABAB... for
-    two). Returns (cell, ports): LETTER1 and LETTER2 on Metal1 for each
+    two). Every resistor starts at the bottom or top end given by start, or
+    they take turns. Returns (cell, ports): LETTER1 and LETTER2 on Metal1 for each
     resistor, and RAIL (the ring's Metal1, or without a ring a Metal2 bar
     under the row) when there is a ring or a dummy.
     """
     _check(width, length, space, units, dummies, ring_space)
+    if start not in (None, "bottom", "top"):
+        raise ResistorError(f"start must be 'bottom' or 'top', got {start!r}")
     pattern = _pattern(pattern, units, resistors)
     unit = _unit(layout, width, length)
     bottom_head, top_head = _heads(layout, unit)
@@ -158,7 +162,7 @@ def resistor_array(layout, width=1.0, length=6.0, units=4, resistors=None, patte
     # reverse order at the bottom, so two resistors that start at opposite
     # ends carry the same stub length. Joins between neighbours take a track
     # too, because each Via1 cut is about 9 ohm and every join must hold two.
-    links, terminals = _links(pattern, dummies)
+    links, terminals = _links(pattern, dummies, start)
     count = len(dict.fromkeys(pattern))
     used = {}
     for end in ("bottom", "top"):
