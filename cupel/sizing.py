@@ -213,7 +213,9 @@ COUPLING_ROWS = 2
 COUPLING_FRAME = 1
 REPLICA_UNITS = 2 * COUPLING_UNITS
 GATE_RESISTOR_WIDTH_UM = 1.0
+GATE_DUMMIES = 1
 BIAS_RESISTOR = (0.5, 4)
+BIAS_DUMMIES = 1
 BIAS_STEP = 1e3
 BIAS_CUSHION = 0.02
 GATE_TAU_TARGET = 2.5e-9
@@ -1069,6 +1071,7 @@ def write_sizes(result, schematic, spec, path=SIZES):
         'names = ["RBP", "RBN", "RBR1", "RBR2"]',
         f"w_um = {GATE_RESISTOR_WIDTH_UM:g}",
         f"l_um = {design.gate_l_um:g}",
+        f"dummies = {GATE_DUMMIES}",
         f"ohm = {design.gate_resistor():.0f}",
         "",
         "[bias]",
@@ -1076,6 +1079,7 @@ def write_sizes(result, schematic, spec, path=SIZES):
         f"w_um = {bias_w:g}",
         f"l_um = {design.bias_l_um:g}",
         f"units = {bias_units}",
+        f"dummies = {BIAS_DUMMIES}",
         f"ohm = {design.bias_resistor():.0f}",
         "",
     ]
@@ -1109,8 +1113,8 @@ def read_sizes(path=SIZES):
         "load": ("w_um", "l_um", "units", "dummies", "ohm"),
         "coupling": ("unit_um", "units", "rows", "frame"),
         "replica": ("unit_um", "units"),
-        "gate": ("w_um", "l_um", "ohm"),
-        "bias": ("w_um", "l_um", "units", "ohm"),
+        "gate": ("w_um", "l_um", "dummies", "ohm"),
+        "bias": ("w_um", "l_um", "units", "dummies", "ohm"),
     }
     for section, keys in needed.items():
         if not isinstance(data.get(section), dict):

@@ -146,10 +146,14 @@ def schematic(sizes):
         sheet.two_pin(RPPD, x, 600, rppd_attributes(name, load["w_um"], load["l_um"]), top, bottom)
         x += 160
     x = 0
-    for name, top in (("RBP", "GP"), ("RBN", "GN"), ("RBR1", "GR"), ("RBR2", "GR")):
-        sheet.two_pin(RPPD, x, 900, rppd_attributes(name, gate["w_um"], gate["l_um"]), top, "IBIAS")
+    gates = [(name, top, "IBIAS") for name, top in (("RBP", "GP"), ("RBN", "GN"), ("RBR1", "GR"), ("RBR2", "GR"))]
+    gates += [(f"RBD{index}", "VSS", "VSS") for index in range(1, 2 * gate["dummies"] + 1)]
+    for name, top, bottom in gates:
+        sheet.two_pin(RPPD, x, 900, rppd_attributes(name, gate["w_um"], gate["l_um"]), top, bottom)
         x += 160
-    for name, top, bottom in chain("RV", bias["units"], "IBIAS", "REF", "rv"):
+    biases = chain("RV", bias["units"], "IBIAS", "REF", "rv")
+    biases += [(f"RVD{index}", "VSS", "VSS") for index in range(1, 2 * bias["dummies"] + 1)]
+    for name, top, bottom in biases:
         sheet.two_pin(RPPD, x, 900, rppd_attributes(name, bias["w_um"], bias["l_um"]), top, bottom)
         x += 160
 
