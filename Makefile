@@ -6,7 +6,8 @@ export PDK_ROOT
 export PYTHONPATH := $(CURDIR)$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirror_test resarray_test caparray_test
-GDS := $(CELLS:%=build/gds/%.gds)
+LAYOUT_CELLS := $(CELLS) squarer
+GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 .PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers mc ook compression clean
 
@@ -43,9 +44,11 @@ layouts: $(GDS)
 build/gds/%.gds: cells/%/layout.py $(wildcard cupel/*.py)
 	$(PYTHON) cells/$*/layout.py $@
 
+build/gds/squarer.gds: cells/squarer/sizes.toml
+
 # The kit's KLayout LVS deck, beside the sign-off LVS (Magic and Netgen)
 klvs: layouts netlists
-	$(PYTHON) -m cupel.klvs --run-dir build/klvs $(foreach c,$(CELLS),--cell $(c) --layout build/gds/$(c).gds --netlist build/netlist/$(c).cdl)
+	$(PYTHON) -m cupel.klvs --run-dir build/klvs $(foreach c,$(LAYOUT_CELLS),--cell $(c) --layout build/gds/$(c).gds --netlist build/netlist/$(c).cdl)
 
 # Guard ring and row-end dummies of the matched groups, in every cell whose
 # schematic declares one (a cell without a layout needs its signoff/pending row)
