@@ -224,10 +224,27 @@ def read_lvsdb(path, cell):
         if gaps:
             return Verdict(cell, "undecided", problems=[f"lvsdb {path.name} is incomplete"] + gaps)
 
+    # The deck makes a top-level pin of every labelled net, so an internal net labelled for
+    # the extractors shows up as a layout pin without a partner. Such a pin passes only when
+    # its net is matched to the schematic net of the same name.
+    matched_nets = {}
+    for pair in xref.each_net_pair(top):
+        first, second = pair.first(), pair.second()
+        if first is not None and second is not None and pair.status() == db.NetlistCrossReference.Match:
+            matched_nets[first.expanded_name().lower()] = second.expanded_name().lower()
+
+    def promoted(pair):
+        first = pair.first()
+        if first is None or pair.second() is not None:
+            return False
+        name = first.expanded_name().lower()
+        return matched_nets.get(name) == name
+
     # Status of every pair
     # One-sided pairs can carry the status Match (seen on pins), so both sides are required.
     circuit_problems = []
     for circuit_pair in xref.each_circuit_pair():
+        is_top = circuit_pair.first() is not None and circuit_pair.first().name == top.first().name
         if circuit_pair.status() != db.NetlistCrossReference.Match or None in (circuit_pair.first(), circuit_pair.second()):
             circuit_problems.append(_pair_problem("circuit", circuit_pair))
         groups = (
@@ -238,6 +255,8 @@ def read_lvsdb(path, cell):
         )
         for kind, pairs in groups:
             for pair in pairs:
+                if kind == "pin" and is_top and promoted(pair):
+                    continue
                 if pair.status() != db.NetlistCrossReference.Match or None in (pair.first(), pair.second()):
                     problems.append(_pair_problem(kind, pair))
 

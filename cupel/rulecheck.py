@@ -216,8 +216,45 @@ def _kind_fits(kind, device_class):
     return name == "cap_cmim"
 
 
-def _footprint(lvs, device, dbu):
+def _net_shapes(lvs, net, within):
+    """Shapes of a layout net on the extraction layers that lie wholly on the GDS region within."""
+    found = db.Region()
+    for name in lvs.layer_names():
+        shapes = lvs.shapes_of_net(net, lvs.layer_by_name(name), True)
+        if not shapes.is_empty() and (shapes - within).is_empty():
+            found += shapes
+    return found.merged()
+
+
+def _gates_by_nets(lvs, device, geometry):
+    """Gates of a MOS device that the deck rebuilt without geometry, as a region in GDS units.
+
+    The kit deck's RF model mapping replaces each device inside an rfnmos ring by a copy that
+    keeps its nets but drops its abstract, so its gates are found from the nets instead: a gate
+    whose poly carries the gate net and whose diffusion on either side carries the source or drain.
+    """
+    terminals = {item.name.upper(): device.net_for_terminal(item.id())
+                 for item in device.device_class().terminal_definitions()}
+    if any(terminals.get(name) is None for name in ("G", "S", "D")):
+        raise RulecheckError(f"layout device {device.expanded_name()} has no geometry and no gate, source "
+                             "and drain nets to find it by")
+    poly = geometry["poly"]
+    diffusion = geometry["activ"] - poly
+    gate_poly = _net_shapes(lvs, terminals["G"], poly)
+    channel = _net_shapes(lvs, terminals["S"], diffusion) + _net_shapes(lvs, terminals["D"], diffusion)
+    gates = (geometry["poly"] & geometry["activ"]).merged()
+    found = gates.interacting(gate_poly).interacting(channel.merged())
+    if found.is_empty():
+        raise RulecheckError(f"layout device {device.expanded_name()} has no geometry, and no gate in the GDS "
+                             "carries its gate, source and drain nets")
+    return [found]
+
+
+def _footprint(lvs, device, geometry):
     """Every terminal shape of a layout device and of the devices combined into it, in GDS units."""
+    if device.device_abstract is None:
+        return _gates_by_nets(lvs, device, geometry)
+    dbu = geometry.dbu
     internal = lvs.internal_layout()
     placements = [(device.device_abstract, device.trans)]
     placements += [(item.device_abstract, device.trans * item.trans) for item in device.each_combined_abstract()]
@@ -234,7 +271,7 @@ def _footprint(lvs, device, dbu):
     return units
 
 
-def locate(lvsdb, cell, groups, netlist_devices, dbu):
+def locate(lvsdb, cell, groups, netlist_devices, geometry):
     """Units of every declared device, as {device name: [Unit]}."""
     path = Path(lvsdb)
     if not path.is_file():
@@ -297,7 +334,7 @@ def locate(lvsdb, cell, groups, netlist_devices, dbu):
             raise RulecheckError(f"group {group_of[name]}: declared device {name} is not found in the layout "
                                  "(the lvsdb pairs no layout device with it)")
         label = "/".join(sorted(hosts[host], key=str.upper))
-        units[name] = [Unit(label, region) for region in _footprint(lvs, layout_device, dbu)]
+        units[name] = [Unit(label, region) for region in _footprint(lvs, layout_device, geometry)]
     return units
 
 
@@ -656,7 +693,7 @@ def check_cell(cell, layout, netlist, lvsdb):
     try:
         groups, devices = read_netlist(netlist)
         geometry = Geometry(layout, cell)
-        units = locate(lvsdb, cell, groups, devices, geometry.dbu)
+        units = locate(lvsdb, cell, groups, devices, geometry)
         rings = {group.name: ring_kind(group, devices[0]) for group in groups}
         features = {kind: geometry.features(kind) for kind in {group.kind for group in groups}}
         claimed = {}

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -112,6 +113,31 @@ def test_planted_files_are_marked():
     for path in sorted(CASES.iterdir()):
         first = path.read_text().splitlines()[0]
         assert "deliberate test bug" in first, path.name
+
+
+# Internal nets labelled for the extractors, which the deck makes top-level pins
+
+@pytest.fixture(scope="module")
+def squarer_runs(tmp_path_factory):
+    base = tmp_path_factory.mktemp("klvs_squarer")
+    layout, netlist = built("squarer")
+    renamed = base / "squarer_renamed.cdl"
+    renamed.write_text(re.sub(r"\bGP\b", "GX", netlist.read_text()))
+    jobs = {"clean": netlist, "renamed": renamed}
+    with ThreadPoolExecutor(max_workers=min(len(jobs), os.cpu_count() or 1)) as pool:
+        list(pool.map(lambda name: klvs.run_cell("squarer", layout, jobs[name], base / name), jobs))
+    return {name: klvs.cell_verdict("squarer", base / name) for name in jobs}
+
+
+def test_labelled_internal_nets_pass(squarer_runs):
+    assert squarer_runs["clean"].line() == "klvs squarer: match, 20 devices, 12 nets"
+
+
+def test_labelled_net_of_another_name_fails(squarer_runs):
+    # The layout's GP pin then pairs with no schematic net of its name
+    verdict = squarer_runs["renamed"]
+    assert not verdict.passed
+    assert "pin GP/- Match" in verdict.line()
 
 
 # Missing inputs

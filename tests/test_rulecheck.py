@@ -12,7 +12,7 @@ from cupel.rulecheck import Feature, Group, RulecheckError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rulecheck"
-CELLS = ("pair_id_test", "quad_test", "pair_cc_test", "mirror_test", "resarray_test", "caparray_test")
+CELLS = ("pair_id_test", "quad_test", "pair_cc_test", "mirror_test", "resarray_test", "caparray_test", "squarer")
 
 # The pmos pair: pair_id_test drawn with pmos devices in an n-well ring, built by the tests
 PMOS = "pmos_pair"
@@ -52,6 +52,9 @@ PLANTED = {
     "cmim_dummy_bottom": ("caparray_test", "R5 no dummy unit below"),
     "cmim_dummy_top": ("caparray_test", "R5 no dummy unit above"),
     "mos_layout_moved": ("pair_id_test", "lvsdb older than the GDS"),
+    # The quad inside its rfnmos ring, whose devices the deck rebuilds without geometry
+    "squarer_quad_dummy_left": ("squarer", "rulecheck squarer quad: FAIL, R3 no dummy gate left of M1 in the "
+                                           "diffusion row ("),
 }
 
 # Planted layouts that pass by the rules, and the verdict they get
@@ -232,6 +235,19 @@ def test_dummy_removed_with_own_lvs_run(runs, planted):
     lines = [result.line() for result in results]
     assert len(lines) == 1 and lines[0].startswith("rulecheck pair_id_test pair: FAIL, R3 no dummy gate left of M1 in the "
                                                    "diffusion row ("), lines
+
+
+def test_squarer_quad_found_by_its_nets(runs):
+    # M1 to M4 sit in the rfnmos ring, so the lvsdb holds them without an abstract
+    lvs = db.LayoutVsSchematic()
+    lvs.read(str(lvsdb(runs / "squarer", "squarer")))
+    circuit = lvs.netlist().circuit_by_name("squarer")
+    gates = {device.net_for_terminal(device.device_class().terminal_id("G")).expanded_name(): device
+             for device in circuit.each_device() if "mos" in device.device_class().name.lower()}
+    assert all(gates[net].device_abstract is None for net in ("GP", "GN", "GR"))
+    layout, netlist = built("squarer")
+    lines = [result.line() for result in rulecheck.check_cell("squarer", layout, netlist, lvsdb(runs / "squarer", "squarer"))]
+    assert lines[0] == "rulecheck squarer quad: pass, mos, 4 devices, 48 gates in 2 rows, substrate ring"
 
 
 # Planted netlists
@@ -832,23 +848,35 @@ def test_unbuilt_cell_with_a_garbled_declaration(tmp_path):
     assert result.stdout.startswith("rulecheck squarer: ERROR, group tail: device MX is not in the schematic netlist")
 
 
-def test_all_declared_cells(runs):
-    # The project's own schematics and pending list: six cells judged, the squarer not
-    result = command("--all", "--lvsdb", runs / "{cell}" / "{cell}" / "{cell}.lvsdb")
+SQUARER_GROUPS = [
+    "rulecheck squarer quad: pass, mos, 4 devices, 48 gates in 2 rows, substrate ring",
+    "rulecheck squarer tail: pass, mos, 2 devices, 18 gates in 1 row, substrate ring",
+    "rulecheck squarer loads: pass, rppd, 8 devices, 8 strips in 1 row, substrate ring",
+    "rulecheck squarer coupling: pass, cmim, 8 devices, 8 units in 4 rows and 2 columns, substrate ring",
+]
+
+
+@pytest.mark.parametrize("row", [True, False])
+def test_all_declared_cells(runs, tmp_path, row):
+    # The squarer is judged in its own layout, whether or not the pending list still holds its layout row
+    pending = (ROOT / "signoff" / "pending").read_text()
+    if not row:
+        pending = "".join(line for line in pending.splitlines(True) if not line.startswith("unbuilt:cell:squarer_layout"))
+    (tmp_path / "pending").write_text(pending)
+    result = command("--all", "--lvsdb", runs / "{cell}" / "{cell}" / "{cell}.lvsdb", "--pending", tmp_path / "pending")
     assert result.returncode == 0, result.stdout + result.stderr
     lines = result.stdout.splitlines()
-    assert [line.split()[1].rstrip(":") for line in lines] == DECLARED
-    assert all(" pass, " in line for line in lines[:-1]), lines
-    assert lines[-1].startswith("rulecheck squarer: not judged, no layout build/gds/squarer.gds, so its 4 declared "
-                                "groups (quad, tail, loads, coupling) are not checked; signoff/pending holds "
-                                "unbuilt:cell:squarer_layout: layout from the primitives not drawn yet")
+    assert [line.split()[1].rstrip(":") for line in lines] == DECLARED[:-1] + ["squarer"] * 4
+    assert all(" pass, " in line for line in lines), lines
+    assert lines[-4:] == SQUARER_GROUPS
 
 
-def test_all_without_a_pending_row(runs, tmp_path):
+def test_all_without_a_pending_row_or_layout(runs, tmp_path):
     (tmp_path / "pending").write_text(OTHER)
-    result = command("--all", "--lvsdb", runs / "{cell}" / "{cell}" / "{cell}.lvsdb", "--pending", tmp_path / "pending")
+    result = command("--all", "--layout", tmp_path / "{cell}.gds", "--lvsdb", runs / "{cell}" / "{cell}" / "{cell}.lvsdb",
+                     "--pending", tmp_path / "pending")
     assert result.returncode == 1
-    assert result.stdout.splitlines()[-1].startswith("rulecheck squarer: ERROR, layout build/gds/squarer.gds not found")
+    assert result.stdout.splitlines()[-1].startswith(f"rulecheck squarer: ERROR, layout {tmp_path}/squarer.gds not found")
 
 
 def test_all_or_cells():
