@@ -32,10 +32,14 @@ NWELL_ENCLOSURE_PTAP = 0.31  # NW.c
 NWELL_ENCLOSURE_NTAP = 0.24  # NW.e
 
 VIA = 0.19           # Vn.a
+VIA_SPACE = 0.22     # Vn.b
+VIA_ARRAY_SPACE = 0.29  # Vn.b1, in one direction of an array of more than three rows and columns
+VIA_ARRAY_ROWS = 3
 VIA_PAD = 0.38       # Mn.d, 0.144 um2 of Metal2 to Metal5 around a lone via
 TOP_VIA1 = 0.42      # TV1.a
 TOP_VIA1_IN_M5 = 0.10  # TV1.c
 TM1_WIDTH = 1.64     # TM1.a
+TM1_ENCLOSURE = 0.42  # TV1.d
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
@@ -54,6 +58,20 @@ def _spread(low, high, size, space):
         return []
     pitch = (high - low - size) / (count - 1) if count > 1 else 0.0
     start = low if count > 1 else (low + high - size) / 2
+    return [snap(start + index * pitch) for index in range(count)]
+
+
+def _pitched(low, high, size, space):
+    """Starts of as many cuts as fit between low and high on a fixed pitch, centred and on the grid."""
+    pitch = math.ceil((size + space) / GRID - 1e-6) * GRID
+    count = math.floor((high - low - size) / pitch + 1e-6) + 1
+    if count < 1:
+        return []
+    start = math.floor(((low + high) / 2 - ((count - 1) * pitch + size) / 2) / GRID + 1e-6) * GRID
+    if start < low - 1e-9:
+        start += GRID
+        if start + (count - 1) * pitch + size > high + 1e-9:
+            count -= 1
     return [snap(start + index * pitch) for index in range(count)]
 
 
@@ -128,6 +146,31 @@ class Painter:
                 self.square("TopVia1.drawing", x, y, TOP_VIA1)
             else:
                 self.square(CUTS[level] + ".drawing", x, y, VIA)
+
+    def via_array(self, area, low, high, margin=0.1):
+        """Pads over the box area on every metal from low to high, each via level filled with cuts.
+
+        TopVia1 keeps its 0.42 um TopMetal1 enclosure, the other levels the given margin.
+        """
+        enclosure = margin
+        first, last = METALS.index(low), METALS.index(high)
+        if first >= last:
+            raise ValueError(f"a via array runs upward, got {low} to {high}")
+        for level in range(first, last + 1):
+            self.rect(METALS[level] + ".drawing", area)
+        for level in range(first, last):
+            cut = CUTS[level]
+            size, space, margin = (TOP_VIA1, TOP_VIA1, TM1_ENCLOSURE) if cut == "TopVia1" else (VIA, VIA_SPACE, enclosure)
+            inner = area.enlarged(-margin, -margin)
+            columns = _pitched(inner.left, inner.right, size, space)
+            rows = _pitched(inner.bottom, inner.top, size, space)
+            if cut != "TopVia1" and len(columns) > VIA_ARRAY_ROWS and len(rows) > VIA_ARRAY_ROWS:
+                columns = _pitched(inner.left, inner.right, size, VIA_ARRAY_SPACE)
+            if not columns or not rows:
+                raise ValueError(f"{cut} does not fit in {area}")
+            for left in columns:
+                for bottom in rows:
+                    self.rect(cut + ".drawing", box(left, bottom, left + size, bottom + size))
 
     def wire(self, metal, points, width):
         """Manhattan path through the points, each end carried half a width past its point."""

@@ -188,6 +188,21 @@ class _Builder:
             self.riser(x, snap(low), snap(high))
             self.straps[(net, side)] = box(snap(x - BUS / 2), snap(low), snap(x - BUS / 2) + BUS, snap(high))
 
+    def doubled(self, nets):
+        """Metal3 over every track and strap of the nets, tied down by Via2 cuts along each track.
+
+        Gate nets carry RF, and a Metal3 copy halves the series resistance of their thin tracks.
+        """
+        for net in nets:
+            for y, left, right in self.tracks.get(net, []):
+                self.painter.rect("Metal3.drawing", box(snap(left), y - BUS / 2, snap(right), y + BUS / 2))
+                for start in draw._pitched(left + draw.VIA1_END, right - draw.VIA1_END, draw.VIA, draw.VIA_SPACE):
+                    self.painter.rect("Via2.drawing", box(start, snap(y - draw.VIA / 2), start + draw.VIA,
+                                                          snap(y - draw.VIA / 2) + draw.VIA))
+            for (owner, _), strap in self.straps.items():
+                if owner == net:
+                    self.painter.rect("Metal3.drawing", strap)
+
     def draw_tracks(self):
         least = math.ceil(M2_AREA / BUS / (2 * draw.GRID)) * 2 * draw.GRID
         for entries in self.tracks.values():
@@ -241,7 +256,8 @@ def _strap_sides(straps, joined):
 
 
 def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pattern=None, source="S",
-          dummies=2, ring=True, ring_space=0.6, name=None, gate_order=None, straps=None, marker=None):
+          dummies=2, ring=True, ring_space=0.6, name=None, gate_order=None, straps=None, marker=None,
+          doubled=None):
     """The group, its ports, every Metal1 shape of each net, and the Metal1 straps as {(net, side): box}.
 
     Wiring runs in two directions only: Metal2 horizontally (buses over the rows, gate tracks
@@ -249,6 +265,8 @@ def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pat
     that join the tracks of one net), so any number of nets fits without a third metal.
     gate_order gives each row's gate tracks nearest first, straps the side and order of the
     straps, and marker a text on TEXT.drawing over the ring (the kit's "rfnmos" ring mark).
+    The nets in doubled get a Metal3 copy of their tracks and straps, so they must be innermost
+    on their sides, since nothing else may cross them on Metal3.
     """
 
     # parameters
@@ -262,6 +280,9 @@ def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pat
     devices = _devices(devices, source)
     rows = _rows(pattern, devices)
     orders = _gate_order(gate_order, rows, devices)
+    unknown = sorted(set(doubled or []) - set(_net_order(devices, source)))
+    if unknown:
+        raise DeviceError(f"doubled names nets the group does not have: {', '.join(unknown)}")
     order = _net_order(devices, source)
     if marker is not None and (not ring or not isinstance(marker, str) or not marker.strip()):
         raise DeviceError(f"a ring marker needs a ring and a non-empty text, got {marker!r} with ring={ring}")
@@ -334,6 +355,7 @@ def build(layout, device="nmos", finger_width=2.0, length=1.0, devices=None, pat
     joined = [net for net in order if len(builder.tracks.get(net, [])) > 1 and not (ring and net == RAIL)]
     builder.side_straps(joined, extent.left, extent.right, _strap_sides(straps, joined))
     builder.draw_tracks()
+    builder.doubled(doubled or [])
 
     # ports on Metal2, the rail on Metal1
     ports = {net: box(snap(entries[0][1]), entries[0][0] - BUS / 2, snap(entries[0][2]), entries[0][0] + BUS / 2)

@@ -308,3 +308,87 @@ def test_cell_is_ringed(layout, flat, build_cell, name):
     assert len(closed) == 1
     ring = db.Region(closed)
     assert (ring - flat(top, "pSD.drawing")).is_empty()
+
+
+# gate track order, strap sides and the ring mark
+
+def test_gate_order_per_row(layout):
+    orders = [["GP", "GR", "GN"], ["GN", "GR", "GP"]]
+    cell, ports, _, _ = groups.build(layout, devices=QUAD, pattern=["ABCD", "DCBA"], source="TAIL", gate_order=orders)
+    # The first track of a gate net is the upper row's, which runs upward from the bars
+    assert ports["GP"].center().y < ports["GR"].center().y < ports["GN"].center().y
+
+
+@pytest.mark.parametrize("orders", [
+    [["GP", "GR", "GN"]],
+    [["GP", "GR"], ["GN", "GR", "GP"]],
+    [["GP", "GR", "GN", "GX"], ["GN", "GR", "GP"]],
+    [["GP", "GP", "GN"], ["GN", "GR", "GP"]],
+])
+def test_gate_order_must_name_each_gate_net(layout, orders):
+    with pytest.raises(devices.DeviceError, match="gate_order"):
+        groups.build(layout, devices=QUAD, pattern=["ABCD", "DCBA"], source="TAIL", gate_order=orders)
+
+
+def test_strap_on_both_sides(layout, flat):
+    sides = {"left": ["GR", "TAIL", "OUTP", "GP"], "right": ["GR", "TAIL", "OUTN", "GN"]}
+    cell, ports, _, straps = groups.build(layout, devices=QUAD, pattern=["ABCD", "DCBA"], source="TAIL", straps=sides)
+    assert set(straps) == {(net, side) for side, nets in sides.items() for net in nets}
+
+    # mirror images about the group's centre, innermost first
+    centre = cell.dbbox().center().x
+    for left, right in zip(sides["left"], sides["right"]):
+        assert centre - straps[(left, "left")].center().x == pytest.approx(straps[(right, "right")].center().x - centre)
+    assert straps[("GR", "left")].center().x > straps[("GP", "left")].center().x
+
+    # a net strapped on both sides has its tracks running from one strap to the other
+    nets = Nets(layout, cell)
+    assert nets.at("Metal1", straps[("GR", "left")].center()) == nets.at("Metal1", straps[("GR", "right")].center())
+    assert nets.at("Metal1", straps[("GP", "left")].center()) == nets.at("Metal2", ports["GP"].center())
+
+
+@pytest.mark.parametrize("sides", [
+    {"left": ["GR", "TAIL", "OUTP"], "right": ["OUTN", "GN"]},
+    {"left": ["GR", "GR", "TAIL", "OUTP", "GP"], "right": ["OUTN", "GN"]},
+    {"left": ["GR", "TAIL", "OUTP", "GP"], "right": ["OUTN", "GN", "GX"]},
+    {"middle": ["GR"]},
+])
+def test_straps_must_place_each_joined_net(layout, sides):
+    with pytest.raises(devices.DeviceError, match="straps"):
+        groups.build(layout, devices=QUAD, pattern=["ABCD", "DCBA"], source="TAIL", straps=sides)
+
+
+def test_ring_mark(layout, flat):
+    cell, _, _, _ = groups.build(layout, devices=QUAD, pattern=["ABCD", "DCBA"], source="TAIL", marker="rfnmos")
+    texts = [shape for shape in cell.each_shape(kit.layer(layout, "TEXT.drawing")) if shape.is_text()]
+    assert [shape.text_string for shape in texts] == ["rfnmos"]
+
+    # on the ring's tap diffusion, so the kit deck's ring with its holes interacts with it
+    point = texts[0].text.trans.disp
+    ring = db.Region([polygon for polygon in flat(cell, "Activ.drawing").each() if polygon.holes()])
+    assert ring.count() == 1
+    assert not (ring & db.Region(db.Box(point, point).enlarged(1, 1))).is_empty()
+
+
+@pytest.mark.parametrize("marker, ring", [("rfnmos", False), ("", True), ("  ", True)])
+def test_ring_mark_needs_a_ring_and_a_text(layout, marker, ring):
+    with pytest.raises(devices.DeviceError, match="marker"):
+        groups.build(layout, devices=QUAD, pattern=["ABCD", "DCBA"], source="TAIL", ring=ring, marker=marker)
+
+
+def test_doubled_nets_get_metal3(layout, flat):
+    sides = {"left": ["GP", "TAIL", "GR", "OUTP"], "right": ["GN", "TAIL", "GR", "OUTN"]}
+    cell, ports, _, straps = groups.build(layout, devices=QUAD, pattern=["ABCD", "DCBA"], source="TAIL", straps=sides,
+                                          doubled=["GP", "GN"])
+    metal3 = flat(cell, "Metal3.drawing")
+    assert metal3.count() == 2
+    assert not metal3.interacting(db.Region(ports["GP"].to_itype(layout.dbu))).is_empty()
+    assert metal3.interacting(db.Region(ports["GR"].to_itype(layout.dbu))).is_empty()
+    for net, side in (("GP", "left"), ("GN", "right")):
+        assert not (metal3 & db.Region(straps[(net, side)].to_itype(layout.dbu))).is_empty()
+    assert flat(cell, "Via2.drawing").count() > 8
+
+
+def test_doubled_net_must_exist(layout):
+    with pytest.raises(devices.DeviceError, match="doubled names nets the group does not have: GX"):
+        groups.build(layout, devices=QUAD, pattern=["ABCD", "DCBA"], source="TAIL", doubled=["GP", "GX"])

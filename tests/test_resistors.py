@@ -188,6 +188,25 @@ def test_terminal_ends(layout, units, same_end):
     assert (ports["B2"].center().y > middle) == same_end
 
 
+@pytest.mark.parametrize("start", ["bottom", "top"])
+def test_every_resistor_starts_at_one_end(layout, flat, start):
+    cell, ports = resistors.resistor_array(layout, units=4, pattern="ABBABAAB", start=start)
+    middle = cell.dbbox().center().y
+    assert all((ports[name].center().y > middle) == (start == "top") for name in ("A1", "A2", "B1", "B2"))
+    followed, _, _ = chains(layout, flat, cell, ports)
+    assert followed == {"A": [1, 4, 6, 7], "B": [2, 3, 5, 8]}
+
+    # The pattern is its own mirror with A and B swapped, so the terminals are mirror images too
+    centre = cell.dbbox().center().x
+    assert ports["A1"].center().x - centre == pytest.approx(centre - ports["B2"].center().x)
+    assert ports["A2"].center().x - centre == pytest.approx(centre - ports["B1"].center().x)
+
+
+def test_unknown_start_fails(layout):
+    with pytest.raises(resistors.ResistorError, match="start must be 'bottom' or 'top'"):
+        resistors.resistor_array(layout, start="left")
+
+
 # wiring rules
 
 @pytest.mark.parametrize("params", [

@@ -1,10 +1,10 @@
 """The squarer, assembled from the primitive generators with every size taken from sizes.toml."""
 
-import string
+from itertools import combinations
 
 import klayout.db as db
 
-from cupel import capacitors, groups, resistors, testcell
+from cupel import capacitors, draw, groups, resistors, testcell
 from cupel.draw import Painter, box, snap
 from cupel.sizing import read_sizes
 
@@ -14,6 +14,16 @@ BLOCK_GAP = 2.0
 ROUTE_GAP = 1.5
 RAIL_STRAP = 1.0
 PIN = 1.0
+GATE_WIRE = 1.5
+TRUNK_TAP = 3.0
+EXIT_HALF = 0.145
+EXIT_LEAST = 0.6
+EXIT_CLEAR = 0.45
+M2_SPACE = draw.M2_SPACE
+
+
+def draw_pitched(low, high):
+    return draw._pitched(low, high, draw.VIA, draw.VIA_SPACE)
 
 
 class LayoutError(RuntimeError):
@@ -31,6 +41,21 @@ def quad_pattern(units, rows):
     blocks = units // rows
     top = "".join("ABCD" if block % 2 == 0 else "DCBA" for block in range(blocks))
     return [top if row % 2 == 0 else top[::-1] for row in range(rows)]
+
+
+def load_pattern(units):
+    """A row of two resistors A and B with one centroid, in which A's columns are B's mirrored.
+
+    A takes one column of each mirror pair, the first column among them, so the row read backwards
+    with the letters swapped is the row itself, and the picks must add up to the row's mean for
+    the centroids to meet.
+    """
+    columns = 2 * units
+    for high in (set(chosen) for count in range(units) for chosen in combinations(range(1, units), count)):
+        picks = [columns - 1 - pair if pair in high else pair for pair in range(units)]
+        if 2 * sum(picks) == units * (columns - 1):
+            return "".join("A" if column in picks else "B" for column in range(columns))
+    raise LayoutError(f"no mirrored common-centroid row of two resistors with {units} units each")
 
 
 def centroids(pattern):
@@ -66,11 +91,35 @@ class Floor:
             self.painter.rect("Metal1.drawing", box(left.right - 0.3, y - RAIL_STRAP / 2, right.left + 0.3, y + RAIL_STRAP / 2))
 
 
-def _clear(cell, index, pad, net):
-    """Fail when the Metal2 pad of an exit would come within a space of the quad's own Metal2."""
-    area = pad.enlarged(0.21, 0.21).to_itype(cell.layout().dbu)
-    if not db.Region(cell.begin_shapes_rec_touching(index, area)).is_empty():
-        raise LayoutError(f"the exit of {net} at {pad} comes too close to Metal2 of the quad")
+def _free_span(cell, metal2, strap, y):
+    """The stretch of a strap around y where a column of vias keeps its Metal2 a space from the quad's."""
+    x = strap.center().x
+    near = box(x - EXIT_HALF - M2_SPACE, strap.bottom, x + EXIT_HALF + M2_SPACE, strap.top)
+    taken = db.Region(cell.begin_shapes_rec_touching(metal2, near.to_itype(cell.layout().dbu)))
+    taken &= db.Region(near.to_itype(cell.layout().dbu))
+    low, high = strap.bottom, strap.top
+    for piece in taken.merged().each():
+        extent = piece.bbox().to_dtype(cell.layout().dbu)
+        if extent.top <= y:
+            low = max(low, extent.top + M2_SPACE)
+        elif extent.bottom >= y:
+            high = min(high, extent.bottom - M2_SPACE)
+        else:
+            raise LayoutError(f"the exit at y = {y} lands on Metal2 of the quad at {extent}")
+    low, high = snap(low + 0.005), snap(high - 0.005)
+    if high - low < EXIT_LEAST:
+        raise LayoutError(f"the strap at x = {x:.3f} has only {high - low:.2f} um free around y = {y}")
+    return low, high
+
+
+def _exit_column(paint, x, span, metal):
+    """Via1 cuts down the strap and a via array up to the exit metal, over the free span."""
+    low, high = span
+    area = box(snap(x - EXIT_HALF), low, snap(x + EXIT_HALF), high)
+    paint.via_array(area, "Metal2", metal, margin=draw.VIA1_END)
+    for bottom in draw_pitched(low + 0.05, high - 0.05):
+        paint.rect("Via1.drawing", box(snap(x - draw.VIA / 2), bottom, snap(x - draw.VIA / 2) + draw.VIA,
+                                       bottom + draw.VIA))
 
 
 def build(layout, sizes=None):
@@ -92,37 +141,51 @@ def build(layout, sizes=None):
         devices={letter: QUAD_NETS[name] for letter, name in letters.items()}, pattern=pattern, source="TAIL",
         dummies=quad["dummy_ng"], ring=True, name="squarer_quad",
         gate_order=[["GP", "GR", "GN"] if row % 2 == 0 else ["GN", "GR", "GP"] for row in range(rows)],
-        straps={"left": ["GR", "TAIL", "OUTP", "GP"], "right": ["GR", "TAIL", "OUTN", "GN"]}, marker="rfnmos")
+        straps={"left": ["GP", "TAIL", "GR", "OUTP"], "right": ["GN", "TAIL", "GR", "OUTN"]}, marker="rfnmos",
+        doubled=["GP", "GN"])
     quad_box, quad_ports = floor.place(cell, ports, db.DTrans())
     quad_ring = quad_box
 
     # Exits from the straps. The buses of the top row are TAIL in the middle with OUTN above
     # and OUTP below, and the bottom row is the top row turned about the centre. The outputs
     # leave at the level of the top row's OUTP bus, which ends at the OUTP strap, so OUTP
-    # lands on its own via there and OUTN on bare strap.
+    # lands on its own via there and OUTN on bare strap. GP and GN leave from their Metal3.
     outn, tail_bus, outp = (snap(ports[net].center().y) for net in ("OUTN", "TAIL", "OUTP"))
     low = snap(-(tail_bus + outp) / 2)
-    high = snap((tail_bus + outn) / 2)
-    exits = {"GP": (low, "Metal3"), "GN": (low, "Metal3"), "GR": (high, "Metal4"),
-             "TAIL": (snap((tail_bus - outp) / 2), "Metal4"),
-             "OUTP": (outp, "Metal3"), "OUTN": (outp, "Metal3")}
-    sides = {"GP": "left", "GR": "left", "OUTP": "left", "GN": "right", "TAIL": "right", "OUTN": "right"}
+    exits = {"GP": (low, "left"), "GN": (low, "right"), "OUTP": (outp, "left"), "OUTN": (outp, "right"),
+             "GR": (snap((tail_bus + outn) / 2), "left"), "TAIL": (snap((tail_bus - outp) / 2), "right")}
     exit_points = {}
-    for net, (y, metal) in exits.items():
-        strap = straps[(net, sides[net])]
-        x = snap(strap.center().x)
+    for net, (y, side) in exits.items():
+        strap = straps[(net, side)]
         if not strap.bottom < y < strap.top:
             raise LayoutError(f"exit of {net} at y = {y} is off its strap")
-        if net != "OUTP":
-            _clear(cell, paint.layer("Metal2.drawing"), box(x - 0.19, y - 0.19, x + 0.19, y + 0.19), net)
-        paint.via_stack(x, y, "Metal1", metal)
-        exit_points[net] = (x, y)
+        exit_points[net] = (snap(strap.center().x), y)
+    for net in ("OUTP", "OUTN"):
+        paint.via_stack(*exit_points[net], "Metal1", "Metal3")
+
+    # GR and TAIL go up to Metal4 through a column of vias on each strap. Both sides get the
+    # same columns up to Metal3, so GP and GN see the same neighbours, and the routed side goes
+    # on to Metal4, which the other net's exit crosses.
+    metal2 = paint.layer("Metal2.drawing")
+    for net in ("GR", "TAIL"):
+        y = exits[net][0]
+        spans = [_free_span(cell, metal2, straps[(net, side)], y) for side in ("left", "right")]
+        bottom, top = max(span[0] for span in spans), min(span[1] for span in spans)
+        for other in ("OUTP", "OUTN"):
+            if abs(exits[other][0] - y) < 4 * EXIT_CLEAR:
+                if exits[other][0] > y:
+                    top = min(top, snap(exits[other][0] - EXIT_CLEAR))
+                else:
+                    bottom = max(bottom, snap(exits[other][0] + EXIT_CLEAR))
+        if top - bottom < EXIT_LEAST:
+            raise LayoutError(f"no room for the exit column of {net} around y = {y}")
+        for side in ("left", "right"):
+            routed = side == exits[net][1]
+            _exit_column(paint, snap(straps[(net, side)].center().x), (bottom, top), "Metal4" if routed else "Metal3")
 
     # load array above the quad, RLP and RLN mirrored so that both start at the top
-    load_pattern = "ABBABAAB" if load["units"] == 4 else None
-    if load_pattern is None:
-        raise LayoutError(f"no mirrored common-centroid load pattern for {load['units']} units")
-    cell, ports = resistors.resistor_array(layout, load["w_um"], load["l_um"], load["units"], pattern=load_pattern,
+    cell, ports = resistors.resistor_array(layout, load["w_um"], load["l_um"], load["units"],
+                                           pattern=load_pattern(load["units"]),
                                            dummies=load["dummies"], ring=True, name="squarer_loads", start="top")
     local = cell.dbbox()
     trans = db.DTrans(db.DVector(snap(-local.center().x), snap(quad_box.top + BLOCK_GAP - local.bottom)))
@@ -170,19 +233,19 @@ def build(layout, sizes=None):
     # gate nets: GP and GN leave their straps outward, run down beside the quad to the
     # coupling trunks and on to the gate resistors, as mirror images
     width = WIRE
-    west = snap(quad_box.left - ROUTE_GAP)
-    east = snap(quad_box.right + ROUTE_GAP)
+    west = snap(quad_box.left - ROUTE_GAP - GATE_WIRE / 2)
+    east = snap(quad_box.right + ROUTE_GAP + GATE_WIRE / 2)
     trunk_a, trunk_b = coupling_ports["TA"], coupling_ports["TB"]
     gate_p, gate_n = gate_ports["A2"].center(), gate_ports["D2"].center()
     y_a, y_b = snap(trunk_a.center().y), snap(trunk_b.center().y)
     x, y = exit_points["GP"]
-    paint.wire("Metal3", [(x, y), (west, y), (west, y_a), (gate_p.x, y_a)], width)
-    paint.via_stack(snap(trunk_a.left + 0.82), y_a, "Metal3", "TopMetal1")
+    paint.wire("Metal3", [(x, y), (west, y), (west, y_a), (gate_p.x, y_a)], GATE_WIRE)
+    paint.via_array(box(trunk_a.left, trunk_a.bottom, trunk_a.left + TRUNK_TAP, trunk_a.top), "Metal3", "TopMetal1")
     paint.via_stack(gate_p.x, gate_p.y, "Metal1", "Metal3")
     paint.wire("Metal3", [(gate_p.x, gate_p.y), (gate_p.x, y_a)], width)
     x, y = exit_points["GN"]
-    paint.wire("Metal3", [(x, y), (east, y), (east, y_b), (gate_n.x, y_b)], width)
-    paint.via_stack(snap(trunk_b.right - 0.82), y_b, "Metal3", "TopMetal1")
+    paint.wire("Metal3", [(x, y), (east, y), (east, y_b), (gate_n.x, y_b)], GATE_WIRE)
+    paint.via_array(box(trunk_b.right - TRUNK_TAP, trunk_b.bottom, trunk_b.right, trunk_b.top), "Metal3", "TopMetal1")
     paint.via_stack(gate_n.x, gate_n.y, "Metal1", "Metal3")
     paint.wire("Metal3", [(gate_n.x, gate_n.y), (gate_n.x, y_b)], width)
     paint.label("Metal3", "GP", box(west - width / 2, low - 2, west + width / 2, low - 1))
@@ -194,11 +257,11 @@ def build(layout, sizes=None):
     replica_bus = snap((gate_box.bottom + coupling_box.top) / 2)
     resistor_r1, resistor_r2 = gate_ports["B2"].center(), gate_ports["C2"].center()
     trunk_r = replica_ports["TA"]
-    x_r = snap(trunk_r.right - 0.82)
+    x_r = snap(trunk_r.right - TRUNK_TAP / 2)
     paint.wire("Metal4", [(x, y), (far_west, y), (far_west, replica_bus), (x_r, replica_bus),
                           (x_r, snap(trunk_r.center().y))], width)
     paint.wire("Metal4", [(far_west, resistor_r1.y), (resistor_r2.x, resistor_r2.y)], width)
-    paint.via_stack(x_r, snap(trunk_r.center().y), "Metal4", "TopMetal1")
+    paint.via_array(box(trunk_r.right - TRUNK_TAP, trunk_r.bottom, trunk_r.right, trunk_r.top), "Metal4", "TopMetal1")
     for point in (resistor_r1, resistor_r2):
         paint.via_stack(point.x, point.y, "Metal1", "Metal4")
     paint.label("Metal4", "GR", box(far_west - width / 2, y - 2, far_west + width / 2, y - 1))
