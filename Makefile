@@ -9,7 +9,7 @@ CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirro
 LAYOUT_CELLS := $(CELLS) squarer
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck gmid size fingers mc ook compression clean
+.PHONY: all layouts benches signoff test klvs rulecheck wiring gmid size fingers mc ook compression clean
 
 all: klvs signoff
 
@@ -54,6 +54,11 @@ klvs: layouts netlists
 # schematic declares one (a cell without a layout needs its signoff/pending row)
 rulecheck: klvs
 	$(PYTHON) -m cupel.rulecheck --all
+
+# Wiring capacitance of the squarer's gate and output nets in the netlist that
+# sign-off extracted last (signoff run, at least --only pex)
+wiring:
+	$(PYTHON) -m cupel.wiring build/signoff/squarer-ci/netlists/squarer.spice
 
 # signoff run skips the ook bench, which no row uses, so signoff sim prints its
 # figure at the ci corners and a short check requires it at each

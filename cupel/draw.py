@@ -61,7 +61,7 @@ def _spread(low, high, size, space):
     return [snap(start + index * pitch) for index in range(count)]
 
 
-def _pitched(low, high, size, space):
+def pitched(low, high, size, space):
     """Starts of as many cuts as fit between low and high on a fixed pitch, centred and on the grid."""
     pitch = math.ceil((size + space) / GRID - 1e-6) * GRID
     count = math.floor((high - low - size) / pitch + 1e-6) + 1
@@ -162,10 +162,10 @@ class Painter:
             cut = CUTS[level]
             size, space, margin = (TOP_VIA1, TOP_VIA1, TM1_ENCLOSURE) if cut == "TopVia1" else (VIA, VIA_SPACE, enclosure)
             inner = area.enlarged(-margin, -margin)
-            columns = _pitched(inner.left, inner.right, size, space)
-            rows = _pitched(inner.bottom, inner.top, size, space)
+            columns = pitched(inner.left, inner.right, size, space)
+            rows = pitched(inner.bottom, inner.top, size, space)
             if cut != "TopVia1" and len(columns) > VIA_ARRAY_ROWS and len(rows) > VIA_ARRAY_ROWS:
-                columns = _pitched(inner.left, inner.right, size, VIA_ARRAY_SPACE)
+                columns = pitched(inner.left, inner.right, size, VIA_ARRAY_SPACE)
             if not columns or not rows:
                 raise ValueError(f"{cut} does not fit in {area}")
             for left in columns:

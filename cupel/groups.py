@@ -196,7 +196,7 @@ class _Builder:
         for net in nets:
             for y, left, right in self.tracks.get(net, []):
                 self.painter.rect("Metal3.drawing", box(snap(left), y - BUS / 2, snap(right), y + BUS / 2))
-                for start in draw._pitched(left + draw.VIA1_END, right - draw.VIA1_END, draw.VIA, draw.VIA_SPACE):
+                for start in draw.pitched(left + draw.VIA1_END, right - draw.VIA1_END, draw.VIA, draw.VIA_SPACE):
                     self.painter.rect("Via2.drawing", box(start, snap(y - draw.VIA / 2), start + draw.VIA,
                                                           snap(y - draw.VIA / 2) + draw.VIA))
             for (owner, _), strap in self.straps.items():

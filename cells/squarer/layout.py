@@ -22,10 +22,6 @@ EXIT_CLEAR = 0.45
 M2_SPACE = draw.M2_SPACE
 
 
-def draw_pitched(low, high):
-    return draw._pitched(low, high, draw.VIA, draw.VIA_SPACE)
-
-
 class LayoutError(RuntimeError):
     pass
 
@@ -117,12 +113,13 @@ def _exit_column(paint, x, span, metal):
     low, high = span
     area = box(snap(x - EXIT_HALF), low, snap(x + EXIT_HALF), high)
     paint.via_array(area, "Metal2", metal, margin=draw.VIA1_END)
-    for bottom in draw_pitched(low + 0.05, high - 0.05):
+    for bottom in draw.pitched(low + draw.VIA1_END, high - draw.VIA1_END, draw.VIA, draw.VIA_SPACE):
         paint.rect("Via1.drawing", box(snap(x - draw.VIA / 2), bottom, snap(x - draw.VIA / 2) + draw.VIA,
                                        bottom + draw.VIA))
 
 
-def build(layout, sizes=None):
+def build(layout, sizes=None, plan=None):
+    """The top cell. A dict given as plan receives the box of every block and the exits from the quad."""
     sizes = sizes or read_sizes()
     quad, tail, load = sizes["quad"], sizes["tail"], sizes["load"]
     coupling, replica, gate, bias = sizes["coupling"], sizes["replica"], sizes["gate"], sizes["bias"]
@@ -144,7 +141,6 @@ def build(layout, sizes=None):
         straps={"left": ["GP", "TAIL", "GR", "OUTP"], "right": ["GN", "TAIL", "GR", "OUTN"]}, marker="rfnmos",
         doubled=["GP", "GN"])
     quad_box, quad_ports = floor.place(cell, ports, db.DTrans())
-    quad_ring = quad_box
 
     # Exits from the straps. The buses of the top row are TAIL in the middle with OUTN above
     # and OUTP below, and the bottom row is the top row turned about the centre. The outputs
@@ -342,8 +338,12 @@ def build(layout, sizes=None):
 
     for net, (metal, shape) in pins.items():
         paint.label(metal, net, shape)
-    return floor, locals()
+    if plan is not None:
+        plan.update({"quad": quad_box, "loads": load_box, "gate": gate_box, "coupling": coupling_box,
+                     "replica": replica_box, "tail": tail_box, "bias": bias_box, "exits": exit_points,
+                     "pins": pins, "cell": floor.cell.dbbox()})
+    return floor.cell
 
 
 if __name__ == "__main__":
-    testcell.main(lambda layout: build(layout)[0].cell)
+    testcell.main(build)

@@ -23,7 +23,8 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make klvs` | the kit's KLayout LVS deck on every test cell |
+| `make klvs` | the kit's KLayout LVS deck on every test cell and on the squarer |
+| `make wiring` | wiring capacitance of GP, GN, GR, OUTP and OUTN in sign-off's extracted squarer, against the layout plan |
 | `make rulecheck` | ring and row-end dummies of every declared matched group (also run by `make test`) |
 | `make gmid` | regenerate the gm/ID table `cupel/data/gmid.csv` (committed) |
 | `make size` | rerun the squarer's sizing, which rewrites its sizes, schematic and report |
@@ -57,7 +58,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | folder | contents |
 |---|---|
 | `cupel/` | kit access, drawing helpers and the generators |
-| `cells/` | test cells, each with a layout script and an xschem schematic, and the squarer, which has its schematic, symbol and sizes but no layout script yet |
+| `cells/` | test cells, each with a layout script and an xschem schematic, and the squarer with its layout script, schematic, symbol and sizes |
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest suite, own cases in `tests/cases/`, outside files in `tests/fixtures/` |
