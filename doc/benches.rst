@@ -216,9 +216,11 @@ These figures come from ``signoff run signoff/squarer.toml -v -j 3`` on the
 schematic netlist ``build/netlist/squarer.spice`` of the earlier sizes
 (quad W = 120 um in 60 fingers, L = 1 um, RL = 4.0 kohm, CC = 1.5 pF,
 tail 1:8, RV = 18 kohm). The figures of the present sizes are in Squarer
-circuit and sizing (Check against the schematic). The squarer has no layout yet, so sign-off holds every
-row on the schematic (items ``ROW/schematic``) and reports the rows themselves
-as open. Every run's post log shows ``rfmode=1 on XM1 XM2 XM3 XM4``. A later
+circuit and sizing (Check against the schematic). At the time the squarer had
+no layout, so sign-off held every row on the schematic (items
+``ROW/schematic``) and reported the rows themselves as open. The figures on
+the extracted netlist are in Design review (row 24) and Simulation time of
+the squarer's sign-off. Every run's post log shows ``rfmode=1 on XM1 XM2 XM3 XM4``. A later
 ``signoff run signoff/squarer.toml -v -j 2``, made after the post began to
 read each window from the run's deck and to check the quad by name and by gate
 width, printed the same figures at all six corners and ended with
@@ -570,9 +572,8 @@ row.
 Not run
 -------
 
-No extracted netlist was simulated, because the squarer has no layout yet, so
-the RF card rule has been run on extracted netlists only in the form of
-synthetic cases. The testbenches have only the short form that sign-off runs,
+Every testbench now runs on sign-off's extracted netlist, and the RF card rule
+passes there on the 48 quad fingers. The testbenches have only the short form that sign-off runs,
 and no longer form for make targets, apart from ``make mc``, ``make ook``
 (OOK testbench of the squarer) and ``make compression`` (Compression
 testbench). The planted faults were not run through them.

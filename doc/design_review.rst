@@ -1,9 +1,9 @@
 Design review
 =============
 
-Each row below is a finding against the plan (cupel-blocks architecture). Rows 1 to 10 come from the Design review of the plan, which was held before any design work by reviewers who had only the Statement of work and the plan, and who reported a fault only where they could show a failing case. The plan was fixed after that review, and no limit was eased. Rows 11 and 12 are cases from a second reading of the plan, which nothing had simulated, and they are handled in the project as described.
+Each row below is a finding against the plan (cupel-blocks architecture). Rows 1 to 10 come from the Design review of the plan, which was held before any design work by reviewers who had only the Statement of work and the plan, and who reported a fault only where they could show a failing case. The plan was fixed after that review, and no limit was eased. Rows 11 and 12 are cases from a second reading of the plan, which nothing had simulated, and they are handled in the project as described. Rows 21 to 24 come from the second round of the Design review of the plan, on the squarer as built, its layout and its extraction.
 
-Most of the covering tests belong to the squarer and are not written yet. Each row says which.
+Where a covering test or run is not written yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +23,7 @@ Most of the covering tests belong to the squarer and are not written yet. Each r
      - At the probe's gain, the Vt term (0.87 mV), a 2 nm sigma on each device's L that does not fall with area (0.4 % at L = 0.5 um, 1.2 mV at the output) and the rppd mismatch (1.4 mV) give a sigma of at least 3.7 mV. That puts \|mean\| + 3 sigma at 11 mV or more against the 6 mV limit.
      - Medium
      - The offset model carries the L and rppd terms, with rppd mismatch scaled by area (0.57 % at 10 um2 and 0.12 % at 160 um2, measured). The quad uses L of at least 1 um, each RL has at least 40 um2, and the weakest-corner shift sits near 2 mV. A Pareto study records the point chosen.
-     - The sizing code's offset model (threshold, L and rppd terms), its rules for L of at least 1 um and RL of at least 40 um2 (tested in ``tests/test_sizing.py``) and its Pareto front are in the Squarer sizing report. The offset bench, ``make mc`` and the Monte Carlo check of the estimate are not written yet.
+     - The sizing code's offset model (threshold, L and rppd terms), its rules for L of at least 1 um and RL of at least 40 um2 (tested in ``tests/test_sizing.py``) and its Pareto front are in the Squarer sizing report. The ``offset`` bench runs 40 samples in every sign-off, and ``make mc`` runs 500 and compares the sigma with the model term by term (Offset Monte Carlo).
    * - 3
      - ngspice reports i(VDD) near -100 uA, so taking the larger of the two runs picks the lighter draw, and sign-off fails a figure that meets its 500 uA max only through its sign. An IBIAS source tied to VDD is already inside I(VDD), so adding it again counts 10 uA twice.
      - Medium
@@ -53,7 +53,7 @@ Most of the covering tests belong to the squarer and are not written yet. Each r
      - Thirty compression levels at ten time constants each cost 626 k steps per corner, 71 % of 4.4 M steps for five corners. That is 37 to 73 CPU-minutes of ngspice before DRC, LVS, extraction, Monte Carlo and the faults have run, in a 60-minute CI.
      - Medium
      - The short form uses about ten levels, placed densely only near the deviation, and each ci corner has a budget of about 300 k steps. The first extracted run records its real time per bench.
-     - Planned: a short timing report from the first extracted run, kept in ``doc/``. Not written yet.
+     - Simulation time of the squarer's sign-off records the steps and time of every testbench per corner on the extracted netlist. ``compression`` has 11 levels (3 for the tangent, 8 near the deviation) and 23.9 k steps a corner, and its short form lies within 0.07 dB of the 1 dB-step long form (Compression testbench).
    * - 9
      - With 2 pi f (50 ohm) C = 1 at 3.1 GHz the hf ratio is 0.51, and 0.497 once the NQS loss is added, against a minimum of 0.5. RL = 7.5 kohm gives a 22.9 ns rise at 85 C with res wcs (rppd tc1 is positive), and that corner was not in the ci set.
      - Medium
@@ -130,3 +130,23 @@ A second review ran every check of ours against planted inputs, repeated the squ
      - Low
      - None needed. VG moves GP, GN and GR together, so the differential output hardly sees it, and the windows stay at 40 to 60 ns.
      - ``python3 benches/study/bias_window.py`` reruns every bench at that corner with its window at 1760 to 1780 ns. No figure moves by more than 0.028 %, against the 0.5 % allowed. With the earlier 80 ns window a trace at 40 points a period put VG's own share at 0.0012 % (Second simulations of the squarer's shift, Settling of the bias node).
+   * - 21
+     - The extracted squarer costs far more per transient step than the schematic, so the benches at the six ci corners, the load fault and the rest of CI may not fit in 60 minutes on 2 cores.
+     - High
+     - 10 um fingers (56 RF cards), tones of 60 ns read from 40 to 60 ns in ``cw``, ``law`` and ``supply``, 50 ns tones at 10 points a period in ``compression``, one ``ook`` pulse and a 4.58 us ``noise`` record. KLU only in the ``compression`` deck, because it stops the extracted ``burst`` run and runs no ``.noise``.
+     - Simulation time of the squarer's sign-off gives the steps and the time of every testbench per corner on the extracted netlist, and the 2-core time of ``.ci/run``.
+   * - 22
+     - klayout-pex gives an unlabelled net a generated name (``$7``), so the rfmode check and the capacitance report would find no GP, GN or GR.
+     - High
+     - GP, GN, GR, TAIL and REF are labelled on metal in the squarer's top cell. The kit deck makes each label a pin, and ``cupel.klvs`` passes such a pin only where its net is matched to the schematic net of the same name.
+     - ``make klvs`` and sign-off's LVS are clean on the labelled squarer (Squarer layout). ``tests/test_klvs.py`` fails a schematic with GP renamed. The adapter's test with an unlabelled gate net belongs to the klayout-pex step, which is not written yet.
+   * - 23
+     - A common-centroid quad spreads every device over every row, so its gate buses are long, and a 30 fF limit on gate wiring cannot be met.
+     - Medium
+     - GP and GN at most 150 fF of wiring each and within 2 % of each other, each output at most 100 fF over its 1 pF load, and no separate limit on GR.
+     - ``make wiring`` on sign-off's extracted netlist reads 112.2 and 111.9 fF on GP and GN (0.26 % apart), 141.6 fF on GR and 32.2 fF on each output (Squarer layout), and one output net was worked by hand from its drawn area and perimeter. The shift lost to the wiring is larger than the divider formula says, about 30 % at tt against the per-finger netlist, and the binding rows still hold after extraction (row 24).
+   * - 24
+     - Both extractors write one RF card per finger, and the kit's RF card changes with the finger count, so the extracted quad loses shift against the schematic.
+     - High
+     - The sizing code predicts the shift on per-finger RF cards with the finger width as a variable, and chose 10 um fingers. The rows are held on the extracted netlist.
+     - ``signoff run signoff/squarer.toml`` on sign-off's extracted netlist (Magic, with R and C) at the six ci corners: shift_4g2 1.449 to 3.787 mV, hf_ratio 0.710 to 0.725, law ratio 3.977 to 3.991, 84.7 to 92.4 uA and a rise of 9.90 to 11.82 ns, so every binding row holds. The weakest shift is 28 % under the sizing code's per-finger prediction (2.012 mV at ss_85c_1v08_rcbcs), because that prediction has no wiring.

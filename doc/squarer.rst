@@ -517,8 +517,9 @@ lean negative. The 500-sample figure of 5.12 mV is the better estimate.
 Not run
 -------
 
-Nothing here is extracted, since there is no layout yet, and the Monte Carlo
-runs of the offset are on the schematic only. The per-finger prediction was checked
+The figures here are of the schematic. The extracted squarer is in Squarer
+layout and Design review (row 24), and the Monte Carlo runs of ``make mc``
+are on the schematic only. The per-finger prediction was checked
 on a schematic netlist split by hand, without RC, at two corners only. Only
 the six ci corners were predicted and checked, and the ngspice check covered
 the shift, hf ratio, square law, rise, bias and supply of the schematic. Noise

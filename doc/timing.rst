@@ -2,14 +2,68 @@ Simulation time of the squarer's sign-off
 =========================================
 
 CI must finish within 60 minutes on a 2-core machine, so everything that
-``.ci/run`` does shares 120 core-minutes. On the schematic the squarer's
-testbenches cost well under a millisecond per transient step. Both extractors
-write one MOS card per finger. With the earlier 2 um fingers that netlist cost
-26 to 33 times as much per step, and with the present 10 um fingers it costs
-about six times as much (Squarer on per-finger device cards). The extracted
-squarer, not the schematic, therefore sets the budget, and the finger width is
-the largest lever on it. The cost figures below were measured while the sizes
-still held 2 um fingers, with the quad redrawn for the 10 um row.
+``.ci/run`` does shares 120 core-minutes. The squarer's testbenches run on
+sign-off's extraction of the layout (Magic, with R and C), which costs about
+20 times as much per transient step as the schematic. That netlist, not the
+schematic, sets the budget.
+
+
+On the extracted netlist
+------------------------
+
+The times below are the wall time of each run of ``signoff run
+signoff/squarer.toml -j 6`` on the extracted squarer, from the time its deck
+was written to the time its last waveform was, on an 8-core machine that ran
+nothing else of ours, with one ngspice thread a run. They are close to CPU
+time, because six runs shared eight cores.
+
+.. list-table:: Time of each testbench per ci corner, extracted squarer
+   :header-rows: 1
+
+   * - Testbench
+     - Steps per corner
+     - Time per corner
+     - Solver
+   * - ``cw``
+     - 15,811
+     - 153 to 162 s
+     - sparse
+   * - ``law``
+     - 10,749
+     - 105 to 113 s
+     - sparse
+   * - ``supply``
+     - 5,688
+     - 64 to 69 s
+     - sparse
+   * - ``burst``
+     - 9,681
+     - 88 to 91 s
+     - sparse
+   * - ``compression``
+     - 23,888
+     - 88 to 109 s
+     - KLU
+   * - ``noise``
+     - about 10,140
+     - 68 to 73 s
+     - sparse
+   * - ``offset``
+     - operating points only
+     - 0.4 to 1.2 s a sample, 31 s for 40 samples at tt
+     - sparse
+
+The sparse solver takes 9.6 ms a step on this netlist (``cw`` at tt_27c_1v20,
+``python3 -m cupel.variants cw RUN OUT --variants steps``) and KLU 3.1 ms,
+with the same four figures to six digits. KLU cannot be used for the whole
+configuration, though. It stops the extracted ``burst`` run at 9 ns with
+"Timestep too small" at OUTP, where the sparse solver runs through, and
+ngspice runs no ``.noise`` under it. Only ``compression``, whose row is a
+stretch row, sets it in its deck.
+
+The six corners take about 9.8 core-minutes each, 59 in all, the load fault's
+``cw`` at six corners about 16 more, and the ``ook`` runs of ``make signoff``
+(``signoff sim``, about 2,000 steps a corner) about 2.
 
 
 Steps per testbench
@@ -167,71 +221,41 @@ The clean runs that agreed:
   that corner's operating point, and we take the difference to come from
   there.
 
-KLU saves a fifth to a third of the time per step, so it is worth another
-look once the extracted netlist sets the budget. It must then pass every run
-of the configuration, faults included.
+On the extracted squarer KLU takes a third of the sparse solver's time per
+step and gave the same ``cw`` figures to six digits at tt_27c_1v20, but it
+stops the ``burst`` run at ss_85c_1v08_rcbcs at 9 ns ("Timestep too small",
+trouble with OUTP), which the sparse solver runs through in 76 s, and
+ngspice refuses ``.noise`` under it. It is therefore set only in the
+``compression`` deck, whose row is a stretch row.
 
 
 Budget
 ------
 
-The cupel-blocks architecture (Verification and CI) budgets an extracted
-squarer step at about 40 times a schematic step, 20 ms, which gives about 16
-core-minutes, or 45 k steps, to each ci corner for every testbench and fault.
-The binding testbenches take their share first, and the other three get what
-is left. The table multiplies the steps of the testbenches as built by that
-figure, and by the cost of the per-finger netlist with 10 um fingers measured
-above (3.09 ms with the sparse solver, which sign-off uses), which has no
-wiring yet. Tests, layouts, DRC, LVS, extraction and the primitives' sign-off
-are not in it.
-
-.. list-table:: Core-minutes of the squarer's simulations at six ci corners
-   :header-rows: 1
-
-   * - Testbenches
-     - Steps
-     - At 20 ms per step
-     - At 3.09 ms per step
-   * - ``cw``, ``law``, ``supply``, ``burst`` and the load fault
-     - 346 k
-     - 115
-     - 17.8
-   * - ``ook`` (by ``signoff sim``), ``compression`` and ``noise``
-     - 216 k
-     - 72
-     - 11.1
-   * - all
-     - 563 k
-     - 188
-     - 29.0
-
-At the architecture's 20 ms per step the binding testbenches and the load
-fault alone take 115 of the 120 core-minutes, even with the shorter tones,
-so nothing is left for the other three. They are therefore kept at the
-least that their figures need. At the cost measured on the per-finger
-netlist, everything takes 29 core-minutes, and the wiring of the extracted
-netlist may raise that by a factor we cannot measure before the layout exists.
-
-For comparison, the whole ``signoff run signoff/squarer.toml -j 2`` on the
-schematic with all seven testbenches, the load fault and one ngspice thread a
-run took 2 min 48 s of wall time and 5.5 CPU minutes, and ended ``SIGNOFF
-OPEN`` with the fault
-caught.
+Before the layout existed, the cupel-blocks architecture (Verification and CI)
+budgeted an extracted step at about 40 times a schematic step, 20 ms, and the
+step counts above would then have needed 188 core-minutes. The extracted
+squarer came in at about 20 times, 9.6 ms with the sparse solver, so the
+squarer's simulations take about 77 core-minutes: 59 for the seven
+testbenches at six corners, 16 for the load fault and 2 for ``ook``. The rest
+of ``.ci/run`` (tests, layouts, DRC, LVS, extraction, the primitives'
+sign-off and the layout faults) took about 12 core-minutes before the
+squarer was extracted, so the whole run needs roughly 90 core-minutes, about
+45 minutes on 2 cores if both stay busy.
 
 
 What must shrink
 ----------------
 
-If the extracted squarer costs much more than the per-finger netlist, these
-levers remain, in the order of the architecture:
+If the budget is exceeded later, these levers remain, in the order of the
+architecture:
 
-* Fewer RF cards. The finger width is the sizing code's choice, and the cost
-  per step fell somewhat faster than the card count (4.5 times for 3.5 times
-  fewer cards from 2 um to 10 um).
-* KLU, once it passes every run of the configuration, faults included (see
-  The solver). It saves a fifth to a third.
-* Tones of settling plus a short window. ``cw``, ``law`` and ``supply`` now
-  run 60 ns tones with the window from 40 to 60 ns, and ``compression`` 50 ns
+* Fewer RF cards. 10 um is already the widest finger of the sizing code's
+  grid.
+* KLU, once it passes every run of the configuration (see The solver). On the
+  extracted netlist it takes a third of the sparse solver's time.
+* Tones of settling plus a short window. ``cw``, ``law`` and ``supply`` run
+  60 ns tones with the window from 40 to 60 ns, and ``compression`` 50 ns
   tones with the window from 40 to 50 ns. The window cannot open much earlier,
   because seven output time constants take 36 ns at the slowest corner on the
   schematic and up to 39 ns with the wiring allowed on the outputs.
@@ -245,6 +269,8 @@ levers remain, in the order of the architecture:
 Not run
 -------
 
-No extracted netlist exists yet, so the cost of its wiring is not in these
-figures, and no testbench was timed on the per-finger netlist but ``cw``. The
-KLU check covers ``cw``, ``law`` and ``supply`` and no other testbench.
+The times on the extracted netlist come from one sign-off run at ``-j 6``, not
+from CPU counters, except for ``cw`` at tt_27c_1v20. ``.ci/run`` with the
+extracted squarer was not timed for this note. KLU was checked against
+the sparse solver on the extracted netlist for ``cw`` and ``compression`` at
+tt_27c_1v20 only. No testbench but ``cw`` was timed on the per-finger netlist.
