@@ -43,6 +43,8 @@ C {lab_pin.sym} 460 -250 3 0 {name=l24 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 460 -190 1 0 {name=l25 sig_type=std_logic lab=IBIAS}
 C {code_shown.sym} -560 200 0 0 {name=control only_toplevel=false value="
 .param vp=0 freq=4.2e9
+* KLU, which gave the sparse solver's figures on the extracted squarer
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames

@@ -133,7 +133,7 @@ A second review ran every check of ours against planted inputs, repeated the squ
    * - 21
      - The extracted squarer costs far more per transient step than the schematic, so the benches at the six ci corners, the load fault and the rest of CI may not fit in 60 minutes on 2 cores.
      - High
-     - 10 um fingers (56 RF cards), tones of 60 ns read from 40 to 60 ns in ``cw``, ``law`` and ``supply``, 50 ns tones at 10 points a period in ``compression``, one ``ook`` pulse and a 4.58 us ``noise`` record. KLU only in the ``compression`` deck, because it stops the extracted ``burst`` run and runs no ``.noise``.
+     - 10 um fingers (56 RF cards), tones of 60 ns read from 40 to 60 ns in ``cw``, ``law`` and ``supply``, 50 ns tones at 10 points a period in ``compression``, one ``ook`` pulse and a 4.58 us ``noise`` record. KLU in the ``cw``, ``law``, ``supply`` and ``compression`` decks, where it gave the sparse solver's figures, and not in ``burst`` and ``noise``, because it stops the extracted ``burst`` run and runs no ``.noise``.
      - Simulation time of the squarer's sign-off gives the steps and the time of every testbench per corner on the extracted netlist, and the 2-core time of ``.ci/run``.
    * - 22
      - klayout-pex gives an unlabelled net a generated name (``$7``), so the rfmode check and the capacitance report would find no GP, GN or GR.

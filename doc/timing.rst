@@ -26,16 +26,16 @@ time, because six runs shared eight cores.
      - Solver
    * - ``cw``
      - 15,811
-     - 153 to 162 s
-     - sparse
+     - 153 to 162 s (50 to 76 s with KLU)
+     - KLU
    * - ``law``
      - 10,749
-     - 105 to 113 s
-     - sparse
+     - 105 to 113 s (35 to 41 s with KLU)
+     - KLU
    * - ``supply``
      - 5,688
-     - 64 to 69 s
-     - sparse
+     - 64 to 69 s (19 to 28 s with KLU)
+     - KLU
    * - ``burst``
      - 9,681
      - 88 to 91 s
@@ -54,16 +54,21 @@ time, because six runs shared eight cores.
      - sparse
 
 The sparse solver takes 9.6 ms a step on this netlist (``cw`` at tt_27c_1v20,
-``python3 -m cupel.variants cw RUN OUT --variants steps``) and KLU 3.1 ms,
-with the same four figures to six digits. KLU cannot be used for the whole
-configuration, though. It stops the extracted ``burst`` run at 9 ns with
-"Timestep too small" at OUTP, where the sparse solver runs through, and
-ngspice runs no ``.noise`` under it. Only ``compression``, whose row is a
-stretch row, sets it in its deck.
+``python3 -m cupel.variants cw RUN OUT --variants steps``) and KLU 3.1 ms.
+KLU cannot be used for the whole configuration. It stops the extracted
+``burst`` run at 9 ns with "Timestep too small" at OUTP, where the sparse
+solver runs through, and ngspice runs no ``.noise`` under it. The decks of
+``cw``, ``law``, ``supply`` and ``compression`` set it themselves, because
+there it gave the sparse solver's figures: ``cw``, ``law`` and ``supply`` at
+all six ci corners to four or five digits (``signoff sim signoff/squarer.toml
+BENCH -j 3`` against the sparse sign-off run above), the load fault's ``cw``
+at all six corners, and ``compression`` at tt_27c_1v20 (-15.2001 dBm with
+both). The first column gives the sparse times of the sign-off run above.
 
-The six corners take about 9.8 core-minutes each, 59 in all, the load fault's
-``cw`` at six corners about 16 more, and the ``ook`` runs of ``make signoff``
-(``signoff sim``, about 2,000 steps a corner) about 2.
+With KLU in those four decks the six corners take about 6.3 core-minutes
+each, 38 in all, the load fault's ``cw`` at six corners about 6 more, and the
+``ook`` runs of ``make signoff`` (``signoff sim``, about 2,000 steps a corner)
+about 2.
 
 
 Steps per testbench
@@ -225,8 +230,8 @@ On the extracted squarer KLU takes a third of the sparse solver's time per
 step and gave the same ``cw`` figures to six digits at tt_27c_1v20, but it
 stops the ``burst`` run at ss_85c_1v08_rcbcs at 9 ns ("Timestep too small",
 trouble with OUTP), which the sparse solver runs through in 76 s, and
-ngspice refuses ``.noise`` under it. It is therefore set only in the
-``compression`` deck, whose row is a stretch row.
+ngspice refuses ``.noise`` under it. It is therefore set only in the decks
+of ``cw``, ``law``, ``supply`` and ``compression``, where it agreed.
 
 
 Budget
@@ -235,13 +240,12 @@ Budget
 Before the layout existed, the cupel-blocks architecture (Verification and CI)
 budgeted an extracted step at about 40 times a schematic step, 20 ms, and the
 step counts above would then have needed 188 core-minutes. The extracted
-squarer came in at about 20 times, 9.6 ms with the sparse solver, so the
-squarer's simulations take about 77 core-minutes: 59 for the seven
-testbenches at six corners, 16 for the load fault and 2 for ``ook``. The rest
-of ``.ci/run`` (tests, layouts, DRC, LVS, extraction, the primitives'
-sign-off and the layout faults) took about 12 core-minutes before the
-squarer was extracted, so the whole run needs roughly 90 core-minutes, about
-45 minutes on 2 cores if both stay busy.
+squarer came in at about 20 times, 9.6 ms with the sparse solver and 3.1 ms
+with KLU, so the squarer's simulations take about 46 core-minutes: 38 for the
+seven testbenches at six corners, 6 for the load fault and 2 for ``ook``. The
+rest of ``.ci/run`` (tests, layouts, DRC, LVS, extraction, the primitives'
+sign-off and the layout faults) took about 12 core-minutes before the squarer
+was extracted.
 
 
 What must shrink
@@ -252,8 +256,8 @@ architecture:
 
 * Fewer RF cards. 10 um is already the widest finger of the sizing code's
   grid.
-* KLU, once it passes every run of the configuration (see The solver). On the
-  extracted netlist it takes a third of the sparse solver's time.
+* KLU in ``burst`` and ``noise`` too, once it passes their runs (see The
+  solver).
 * Tones of settling plus a short window. ``cw``, ``law`` and ``supply`` run
   60 ns tones with the window from 40 to 60 ns, and ``compression`` 50 ns
   tones with the window from 40 to 50 ns. The window cannot open much earlier,
@@ -272,5 +276,5 @@ Not run
 The times on the extracted netlist come from one sign-off run at ``-j 6``, not
 from CPU counters, except for ``cw`` at tt_27c_1v20. ``.ci/run`` with the
 extracted squarer was not timed for this note. KLU was checked against
-the sparse solver on the extracted netlist for ``cw`` and ``compression`` at
-tt_27c_1v20 only. No testbench but ``cw`` was timed on the per-finger netlist.
+the sparse solver on the extracted netlist for ``compression`` at tt_27c_1v20
+only. No testbench but ``cw`` was timed on the per-finger netlist.
