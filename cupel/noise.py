@@ -50,12 +50,7 @@ class Welch:
 def read_band(path):
     """The band, trnoise sample time and .noise band power that the deck's control block wrote."""
     path = Path(path)
-    if not path.is_file():
-        raise PostError(f"{path.name} not found in {path.parent}")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PostError(f"{path.name} cannot be read ({error})") from None
+    lines = post.read_lines(path)
 
     values = {}
     for number, line in enumerate(lines, 1):

@@ -187,8 +187,7 @@ def main(argv=None):
     result = post.checked_run(options, "ook", figures)
     if result is None:
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(result)
     return 0
 
 

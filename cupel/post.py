@@ -240,15 +240,21 @@ def _tran(words, variables, where):
 
 # Waveforms
 
-def read_waveform(path, window):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as {name: [values]}."""
+def read_lines(path):
+    """Lines of a file that a run wrote into its folder."""
     path = Path(path)
     if not path.is_file():
         raise PostError(f"{path.name} not found in {path.parent}")
     try:
-        lines = path.read_text().splitlines()
+        return path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise PostError(f"{path.name} cannot be read ({error})") from None
+
+
+def read_waveform(path, window):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) as {name: [values]}."""
+    path = Path(path)
+    lines = read_lines(path)
     if not lines or tuple(lines[0].split()) != COLUMNS:
         raise PostError(f"{path.name}: header is not '{' '.join(COLUMNS)}'")
 
@@ -542,6 +548,11 @@ def checked_run(options, prefix, measure, bench=None):
     return result
 
 
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m cupel.post",
@@ -554,8 +565,7 @@ def main(argv=None):
     result = checked_run(options, "post", lambda folder, deck: figures(options.bench, folder, deck), options.bench)
     if result is None:
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

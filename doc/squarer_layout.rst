@@ -358,8 +358,8 @@ not signed off).
      - 2.343
 
 The capacitance on GP and GN costs about 18 % and the wiring resistance about
-9 %. The plan expected about 13 % at 150 fF from the capacitive divider
-((CC + Cg)/(CC + Cg + Cw))^2 alone. The wiring also adds to the capacitance
+9 %. The capacitive divider ((CC + Cg)/(CC + Cg + Cw))^2 alone gives about
+13 % at 150 fF (cupel-blocks architecture, Layout). The wiring also adds to the capacitance
 that the 50 ohm source drives through CC, which lowers the input pole, so at
 4.2 GHz the loss is about twice the divider's. The first routing, with single
 vias and 0.3 um Metal3 on the gate path, had 64 ohm from the coupling

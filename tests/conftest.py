@@ -1,4 +1,7 @@
 import importlib.util
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -32,3 +35,21 @@ def build_cell(layout):
         spec.loader.exec_module(module)
         return module.build(layout)
     return build
+
+
+@pytest.fixture
+def patched_layout(tmp_path):
+    """Apply a fault patch to a copy of cells/<name>/layout.py and draw it; returns the GDS path."""
+    def draw(name, patch):
+        script = tmp_path / "cells" / name / "layout.py"
+        script.parent.mkdir(parents=True)
+        script.write_text((ROOT / "cells" / name / "layout.py").read_text())
+        patched = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / patch)], cwd=tmp_path,
+                                 capture_output=True, text=True)
+        assert patched.returncode == 0, patched.stderr
+        gds = tmp_path / f"{name}.gds"
+        drawn = subprocess.run([sys.executable, str(script), str(gds)], capture_output=True, text=True,
+                               env=dict(os.environ, PYTHONPATH=str(ROOT)))
+        assert drawn.returncode == 0, drawn.stderr
+        return gds
+    return draw

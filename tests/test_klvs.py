@@ -286,20 +286,12 @@ def test_layout_under_another_name_matches(tmp_path):
     assert "klvs ring_sub_test: match" in result.stdout
 
 
-def test_squarer_without_the_rfnmos_text_fails(tmp_path):
+def test_squarer_without_the_rfnmos_text_fails(tmp_path, patched_layout):
     # The patch keeps the quad's ring and drops its text, which only the kit deck sees
-    script = tmp_path / "cells" / "squarer" / "layout.py"
-    script.parent.mkdir(parents=True)
-    script.write_text((ROOT / "cells" / "squarer" / "layout.py").read_text())
-    patched = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "rfnmos_text_removed.patch")],
-                             cwd=tmp_path, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stderr
-    drawn = subprocess.run([sys.executable, str(script), str(tmp_path / "squarer.gds")], capture_output=True,
-                           text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
-    assert drawn.returncode == 0, drawn.stderr
+    gds = patched_layout("squarer", "rfnmos_text_removed.patch")
 
     netlist = ROOT / "build" / "netlist" / "squarer.cdl"
-    assert klvs.run_cell("squarer", tmp_path / "squarer.gds", netlist, tmp_path / "klvs") is None
+    assert klvs.run_cell("squarer", gds, netlist, tmp_path / "klvs") is None
     verdict = klvs.cell_verdict("squarer", tmp_path / "klvs")
     assert verdict.state == "mismatch", verdict
     assert any("rfmode" in problem for problem in verdict.problems), verdict.problems

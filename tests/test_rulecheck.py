@@ -883,17 +883,9 @@ def test_all_or_cells():
     assert command("--all", "pair_id_test").returncode == 2
 
 
-def test_ring_deleted_fault(runs, tmp_path):
+def test_ring_deleted_fault(runs, tmp_path, patched_layout):
     # The sign-off fault ring_deleted: its patch applies to today's layout script, and the check flags the pair
-    script = tmp_path / "cells" / "pair_id_test" / "layout.py"
-    script.parent.mkdir(parents=True)
-    script.write_text((ROOT / "cells" / "pair_id_test" / "layout.py").read_text())
-    patched = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "ring_deleted.patch")], cwd=tmp_path,
-                             capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stderr
-    drawn = subprocess.run([sys.executable, str(script), str(tmp_path / "pair_id_test.gds")], capture_output=True,
-                           text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
-    assert drawn.returncode == 0, drawn.stderr
+    patched_layout("pair_id_test", "ring_deleted.patch")
     result = command("--layout", tmp_path / "{cell}.gds", "--lvsdb", runs / "{cell}" / "{cell}" / "{cell}.lvsdb",
                      "pair_id_test")
     assert result.returncode == 1 and "R1 no closed ring" in result.stdout, result.stdout
@@ -901,19 +893,10 @@ def test_ring_deleted_fault(runs, tmp_path):
 
 @pytest.mark.xfail(strict=True, reason="with its ring gone the quad is no longer RF, the kit deck leaves M1 to M4 "
                                        "unpaired, and the check stops before it judges the ring")
-def test_squarer_quad_ring_deleted(runs, tmp_path):
+def test_squarer_quad_ring_deleted(runs, tmp_path, patched_layout):
     # The squarer's ring_deleted fault, planned and not caught yet (signoff/pending)
-    script = tmp_path / "cells" / "squarer" / "layout.py"
-    script.parent.mkdir(parents=True)
-    script.write_text((ROOT / "cells" / "squarer" / "layout.py").read_text())
-    patched = subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "quad_ring_deleted.patch")],
-                             cwd=tmp_path, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stderr
-    drawn = subprocess.run([sys.executable, str(script), str(tmp_path / "squarer.gds")], capture_output=True,
-                           text=True, env=dict(os.environ, PYTHONPATH=str(ROOT)))
-    assert drawn.returncode == 0, drawn.stderr
-    lvs = klvs.run_cell("squarer", tmp_path / "squarer.gds", ROOT / "build" / "netlist" / "squarer.cdl",
-                        tmp_path / "klvs")
+    gds = patched_layout("squarer", "quad_ring_deleted.patch")
+    lvs = klvs.run_cell("squarer", gds, ROOT / "build" / "netlist" / "squarer.cdl", tmp_path / "klvs")
     result = command("--layout", tmp_path / "{cell}.gds", "--lvsdb", tmp_path / "klvs" / "{cell}" / "{cell}.lvsdb",
                      "squarer")
     assert result.returncode == 1 and "R1 no closed ring" in result.stdout, (lvs, result.stdout)
