@@ -41,8 +41,12 @@ build/benches/ook.spice: $(OOK_STIMULUS)
 
 layouts: $(GDS)
 
+# The kit's PyCell loader writes its preprocessed modules into the temporary
+# folder under fixed names, so every build gets a folder of its own to keep
+# parallel builds (and sign-off's fault copies) apart.
 build/gds/%.gds: cells/%/layout.py $(wildcard cupel/*.py)
-	$(PYTHON) cells/$*/layout.py $@
+	@mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON) cells/$*/layout.py $@
 
 build/gds/squarer.gds: cells/squarer/sizes.toml
 
