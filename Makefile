@@ -59,6 +59,14 @@ klvs: layouts netlists
 rulecheck: klvs
 	$(PYTHON) -m cupel.rulecheck --all
 
+# The rule check of one cell on a fresh run of the kit deck, as the ring
+# faults run it. It needs the deck's lvsdb, not its verdict, which is make
+# klvs's: a damaged layout may fail LVS and must still reach the rule check.
+rulecheck-%: build/gds/%.gds build/netlist/%.cdl
+	rm -f build/klvs/$*/$*.lvsdb
+	-$(PYTHON) -m cupel.klvs --run-dir build/klvs --cell $* --layout build/gds/$*.gds --netlist build/netlist/$*.cdl
+	$(PYTHON) -m cupel.rulecheck $*
+
 # Wiring capacitance of the squarer's gate and output nets in the netlist that
 # sign-off extracted last (signoff run, at least --only pex)
 wiring:

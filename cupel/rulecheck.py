@@ -324,18 +324,63 @@ def locate(lvsdb, cell, groups, netlist_devices, geometry):
             resolved[name] = device.expanded_name().upper()
 
     group_of = {name: group.name for group in groups for name in group.devices}
+    kinds = {name: group.kind for group in groups for name in group.devices}
     units = {}
     hosts = {}
     for name, host in resolved.items():
         hosts.setdefault(host, []).append(name)
+    paired = {device.id() for device in partner.values()}
     for name, host in resolved.items():
-        layout_device = partner.get(host)
-        if layout_device is None:
+        layout_devices = [partner[host]] if host in partner else _by_net_names(layout_top, kinds[name], schematic[host], paired)
+        if not layout_devices:
             raise RulecheckError(f"group {group_of[name]}: declared device {name} is not found in the layout "
-                                 "(the lvsdb pairs no layout device with it)")
+                                 "(the lvsdb pairs no layout device with it, and no unpaired layout device has "
+                                 "its terminals on nets of the same names)")
         label = "/".join(sorted(hosts[host], key=str.upper))
-        units[name] = [Unit(label, region) for region in _footprint(lvs, layout_device, geometry)]
+        units[name] = [Unit(label, region) for device in layout_devices for region in _footprint(lvs, device, geometry)]
     return units
+
+
+def _terminal_nets(device):
+    """Names of the nets on a device's terminals, as {terminal name: net name or None}."""
+    nets = {}
+    for item in device.device_class().terminal_definitions():
+        net = device.net_for_terminal(item.id())
+        nets[item.name.upper()] = net.expanded_name().upper() if net is not None else None
+    return nets
+
+
+def _by_net_names(layout_top, kind, schematic_device, paired):
+    """Unpaired layout devices that carry a schematic device's nets by name.
+
+    When a layout no longer matches its schematic (the quad drawn without the ring that makes it
+    RF, say), the comparison may pair neither devices nor nets, but labelled nets keep their names.
+    A layout device of the group's kind is taken as the schematic device when its nets have the
+    same names: for a MOS device the gate net, and the source and drain nets in either order; for
+    a resistor its two ends in either order; for a capacitor its top and bottom plates. The
+    substrate or bulk terminal is not compared. A device with a compared terminal on an unnamed net stays
+    unfound.
+    """
+    def compared(device):
+        nets = _terminal_nets(device)
+        if kind == "mos":
+            return {name: nets.get(name) for name in ("G", "S", "D")}
+        return {name: net for name, net in nets.items() if not name.endswith("SUB") and name != "W"}
+
+    def ends(device):
+        nets = compared(device)
+        if kind == "mos":
+            return nets["G"], frozenset((nets["S"], nets["D"]))
+        if kind == "rppd":
+            return frozenset(nets.values()), len(nets)
+        return tuple(sorted(nets.items()))
+
+    wanted = compared(schematic_device)
+    if not wanted or any(net is None or net.startswith("$") for net in wanted.values()):
+        return []
+    key = ends(schematic_device)
+    return [device for device in layout_top.each_device()
+            if device.id() not in paired and _kind_fits(kind, device.device_class().name) and ends(device) == key]
 
 
 # GDS geometry

@@ -125,6 +125,20 @@ dummy missing no longer matches its schematic, so LVS cannot tell us which
 dummies are there. A mismatching lvsdb is still usable as long as it pairs the
 declared devices (see the planted case with its own LVS run below).
 
+A layout can also fail LVS so badly that the comparison pairs none of a group's
+devices. The squarer's quad drawn without its ``rfnmos`` ring is such a case:
+the deck extracts M1 to M4 as plain nmos, which the schematic's rfnmos devices
+do not pair with, and with the devices unpaired the nets stay unpaired too. A
+declared device that the lvsdb pairs with nothing is then looked for by the
+names of its nets, which the labels on the layout give. An unpaired layout
+device of the group's kind stands for it when its nets carry the same names:
+for a MOS device the gate, and the source and drain in either order; for a
+resistor its two ends in either order; for a capacitor its top and bottom
+plates. The bulk or substrate terminal is not compared. A device with a
+compared terminal on an unnamed net (such as ``$7``) stays unfound, and so does
+the extra device of ``pair_id_test_extra.cdl``, whose nets no layout device
+carries.
+
 
 Rules
 -----
@@ -289,7 +303,7 @@ with one of these reasons.
    * - ``no pending list at ...``, ``unreadable pending list``, ``line N: '...' is not a key``, ``the row ... is listed twice``, ``the row ... needs its reason``
      - a cell without a layout, and a pending list that cannot be trusted
    * - ``declared device M3 is not found in the layout``
-     - the lvsdb pairs no layout device with it
+     - the lvsdb pairs no layout device with it, and no unpaired layout device carries its nets by name
    * - ``the lvsdb places M1 at (box), where the GDS holds no matching mos part (lvsdb older than the GDS?)``
      - the lvsdb was written for another version of the layout
    * - ``device ... was combined away in the LVS run and cannot be traced``
@@ -437,7 +451,17 @@ short texts and drawn geometry in the same test file, and so are the ring kind
 of each model, a second ring inside or outside the first, and the pitch, L and
 finger width of a dummy gate. The squarer's netlist, without a layout, is run
 against pending lists with and without its row and against broken lists. The
-sign-off fault ``ring_deleted`` is replayed on a copy of the layout script.
+sign-off fault ``ring_deleted`` is replayed on a copy of the layout script,
+and so is the squarer's ``ring_deleted`` fault, where the check finds the quad
+by its nets and fails it on R1. The name match alone is tested on small
+netlists: source and drain swapped, gate and source swapped, an unnamed gate
+net, a layout device that is already paired, a device of another kind,
+resistor ends in either order and capacitor plates swapped.
+
+Both ``ring_deleted`` faults run ``make rulecheck-CELL`` as their command. It
+runs the kit's deck on the damaged layout for a fresh lvsdb, ignores the deck's
+verdict (a layout without its ring may fail LVS, and ``make klvs`` gives that
+verdict), and then runs the rule check on the cell.
 
 
 Results

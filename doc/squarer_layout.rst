@@ -232,6 +232,39 @@ The same layout with the ``rfnmos`` text removed fails ``make klvs`` (M1 to M4
 unmatched, the layout devices being plain ``sg13_lv_nmos``). Sign-off's LVS
 does not see the marker.
 
+Planted faults
+--------------
+
+Each is a ``[[fault]]`` entry of ``signoff/squarer.toml``, a patch of the
+layout script (or of the group generator) applied to a copy of the project.
+RUNPLACEHOLDER
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``inputs_shorted``
+     - a Metal5 bridge joins INP and INN
+     - sign-off's LVS
+   * - ``output_open``
+     - the first segment of the OUTP wire from the quad to the loads is
+       dropped
+     - sign-off's LVS
+   * - ``ring_spacing_cut``
+     - the quad's ring is drawn 0.5 um closer than asked (a patch of the
+       group generator)
+     - the kit's DRC deck
+   * - ``ring_deleted``
+     - the shapes of the quad's ring are deleted after placement, so the
+       ``rfnmos`` text marks nothing and the dummy gates float
+     - ``make rulecheck-squarer``, R1 no closed ring
+
+Without its ring the quad is no longer RF to the kit deck, which then pairs
+none of M1 to M4, and the rule check finds them by the names of their nets
+(Layout rule check, Finding the devices).
+
 
 Wiring capacitance
 ------------------

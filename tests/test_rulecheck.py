@@ -250,6 +250,91 @@ def test_squarer_quad_found_by_its_nets(runs):
     assert lines[0] == "rulecheck squarer quad: pass, mos, 4 devices, 48 gates in 2 rows, substrate ring"
 
 
+# Devices found by the names of their nets, where the comparison paired none
+
+def _circuit(*devices):
+    """A netlist circuit of (class name, device name, {terminal: net}) devices."""
+    netlist = db.Netlist()
+    circuit = db.Circuit()
+    circuit.name = "top"
+    netlist.add(circuit)
+    classes, nets, made = {}, {}, {}
+    for class_name, name, terminals in devices:
+        if class_name not in classes:
+            if "mos" in class_name:
+                classes[class_name] = db.DeviceClassMOS4Transistor()
+            elif class_name == "rppd":
+                classes[class_name] = db.DeviceClassResistorWithBulk()
+            else:
+                classes[class_name] = db.DeviceClassCapacitor()
+            classes[class_name].name = class_name
+            netlist.add(classes[class_name])
+        device = circuit.create_device(classes[class_name], name)
+        for terminal, net in terminals.items():
+            if net not in nets:
+                nets[net] = circuit.create_net(net)
+            device.connect_terminal(terminal, nets[net])
+        made[name] = device
+    # the netlist goes with the circuit, which klayout frees with it
+    return netlist, circuit, made
+
+
+def _found(kind, wanted, layout):
+    schematic, _, devices = _circuit(wanted)
+    netlist, circuit, _ = _circuit(*layout)
+    found = rulecheck._by_net_names(circuit, kind, devices[wanted[1]], set())
+    return sorted(device.name for device in found)
+
+
+MOS = "sg13_lv_nmos"
+
+
+def test_by_names_mos_source_and_drain_either_way():
+    wanted = (MOS, "M1", {"S": "TAIL", "G": "GP", "D": "OUTN", "B": "VSS"})
+    layout = [(MOS, "a", {"S": "OUTN", "G": "GP", "D": "TAIL", "B": "SUB"}),
+              (MOS, "b", {"S": "TAIL", "G": "GN", "D": "OUTN", "B": "VSS"})]
+    assert _found("mos", wanted, layout) == ["a"]
+    # the same two devices in the other order
+    assert _found("mos", wanted, layout[::-1]) == ["a"]
+
+
+def test_by_names_mos_gate_is_not_a_source():
+    wanted = (MOS, "M1", {"S": "TAIL", "G": "GP", "D": "OUTN", "B": "VSS"})
+    layout = [(MOS, "a", {"S": "GP", "G": "TAIL", "D": "OUTN", "B": "VSS"})]
+    assert _found("mos", wanted, layout) == []
+
+
+def test_by_names_unnamed_net_is_not_matched():
+    wanted = (MOS, "M1", {"S": "TAIL", "G": "$7", "D": "OUTN", "B": "VSS"})
+    layout = [(MOS, "a", {"S": "TAIL", "G": "$7", "D": "OUTN", "B": "VSS"})]
+    assert _found("mos", wanted, layout) == []
+
+
+def test_by_names_paired_device_is_not_taken_again():
+    schematic, _, devices = _circuit((MOS, "M1", {"S": "TAIL", "G": "GP", "D": "OUTN", "B": "VSS"}))
+    netlist, circuit, placed = _circuit((MOS, "a", {"S": "TAIL", "G": "GP", "D": "OUTN", "B": "VSS"}))
+    assert rulecheck._by_net_names(circuit, "mos", devices["M1"], {placed["a"].id()}) == []
+
+
+def test_by_names_other_kind_is_not_matched():
+    wanted = ("rppd", "R1", {"A": "VDD", "B": "OUTP", "W": "VSS"})
+    layout = [(MOS, "a", {"S": "VDD", "G": "OUTP", "D": "OUTP", "B": "VSS"})]
+    assert _found("rppd", wanted, layout) == []
+
+
+def test_by_names_resistor_ends_either_way():
+    wanted = ("rppd", "R1", {"A": "VDD", "B": "OUTP", "W": "VSS"})
+    layout = [("rppd", "a", {"A": "OUTN", "B": "VDD", "W": "VSS"}), ("rppd", "b", {"A": "OUTP", "B": "VDD", "W": "VSS"})]
+    assert _found("rppd", wanted, layout) == ["b"]
+    assert _found("rppd", wanted, layout[::-1]) == ["b"]
+
+
+def test_by_names_capacitor_plates_keep_their_sides():
+    wanted = ("cap_cmim", "C1", {"A": "GP", "B": "INP"})
+    assert _found("cmim", wanted, [("cap_cmim", "a", {"A": "INP", "B": "GP"})]) == []
+    assert _found("cmim", wanted, [("cap_cmim", "a", {"A": "GP", "B": "INP"})]) == ["a"]
+
+
 # Planted netlists
 
 @pytest.mark.parametrize("name", NETLISTS)
@@ -891,10 +976,9 @@ def test_ring_deleted_fault(runs, tmp_path, patched_layout):
     assert result.returncode == 1 and "R1 no closed ring" in result.stdout, result.stdout
 
 
-@pytest.mark.xfail(strict=True, reason="with its ring gone the quad is no longer RF, the kit deck leaves M1 to M4 "
-                                       "unpaired, and the check stops before it judges the ring")
 def test_squarer_quad_ring_deleted(runs, tmp_path, patched_layout):
-    # The squarer's ring_deleted fault, planned and not caught yet (signoff/pending)
+    # The squarer's ring_deleted fault: with its ring gone the quad is no longer RF and the kit deck
+    # pairs none of M1 to M4, so the check finds them by their labelled nets and flags the ring
     gds = patched_layout("squarer", "quad_ring_deleted.patch")
     lvs = klvs.run_cell("squarer", gds, ROOT / "build" / "netlist" / "squarer.cdl", tmp_path / "klvs")
     result = command("--layout", tmp_path / "{cell}.gds", "--lvsdb", tmp_path / "klvs" / "{cell}" / "{cell}.lvsdb",
