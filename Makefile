@@ -9,7 +9,7 @@ CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirro
 LAYOUT_CELLS := $(CELLS) squarer
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck wiring gmid size fingers mc ook compression clean
+.PHONY: all layouts benches signoff test klvs rulecheck wiring pex kpex-venv gmid size fingers mc ook compression clean
 
 all: klvs signoff
 
@@ -66,6 +66,33 @@ rulecheck-%: build/gds/%.gds build/netlist/%.cdl
 	rm -f build/klvs/$*/$*.lvsdb
 	-$(PYTHON) -m cupel.klvs --run-dir build/klvs --cell $* --layout build/gds/$*.gds --netlist build/netlist/$*.cdl
 	$(PYTHON) -m cupel.rulecheck $*
+
+# klayout-pex (kpex) needs Python 3.12, so it runs from a venv of its own,
+# which tools/kpex-venv makes with the version pinned in requirements-kpex.txt
+KPEX_VENV ?= build/kpex-venv
+KPEX := $(KPEX_VENV)/bin/kpex
+KPEX_RUN := build/pex/run/squarer__squarer
+
+kpex-venv:
+	tools/kpex-venv $(KPEX_VENV)
+
+# The squarer extracted by kpex (2.5D engine, R and C, MIM capacitors kept as
+# devices, TICER reduction), with the ports in the schematic's order and the
+# kit's post-layout switches set, and the rfmode rule checked on it. kpex runs
+# its own LVS, whose verdict is not used (make klvs is the KLayout LVS verdict).
+pex: build/pex/squarer.spice
+
+build/pex/squarer.spice: build/gds/squarer.gds build/netlist/squarer.cdl cupel/kpexnet.py requirements-kpex.txt
+	@test -x $(KPEX) || { echo "pex: $(KPEX) not found, run 'make kpex-venv' first" >&2; exit 1; }
+	rm -rf build/pex/run $@
+	@mkdir -p build/pex
+	PDK_ROOT=$(PDK_ROOT) $(KPEX) extract --pdk ihp-sg13g2 --2.5D --mode RC --blackbox true --reduce ticer \
+	  --threads 1 --gds build/gds/squarer.gds --schematic build/netlist/squarer.cdl --cell squarer \
+	  --out-dir build/pex/run > build/pex/kpex.out 2>&1 || { tail -n 20 build/pex/kpex.out >&2; exit 1; }
+	$(PYTHON) -m cupel.kpexnet $(KPEX_RUN)/squarer_k25d_pex_netlist_reduced.spice \
+	  --schematic build/netlist/squarer.cdl --out build/pex/squarer.adapted.spice
+	$(PYTHON) -m cupel.rfcheck build/pex/squarer.adapted.spice
+	mv build/pex/squarer.adapted.spice $@
 
 # Wiring capacitance of the squarer's gate and output nets in the netlist that
 # sign-off extracted last (signoff run, at least --only pex)
