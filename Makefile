@@ -9,7 +9,7 @@ CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirro
 LAYOUT_CELLS := $(CELLS) squarer
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck wiring pex kpex-venv gmid size fingers mc ook compression clean
+.PHONY: all layouts benches signoff test klvs rulecheck wiring pex pexshift kpex-venv gmid size fingers mc ook compression clean
 
 all: klvs signoff
 
@@ -94,6 +94,26 @@ build/pex/squarer.spice: build/gds/squarer.gds build/netlist/squarer.cdl cupel/k
 	$(PYTHON) -m cupel.rfcheck build/pex/squarer.adapted.spice
 	mv build/pex/squarer.adapted.spice $@
 
+# shift_4g2 at tt on the schematic, on sign-off's own extraction (Magic) and
+# on the kpex netlist as signed off, unreduced and without the post-layout
+# switches. Outside CI, about 10 CPU-minutes.
+PEX_SHIFT := signoff sim signoff/squarer.toml cw --corner tt_27c_1v20 -j 1
+
+build/pex/squarer_full.spice: build/pex/squarer.spice
+	$(PYTHON) -m cupel.kpexnet $(KPEX_RUN)/squarer_k25d_pex_netlist.spice --schematic build/netlist/squarer.cdl --out $@
+
+build/pex/squarer_noswitch.spice: build/pex/squarer.spice
+	sed -E 's/ (pre_layout=0|postsim=1)$$//' $< > $@
+
+pexshift: build/pex/squarer_full.spice build/pex/squarer_noswitch.spice $(BENCH_DECKS)
+	signoff extract signoff/squarer.toml squarer
+	$(PEX_SHIFT) --schematic --out build/signoff/pexshift-schematic > build/pex/shift-schematic.txt
+	$(PEX_SHIFT) -D pex=build/extracted/squarer.spice --out build/signoff/pexshift-magic > build/pex/shift-magic.txt
+	$(PEX_SHIFT) --out build/signoff/pexshift-kpex > build/pex/shift-kpex.txt
+	$(PEX_SHIFT) -D pex=build/pex/squarer_full.spice --out build/signoff/pexshift-full > build/pex/shift-full.txt
+	$(PEX_SHIFT) -D pex=build/pex/squarer_noswitch.spice --out build/signoff/pexshift-noswitch > build/pex/shift-noswitch.txt
+	grep -H 'shift_4g2' build/pex/shift-*.txt
+
 # Wiring capacitance of the squarer's gate and output nets in the netlist that
 # sign-off extracted last (signoff run, at least --only pex)
 wiring:
@@ -103,7 +123,7 @@ wiring:
 # figure at the ci corners and a short check requires it at each
 SIGNOFF_JOBS ?= 2
 
-signoff: layouts netlists klvs $(BENCH_DECKS)
+signoff: layouts netlists klvs build/pex/squarer.spice $(BENCH_DECKS)
 	signoff run signoff/primitives.toml
 	signoff run signoff/squarer.toml
 	signoff sim signoff/squarer.toml ook -j $(SIGNOFF_JOBS) --out build/signoff/ook-ci > build/signoff/ook-ci.txt

@@ -24,6 +24,7 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make klvs` | the kit's KLayout LVS deck on every test cell and on the squarer |
+| `make pex` | the squarer extracted by klayout-pex (`build/pex/squarer.spice`), the netlist that sign-off simulates |
 | `make wiring` | wiring capacitance of GP, GN, GR, OUTP and OUTN in sign-off's extracted squarer, against the layout plan |
 | `make rulecheck` | ring and row-end dummies of every declared matched group (also run by `make test`) |
 | `make gmid` | regenerate the gm/ID table `cupel/data/gmid.csv` (committed) |
@@ -48,6 +49,13 @@ The project needs these on PATH, with the ihp-sg13g2 kit under `PDK_ROOT`
 
 Python packages are listed in `requirements.txt`. Every package that was
 asked for was served.
+
+`make pex` extracts the squarer with klayout-pex 0.6.12 (`kpex`), pinned in
+`requirements-kpex.txt`. It needs Python 3.12, while the project runs on the
+machine's `python3`, so `make kpex-venv` (`tools/kpex-venv`, which `.ci/run`
+calls) makes a venv of its own in `build/kpex-venv` from the first Python 3.12
+it finds and installs kpex there with pip. It stops with a message when the
+machine has no Python 3.12.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list
