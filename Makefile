@@ -9,7 +9,7 @@ CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirro
 LAYOUT_CELLS := $(CELLS) squarer
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck wiring pex kpex-venv gmid size fingers mc ook compression clean
+.PHONY: all layouts benches signoff test klvs rulecheck wiring pex pexcompare kpex-venv gmid size fingers mc ook compression clean
 
 all: klvs signoff
 
@@ -98,6 +98,11 @@ build/pex/squarer.spice: build/gds/squarer.gds build/netlist/squarer.cdl cupel/k
 # sign-off extracted last (signoff run, at least --only pex)
 wiring:
 	$(PYTHON) -m cupel.wiring build/signoff/squarer-ci/netlists/squarer.spice
+
+# The kpex netlist of make pex against sign-off's own extraction of the
+# squarer, which 'signoff extract signoff/squarer.toml squarer' writes
+pexcompare:
+	$(PYTHON) -m cupel.pexcompare build/pex/squarer.spice --against build/extracted/squarer.spice --pairs 16
 
 # signoff run skips the ook bench, which no row uses, so signoff sim prints its
 # figure at the ci corners and a short check requires it at each

@@ -28,7 +28,11 @@ class Wiring:
     cell: str
     total_ff: dict = field(default_factory=dict)
     within_ff: dict = field(default_factory=dict)
+    pairs_ff: dict = field(default_factory=dict)
     capacitors: int = 0
+
+    def between_ff(self):
+        return sum(self.pairs_ff.values())
 
 
 def _farad(text, where):
@@ -83,6 +87,8 @@ def read_text(text, cell=CELL, source="netlist"):
             continue
         for net in (first, second):
             wiring.total_ff[net] = wiring.total_ff.get(net, 0.0) + farad * 1e15
+        pair = tuple(sorted((first, second)))
+        wiring.pairs_ff[pair] = wiring.pairs_ff.get(pair, 0.0) + farad * 1e15
     if not found:
         raise WiringError(f"{source} has no subcircuit {cell}")
     if not wiring.capacitors:

@@ -23,6 +23,16 @@ def test_clean_figures_by_hand():
     assert wiring.problems(found) == []
 
 
+def test_kpex_names_by_hand():
+    found = wiring.read_file(CASES / "kpex_names.spice")
+    assert found.total_ff == pytest.approx({"GP": 80.0, "GN": 75.0, "GR": 45.0, "OUTP": 24.0, "OUTN": 27.00000725726,
+                                            "VSS": 151.0121659, "\\$I1": 0.01217315726}, rel=1e-12)
+    assert found.within_ff == pytest.approx({"VSS": 50.0})
+    assert found.pairs_ff[("GN", "GP")] == pytest.approx(20.0)
+    assert found.between_ff() == pytest.approx(201.01217315726, rel=1e-12)
+    assert found.capacitors == 12
+
+
 def test_clean_command_line():
     result = run(CASES / "clean.spice")
     assert result.returncode == 0, result.stdout
@@ -65,4 +75,4 @@ def test_unreadable_input_fails(name, word):
 def test_planted_files_are_marked():
     for path in sorted(CASES.glob("*.spice")):
         first = path.read_text().splitlines()[0]
-        assert path.stem in ("clean", "balance_edge") or "deliberate test bug" in first, path.name
+        assert path.stem in ("clean", "balance_edge", "kpex_names") or "deliberate test bug" in first, path.name

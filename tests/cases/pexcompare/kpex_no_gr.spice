@@ -1,0 +1,13 @@
+* deliberate test bug: GR carries no capacitor
+.SUBCKT squarer INP INN OUTP OUTN IBIAS VDD VSS
+X$1 \$I1 \$I2 VSS rppd w=5e-07 l=8.585e-06 ps=0 b=0 m=1 postsim=1
+Cred_1 GP.P1.GatPoly VSS 50f
+Cred_2 GP GN.$12.Metal3 20f
+Cred_4 GN.P1.GatPoly VSS.$3284.Metal1 45f
+Cred_7 OUTP.$364.Metal1 VSS 14f
+Cred_8 OUTP OUTN.P0.GatPoly 10f
+Cred_9 OUTN VSS 17f
+Cred_10 \$I1 VSS 0.0121659f
+Cred_11 VSS VSS.$3284.Metal1 50f
+Cred_12 \$I1.P1.GatPoly OUTN.$364.Metal1 7.25726e-06f
+.ENDS squarer
