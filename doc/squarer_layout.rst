@@ -322,7 +322,9 @@ Note that 29.9 fF of GP and GN is between the two, and a differential signal
 sees it twice. Before the Metal3 copy of the gate tracks it was 27.1 fF, and
 GR separates the two nets in the quad, so we take most of it to lie in the
 coupling array, where the TopMetal2 buses of CCP and CCN run side by side
-2 um apart (A, B, A, B in the middle channel). That split was not measured.
+2 um apart (A, B, A, B in the middle channel). A later hand count of the
+sidewall put 23.0 of the 27.9 fF between the two on TopMetal2 and TopMetal1 in
+the coupling array (Second extraction of the squarer, Where the two differ).
 
 As a hand check we took OUTP. Its shapes in the kit deck's extraction (the
 lvsdb of ``make klvs``) are 23.93 um2 and 275.9 um of perimeter on Metal1,
@@ -335,6 +337,11 @@ poly) that is 11.8 + 6.3 + 3.4 + 0.3 = 21.7 fF. The extraction's 32.2 fF is
 OUTP lies over the quad next to TAIL and GR, so the extraction is expected to
 be the larger, and the two agree well within the factor of 2 that the check
 has to catch.
+
+A second extraction by kpex gives the five nets 17 to 28 % less. Much of that
+is because kpex counts half the sidewall coefficient where Magic counts all of
+it, and the rest of the gap on the couplings to VSS was not explained (Second
+extraction of the squarer).
 
 
 Shift on the extracted netlist

@@ -25,6 +25,8 @@ Other targets:
 |---|---|
 | `make klvs` | the kit's KLayout LVS deck on every test cell and on the squarer |
 | `make wiring` | wiring capacitance of GP, GN, GR, OUTP and OUTN in sign-off's extracted squarer, against the layout plan |
+| `make kpex-venv pex` | the squarer extracted a second time, by klayout-pex in a Python 3.12 venv of its own (`build/pex/squarer.spice`) |
+| `make pexcompare` | wiring capacitance of the kpex netlist against sign-off's extraction (`signoff extract signoff/squarer.toml squarer` first), net by net and by net pair (`doc/pex_compare.rst`) |
 | `make rulecheck` | ring and row-end dummies of every declared matched group (also run by `make test`) |
 | `make gmid` | regenerate the gm/ID table `cupel/data/gmid.csv` (committed) |
 | `make size` | rerun the squarer's sizing, which rewrites its sizes, schematic and report |
