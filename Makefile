@@ -9,7 +9,7 @@ CELLS := ring_sub_test ring_nwell_test pair_id_test pair_cc_test quad_test mirro
 LAYOUT_CELLS := $(CELLS) squarer
 GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts benches signoff test klvs rulecheck wiring pex pexshift kpex-venv gmid size fingers mc ook compression clean
+.PHONY: all layouts benches signoff test klvs rulecheck wiring pex pexshift pexcompare kpex-venv gmid size fingers mc ook compression clean
 
 all: klvs signoff
 
@@ -118,6 +118,11 @@ pexshift: build/pex/squarer_full.spice build/pex/squarer_noswitch.spice $(BENCH_
 # sign-off extracted last (signoff run, at least --only pex)
 wiring:
 	$(PYTHON) -m cupel.wiring build/signoff/squarer-ci/netlists/squarer.spice
+
+# The kpex netlist of make pex against sign-off's own extraction of the
+# squarer, which 'signoff extract signoff/squarer.toml squarer' writes
+pexcompare:
+	$(PYTHON) -m cupel.pexcompare build/pex/squarer.spice --against build/extracted/squarer.spice --pairs 16
 
 # signoff run skips the ook bench, which no row uses, so signoff sim prints its
 # figure at the ci corners and a short check requires it at each
