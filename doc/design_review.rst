@@ -68,7 +68,7 @@ Where a covering test or run is not written yet, the row says so.
      - No bench sets the kit's NQS switch (rfmode=1), and an extracted netlist holds only geometry, so sign-off simulates quasi-statically. At L = 0.5 um the NQS model already takes 2.2 % of the shift at 3.1 GHz and 4.7 % at 5.3 GHz, and channel delay grows with the square of L. A quad at L of 1 um or more can therefore pass ``shift_4g2`` and ``hf_ratio`` quasi-statically and miss them in silicon.
      - Medium
      - Every RF bench and every sizing run sets rfmode=1 on M1 to M4, and so do the extracted netlists through the kpex adapter. A run fails if any of these devices is missing it.
-     - Not written yet, because those benches, the sizing runs and the extraction step do not exist. The rule is written on each of their pending rows. The kit's KLayout LVS deck compares rfmode and extracts it as 1 only for a gate inside a tap ring that carries the text ``rfnmos`` (layer 63/0), so the squarer's layout row also carries that rule. The cw, law and supply testbenches enforce the rule through ``cupel.rfcheck`` in their post script, by device name where the netlist keeps the names and by gate net and gate width on every netlist (``tests/test_rfcheck.py``), and the sizing code refuses a table without rfmode=1 sweeps of the quad device. A single-device study (Channel delay and the square-law shift) found that rfmode=1 lowers the shift by 12 % at 40 x 1 um from a 50 ohm source, nearly flat from 3.1 to 5.3 GHz. The loss comes through the gate input impedance and does not grow as L squared, but it is large enough that the rule stands.
+     - The klayout-pex netlist that sign-off simulates carries rfmode=1 on the 56 fingers inside the ``rfnmos`` ring (48 of them on GP, GN and GR, 8 dummies) and on no other device, and ``make pex`` runs ``cupel.rfcheck`` on it before sign-off reads it (Second extraction of the squarer). The kit's KLayout LVS deck compares rfmode and extracts it as 1 only for a gate inside a tap ring that carries the text ``rfnmos`` (layer 63/0), so the squarer's layout row also carries that rule. The cw, law and supply testbenches enforce the rule through ``cupel.rfcheck`` in their post script, by device name where the netlist keeps the names and by gate net and gate width on every netlist (``tests/test_rfcheck.py``), and the sizing code refuses a table without rfmode=1 sweeps of the quad device. A single-device study (Channel delay and the square-law shift) found that rfmode=1 lowers the shift by 12 % at 40 x 1 um from a 50 ohm source, nearly flat from 3.1 to 5.3 GHz. The loss comes through the gate input impedance and does not grow as L squared, but it is large enough that the rule stands.
    * - 12
      - The Statement of work (requirements) calls for DRC and LVS on the kit's KLayout decks, but in cupel-blocks architecture (Extraction) the sign-off LVS gate is Magic and netgen. The KLayout LVS deck ran only inside kpex on the squarer, and no step read its match result, so the primitives were never judged by it.
      - Medium
@@ -139,7 +139,7 @@ A second review ran every check of ours against planted inputs, repeated the squ
      - klayout-pex gives an unlabelled net a generated name (``$7``), so the rfmode check and the capacitance report would find no GP, GN or GR.
      - High
      - GP, GN, GR, TAIL and REF are labelled on metal in the squarer's top cell. The kit deck makes each label a pin, and ``cupel.klvs`` passes such a pin only where its net is matched to the schematic net of the same name.
-     - ``make klvs`` and sign-off's LVS are clean on the labelled squarer (Squarer layout). ``tests/test_klvs.py`` fails a schematic with GP renamed. The adapter's test with an unlabelled gate net belongs to the klayout-pex step, which is not written yet.
+     - ``make klvs`` and sign-off's LVS are clean on the labelled squarer (Squarer layout). ``tests/test_klvs.py`` fails a schematic with GP renamed. ``tests/test_kpexnet.py`` gives the adapter of ``make pex`` a netlist whose gate net kpex named ``$7``, and it fails with the net GP not found.
    * - 23
      - A common-centroid quad spreads every device over every row, so its gate buses are long, and a 30 fF limit on gate wiring cannot be met.
      - Medium

@@ -1,15 +1,122 @@
 Second extraction of the squarer
 ================================
 
-Sign-off extracts the squarer with Magic (8.3.629 on this machine), with
-resistance and capacitance. We extract it a second time with klayout-pex
-(kpex 0.6.12) to see how far the wiring capacitance depends on the extractor.
-``make kpex-venv pex`` runs kpex with its 2.5D engine in RC mode
-(``--2.5D --mode RC --blackbox true --reduce ticer --threads 1``), so the MIM
-capacitors stay devices, the RC network is reduced by TICER, and one core is
-used. ``cupel/kpexnet.py`` puts the ports in the schematic's order and sets the
-kit's post-layout switches. kpex finds the nets with the LVS deck that it
-ships for the kit, and couples shapes up to 8 um apart (its side halo).
+The squarer's testbenches run on its extraction by klayout-pex (kpex 0.6.12,
+2.5D engine, with R and C), which ``make pex`` writes to
+``build/pex/squarer.spice`` and ``signoff/squarer.toml`` hands to sign-off as
+``extracted``. Sign-off still extracts the layout itself with Magic (8.3.629
+on this machine), holds the kpex netlist to the schematic and to at least
+half of Magic's capacitance, and keeps that netlist as the second extraction
+we compare with.
+
+
+The kpex run
+------------
+
+kpex needs Python 3.12 and runs from a venv of its own (``make kpex-venv``,
+README). ``make pex`` runs it with these options:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Why
+   * - ``--2.5D --mode RC``
+     - the analytic engine, with the wiring resistance
+   * - ``--blackbox true``
+     - keeps the 32 MIM units as ``cap_cmim`` devices. Without it kpex
+       removes them and extracts their plates as wiring capacitance, which
+       the kit's MIM model already holds.
+   * - ``--reduce ticer``
+     - removes the nodes with a time constant under 0.1 ps, which takes the
+       netlist from 8,286 resistors and 17,425 capacitors to 845 and 6,995
+   * - ``--schematic build/netlist/squarer.cdl``
+     - kpex reads the xschem SPICE netlist as empty
+   * - ``--threads 1``
+     - one core, as every run of ours
+
+kpex runs the LVS deck that it ships for the kit, with device merging off, to
+find the nets. On the clean squarer that LVS ends with "Netlists don't match"
+in its log, and kpex still exits 0 and writes the netlist. We do not use that
+verdict. ``make klvs`` (the kit's own deck) and sign-off's LVS judge the
+layout, and both match.
+
+``cupel/kpexnet.py`` then makes the netlist ready for sign-off. kpex writes the
+ports in the layout's order and makes a port of every labelled net, so the
+adapter writes the schematic's ports in the schematic's order and keeps GP,
+GN, GR, TAIL and REF inside. It stops on a schematic port that is missing or
+listed twice, on a port that is neither a schematic port nor a labelled net,
+and on a labelled net that is not in the netlist, since kpex names an
+unlabelled net by a generated name such as ``$7``. It also sets
+``pre_layout=0`` on every MOS card and ``postsim=1`` on every rppd card. The
+kit's models otherwise add their own estimate of the gate overlap and fringe
+and of the rppd head contacts, which the extracted wiring already holds.
+Sign-off's Magic netlist carries both switches too. Last, ``make pex`` runs
+``cupel.rfcheck`` on the result. kpex gives rfmode=1 to the 56 fingers inside
+the ``rfnmos`` ring (48 on GP, GN and GR, and 8 dummies) and to no other
+device.
+
+The kpex run takes about 65 s on one core, and the netlist costs 1.5 to 2
+times Magic's per transient step (Simulation time of the squarer's sign-off).
+
+
+The binding rows on both netlists
+---------------------------------
+
+Both runs are ``signoff run signoff/squarer.toml -j 6`` at the six ci corners.
+The Magic column comes from the run recorded in commit d8fb128, before
+sign-off took the kpex netlist, and the kpex column from the run at this page's commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Magic, six corners
+     - kpex, six corners
+     - Weakest corner on kpex
+   * - shift_4g2 (mV)
+     - at least 1
+     - 1.449 to 3.787
+     - 1.579 to 4.117
+     - ss_85c_1v08_rcbcs
+   * - square_law_ratio
+     - 3.3 to 4.7
+     - 3.977 to 3.991
+     - 3.975 to 3.990
+     - ff_m40c_1v32
+   * - hf_ratio
+     - at least 0.5
+     - 0.710 to 0.725
+     - 0.744 to 0.760
+     - ff_85c_1v08_rcwcs
+   * - supply_current (uA)
+     - at most 500
+     - 84.7 to 92.4
+     - 84.6 to 92.4
+     - ff_85c_1v08_rcwcs
+   * - burst_rise (ns)
+     - at most 30
+     - 9.90 to 11.82
+     - 9.82 to 11.73
+     - ss_m40c_1v08_rcwcs
+
+Every binding row holds on the kpex netlist. Its shift is 9 % above Magic's at
+the weakest corner and its hf ratio 0.03 higher, because kpex puts less
+capacitance on GP and GN (next section). The stretch rows on kpex were offset
+-4.975 mV (3 sigma of 40 samples at tt), noise_psd 0.056 to 0.426 dB and the
+1 dB deviation -17.74 to -13.74 dBm, all met.
+
+The load fault (every load strip at a quarter of its length) fails
+``shift_4g2`` on the kpex netlist at tt and at the three 85 C corners (0.821,
+0.512, 0.518 and 0.642 mV) and meets it at ss_m40c_1v08_rcwcs and
+ff_m40c_1v32 (1.348 and 1.313 mV), as it did on Magic's.
+
+
+Capacitance, kpex against Magic
+-------------------------------
+
+Three netlists are compared.
 
 .. list-table::
    :header-rows: 1
@@ -26,10 +133,6 @@ ships for the kit, and couples shapes up to 8 um apart (its side halo).
    * - ``build/extracted/squarer.spice``
      - ``signoff extract signoff/squarer.toml squarer`` (Magic)
      - 486
-
-
-Capacitance, kpex against Magic
--------------------------------
 
 ``make pexcompare`` runs ``python3 -m cupel.pexcompare build/pex/squarer.spice
 --against build/extracted/squarer.spice --pairs 16``. It reads both netlists
@@ -78,8 +181,8 @@ netlists, when a netlist is missing or cannot be read, or when the kpex total
 is under half of Magic's. Sign-off asks the same of a netlist given to it with
 ``extracted``, and sign-off stays the judge of that. Our sum leaves out the
 capacitors within one net, and Magic's netlist has none, so our check is never
-looser than a sum over every capacitor would be. Sign-off does not use the kpex
-netlist at present.
+looser than a sum over every capacitor would be. Sign-off simulates the kpex
+netlist (it is given as ``extracted`` in ``signoff/squarer.toml``).
 
 TICER keeps the capacitance. The same command on the netlist before reduction
 gives every figure above to the last digit. ``python3 -m cupel.pexcompare

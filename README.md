@@ -24,9 +24,9 @@ Other targets:
 | target | what it does |
 |---|---|
 | `make klvs` | the kit's KLayout LVS deck on every test cell and on the squarer |
-| `make pex` | the squarer extracted by klayout-pex (`build/pex/squarer.spice`), the netlist that sign-off simulates |
+| `make pex` | the squarer extracted by klayout-pex (`build/pex/squarer.spice`), the netlist that sign-off simulates (`make kpex-venv` first) |
+| `make pexshift` | `cw` at tt on the schematic, on sign-off's own extraction and on three forms of the kpex netlist (outside CI, about 10 CPU-minutes) |
 | `make wiring` | wiring capacitance of GP, GN, GR, OUTP and OUTN in sign-off's extracted squarer, against the layout plan |
-| `make kpex-venv pex` | the squarer extracted a second time, by klayout-pex in a Python 3.12 venv of its own (`build/pex/squarer.spice`) |
 | `make pexcompare` | wiring capacitance of the kpex netlist against sign-off's extraction (`signoff extract signoff/squarer.toml squarer` first), net by net and by net pair (`doc/pex_compare.rst`) |
 | `make rulecheck` | ring and row-end dummies of every declared matched group (also run by `make test`) |
 | `make gmid` | regenerate the gm/ID table `cupel/data/gmid.csv` (committed) |
