@@ -80,6 +80,10 @@ kpex-venv:
 # devices, TICER reduction), with the ports in the schematic's order and the
 # kit's post-layout switches set, and the rfmode rule checked on it. kpex runs
 # its own LVS, whose verdict is not used (make klvs is the KLayout LVS verdict).
+# Capacitors under KPEX_CTHRESH go to ground at both ends, the threshold that
+# kpex gives Magic by default.
+KPEX_CTHRESH := 0.01f
+
 pex: build/pex/squarer.spice
 
 build/pex/squarer.spice: build/gds/squarer.gds build/netlist/squarer.cdl cupel/kpexnet.py requirements-kpex.txt
@@ -90,14 +94,17 @@ build/pex/squarer.spice: build/gds/squarer.gds build/netlist/squarer.cdl cupel/k
 	  --threads 1 --gds build/gds/squarer.gds --schematic build/netlist/squarer.cdl --cell squarer \
 	  --out-dir build/pex/run > build/pex/kpex.out 2>&1 || { tail -n 20 build/pex/kpex.out >&2; exit 1; }
 	$(PYTHON) -m cupel.kpexnet $(KPEX_RUN)/squarer_k25d_pex_netlist_reduced.spice \
-	  --schematic build/netlist/squarer.cdl --out build/pex/squarer.adapted.spice
+	  --schematic build/netlist/squarer.cdl --cthresh $(KPEX_CTHRESH) --out build/pex/squarer.adapted.spice
 	$(PYTHON) -m cupel.rfcheck build/pex/squarer.adapted.spice
 	mv build/pex/squarer.adapted.spice $@
 
 # shift_4g2 at tt on the schematic, on sign-off's own extraction (Magic) and
-# on the kpex netlist as signed off, unreduced and without the post-layout
-# switches. Outside CI, about 10 CPU-minutes.
+# on the kpex netlist as signed off, with every capacitor, before TICER and
+# without the post-layout switches. Outside CI, about 20 CPU-minutes.
 PEX_SHIFT := signoff sim signoff/squarer.toml cw --corner tt_27c_1v20 -j 1
+
+build/pex/squarer_allcaps.spice: build/pex/squarer.spice
+	$(PYTHON) -m cupel.kpexnet $(KPEX_RUN)/squarer_k25d_pex_netlist_reduced.spice --schematic build/netlist/squarer.cdl --out $@
 
 build/pex/squarer_full.spice: build/pex/squarer.spice
 	$(PYTHON) -m cupel.kpexnet $(KPEX_RUN)/squarer_k25d_pex_netlist.spice --schematic build/netlist/squarer.cdl --out $@
@@ -105,24 +112,32 @@ build/pex/squarer_full.spice: build/pex/squarer.spice
 build/pex/squarer_noswitch.spice: build/pex/squarer.spice
 	sed -E 's/ (pre_layout=0|postsim=1)$$//' $< > $@
 
-pexshift: build/pex/squarer_full.spice build/pex/squarer_noswitch.spice $(BENCH_DECKS)
-	signoff extract signoff/squarer.toml squarer
+# Sign-off's own extraction. With extracted set, signoff extract hands back
+# the project's netlist, so pex is emptied for it.
+build/pex/squarer_magic.spice: build/gds/squarer.gds build/netlist/squarer.spice
+	@mkdir -p build/pex
+	signoff extract signoff/squarer.toml squarer -D pex=
+	@head -n 1 build/extracted/squarer.spice | grep -q 'extracted by Magic' || \
+	  { echo "pex: build/extracted/squarer.spice is not Magic's extraction" >&2; exit 1; }
+	cp build/extracted/squarer.spice $@
+
+pexshift: build/pex/squarer_allcaps.spice build/pex/squarer_full.spice build/pex/squarer_noswitch.spice build/pex/squarer_magic.spice $(BENCH_DECKS)
 	$(PEX_SHIFT) --schematic --out build/signoff/pexshift-schematic > build/pex/shift-schematic.txt
-	$(PEX_SHIFT) -D pex=build/extracted/squarer.spice --out build/signoff/pexshift-magic > build/pex/shift-magic.txt
+	$(PEX_SHIFT) -D pex=build/pex/squarer_magic.spice --out build/signoff/pexshift-magic > build/pex/shift-magic.txt
 	$(PEX_SHIFT) --out build/signoff/pexshift-kpex > build/pex/shift-kpex.txt
+	$(PEX_SHIFT) -D pex=build/pex/squarer_allcaps.spice --out build/signoff/pexshift-allcaps > build/pex/shift-allcaps.txt
 	$(PEX_SHIFT) -D pex=build/pex/squarer_full.spice --out build/signoff/pexshift-full > build/pex/shift-full.txt
 	$(PEX_SHIFT) -D pex=build/pex/squarer_noswitch.spice --out build/signoff/pexshift-noswitch > build/pex/shift-noswitch.txt
 	grep -H 'shift_4g2' build/pex/shift-*.txt
 
-# Wiring capacitance of the squarer's gate and output nets in the netlist that
-# sign-off extracted last (signoff run, at least --only pex)
-wiring:
-	$(PYTHON) -m cupel.wiring build/signoff/squarer-ci/netlists/squarer.spice
+# Wiring capacitance of the squarer's gate and output nets in sign-off's own
+# extraction (Magic), against the layout plan
+wiring: build/pex/squarer_magic.spice
+	$(PYTHON) -m cupel.wiring build/pex/squarer_magic.spice
 
-# The kpex netlist of make pex against sign-off's own extraction of the
-# squarer, which 'signoff extract signoff/squarer.toml squarer' writes
-pexcompare:
-	$(PYTHON) -m cupel.pexcompare build/pex/squarer.spice --against build/extracted/squarer.spice --pairs 16
+# The kpex netlist of make pex against sign-off's own extraction
+pexcompare: build/pex/squarer.spice build/pex/squarer_magic.spice
+	$(PYTHON) -m cupel.pexcompare build/pex/squarer.spice --against build/pex/squarer_magic.spice --pairs 16
 
 # signoff run skips the ook bench, which no row uses, so signoff sim prints its
 # figure at the ci corners and a short check requires it at each

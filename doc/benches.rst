@@ -572,8 +572,9 @@ row.
 Not run
 -------
 
-Every testbench now runs on sign-off's extracted netlist, and the RF card rule
-passes there on the 48 quad fingers. The testbenches have only the short form that sign-off runs,
+Every testbench now runs on the klayout-pex netlist that sign-off is given
+(Second extraction of the squarer), and the RF card rule passes there on the
+48 quad fingers. The testbenches have only the short form that sign-off runs,
 and no longer form for make targets, apart from ``make mc``, ``make ook``
 (OOK testbench of the squarer) and ``make compression`` (Compression
 testbench). The planted faults were not run through them.

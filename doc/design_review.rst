@@ -63,7 +63,7 @@ Where a covering test or run is not written yet, the row says so.
      - When the transient PSD comes out below .noise, a signed ``psd_error_db`` is negative and meets the 1 dB max only through its sign, and sign-off fails such a figure.
      - Medium
      - ``psd_error_db`` is printed as a magnitude.
-     - Planned: a post-processing test with the transient PSD above and below .noise. Not written yet.
+     - ``tests/test_noise.py`` (``test_error_is_a_magnitude``) sets the .noise band power 0.5 dB under and 0.5 dB over the transient one, and the post prints ``psd_error_db`` 0.5 for both, with the signed figure kept apart.
    * - 11
      - No bench sets the kit's NQS switch (rfmode=1), and an extracted netlist holds only geometry, so sign-off simulates quasi-statically. At L = 0.5 um the NQS model already takes 2.2 % of the shift at 3.1 GHz and 4.7 % at 5.3 GHz, and channel delay grows with the square of L. A quad at L of 1 um or more can therefore pass ``shift_4g2`` and ``hf_ratio`` quasi-statically and miss them in silicon.
      - Medium
@@ -149,4 +149,4 @@ A second review ran every check of ours against planted inputs, repeated the squ
      - Both extractors write one RF card per finger, and the kit's RF card changes with the finger count, so the extracted quad loses shift against the schematic.
      - High
      - The sizing code predicts the shift on per-finger RF cards with the finger width as a variable, and chose 10 um fingers. The rows are held on the extracted netlist.
-     - ``signoff run signoff/squarer.toml`` on sign-off's extracted netlist (Magic, with R and C) at the six ci corners: shift_4g2 1.449 to 3.787 mV, hf_ratio 0.710 to 0.725, law ratio 3.977 to 3.991, 84.7 to 92.4 uA and a rise of 9.90 to 11.82 ns, so every binding row holds. The weakest shift is 28 % under the sizing code's per-finger prediction (2.012 mV at ss_85c_1v08_rcbcs), because that prediction has no wiring.
+     - ``signoff run signoff/squarer.toml`` on sign-off's extracted netlist (Magic, with R and C) at the six ci corners: shift_4g2 1.449 to 3.787 mV, hf_ratio 0.710 to 0.725, law ratio 3.977 to 3.991, 84.7 to 92.4 uA and a rise of 9.90 to 11.82 ns, so every binding row holds. The weakest shift is 28 % under the sizing code's per-finger prediction (2.012 mV at ss_85c_1v08_rcbcs), because that prediction has no wiring. Sign-off now simulates the klayout-pex netlist, and there the same rows read shift_4g2 1.579 to 4.117 mV, hf_ratio 0.744 to 0.760, law ratio 3.975 to 3.990, 84.6 to 92.4 uA and a rise of 9.82 to 11.73 ns (Second extraction of the squarer).

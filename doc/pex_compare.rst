@@ -56,8 +56,10 @@ Sign-off's Magic netlist carries both switches too. Last, ``make pex`` runs
 the ``rfnmos`` ring (48 on GP, GN and GR, and 8 dummies) and to no other
 device.
 
-The kpex run takes about 65 s on one core, and the netlist costs 1.5 to 2
-times Magic's per transient step (Simulation time of the squarer's sign-off).
+The kpex run takes about 65 s on one core. In sign-off, a testbench that runs
+with KLU takes 1.1 to 1.5 times as long on the kpex netlist as on Magic's,
+and one with the sparse solver (``burst`` and ``noise``) 1.8 to 3.7 times
+(Simulation time of the squarer's sign-off).
 
 
 The binding rows on both netlists
@@ -130,12 +132,12 @@ Three netlists are compared.
    * - ``build/pex/run/squarer__squarer/squarer_k25d_pex_netlist.spice``
      - the same kpex run, before TICER
      - 17425
-   * - ``build/extracted/squarer.spice``
-     - ``signoff extract signoff/squarer.toml squarer`` (Magic)
+   * - ``build/pex/squarer_magic.spice``
+     - ``signoff extract signoff/squarer.toml squarer -D pex=`` (Magic)
      - 486
 
 ``make pexcompare`` runs ``python3 -m cupel.pexcompare build/pex/squarer.spice
---against build/extracted/squarer.spice --pairs 16``. It reads both netlists
+--against build/pex/squarer_magic.spice --pairs 16``. It reads both netlists
 with the reader of ``make wiring``, so a node counts for the net before its
 first dot or double underscore (``GP.$3.TopMetal2`` and ``gp__label1xn4`` are
 both GP), and a coupling capacitor counts in full on both of its nets. The
@@ -310,7 +312,7 @@ Metal2 crosses the gates. The 19.7 um2 here and the 14.8 um2 below come from a
 one-off overlap count on the same lvsdb, which is not among the tools.
 ``python3 -m cupel.pexcompare
 build/pex/run/squarer__squarer/squarer_k25d_pex_netlist.spice --against
-build/extracted/squarer.spice --split OUTP,GR`` lists kpex's capacitance by
+build/pex/squarer_magic.spice --split OUTP,GR`` lists kpex's capacitance by
 the layers at the ends of each capacitor. 7.91 fF of OUTP to GR is fringe from
 OUTP's Metal1 down to GR's gate poly, and 3.18 fF of OUTP to TAIL is Metal1 to
 Metal1 beside it. Metal3 is the part of OUTP that lies over open field
@@ -487,6 +489,59 @@ not found.
 Shift on the three netlists
 ---------------------------
 
-*To be filled in by the lead: shift_4g2 at tt on the kpex netlist, on the
-Magic netlist and on the schematic, each with the command that made it. No
-figure is given here, because none was run.*
+``make pexshift`` runs ``cw`` at tt_27c_1v20 with ``signoff sim`` on the
+schematic, on Magic's netlist and on three forms of the kpex netlist, with
+``-D pex=`` choosing the netlist. The times are the wall time of each run of
+four transients (15,812 steps with KLU), on a machine that was running other
+jobs of ours at the same time, so only their ratios mean much.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - shift_3g1 (mV)
+     - shift_4g2 (mV)
+     - shift_5g3 (mV)
+     - hf ratio
+     - Time (s)
+   * - schematic
+     - 3.3527
+     - 3.1974
+     - 3.0529
+     - 0.911
+     - 6
+   * - Magic
+     - 2.7472
+     - 2.3432
+     - 1.9757
+     - 0.719
+     - 103
+   * - kpex, as signed off
+     - 2.9201
+     - 2.5497
+     - 2.2003
+     - 0.754
+     - 110
+   * - kpex before TICER
+     - 2.9200
+     - 2.5496
+     - 2.2001
+     - 0.753
+     - 674
+   * - kpex without ``pre_layout=0`` and ``postsim=1``
+     - 2.7485
+     - 2.3573
+     - 2.0001
+     - 0.728
+     - 122
+
+The kpex netlist gives 8.8 % more shift at 4.2 GHz than Magic's, and both
+stay well below the schematic (20 % and 27 % less), where the quad has one RF
+card per device and no wiring (Squarer layout, Shift on the extracted netlist).
+Most of the gap between the two extractions is the capacitance on GP and GN,
+26 fF less per net in kpex, which the sidewall count explains above.
+
+TICER moves no figure by more than 0.01 % and cuts the time of the run by a
+factor of six. Without the post-layout switches the kit's models add their
+own overlap and fringe estimate on top of the extracted wiring, and the shift
+falls by 7.5 %, which happens to land near Magic's figure.

@@ -226,7 +226,9 @@ Checks
      - pass, with and without the pending row ``unbuilt:cell:squarer_layout``
    * - RF model rule on the extracted netlist
      - ``python3 -m cupel.rfcheck build/signoff/squarer-ci/netlists/squarer.spice``
-     - pass, 48 devices on GP, GN and GR with ``rfmode=1``
+       (Magic's, before sign-off took the kpex netlist), and ``make pex`` on
+       the kpex netlist
+     - pass, 48 devices on GP, GN and GR with ``rfmode=1`` in both
 
 The same layout with the ``rfnmos`` text removed fails ``make klvs`` (M1 to M4
 unmatched, the layout devices being plain ``sg13_lv_nmos``). Sign-off's LVS
@@ -272,9 +274,12 @@ Wiring capacitance
 ------------------
 
 The figures come from sign-off's own extraction (Magic, ``parasitics =
-"rc"``), the netlist ``build/signoff/squarer-ci/netlists/squarer.spice`` that
-``signoff run signoff/squarer.toml --only drc,lvs,pex -j 2`` wrote. ``make
-wiring`` (``python3 -m cupel.wiring``) strips the suffix from every node name
+"rc"``), the netlist that ``signoff run signoff/squarer.toml --only
+drc,lvs,pex -j 2`` wrote before sign-off took the klayout-pex netlist. ``make
+wiring`` now reads the same extraction from ``signoff extract
+signoff/squarer.toml squarer -D pex=`` (``build/pex/squarer_magic.spice``),
+and kpex's figures are in Second extraction of the squarer. ``make wiring``
+(``python3 -m cupel.wiring``) strips the suffix from every node name
 (``gp__label1xn4`` is GP) and adds up every capacitor with one end on the net
 and the other on any other net, VSS included. A coupling capacitor between two
 nets counts in full on both. A capacitor between two pieces of one net would be

@@ -2,60 +2,82 @@ Simulation time of the squarer's sign-off
 =========================================
 
 CI must finish within 60 minutes on a 2-core machine, so everything that
-``.ci/run`` does shares 120 core-minutes. The squarer's testbenches run on
-sign-off's extraction of the layout (Magic, with R and C), which costs about
-20 times as much per transient step as the schematic. That netlist, not the
-schematic, sets the budget.
+``.ci/run`` does shares 120 core-minutes. The squarer's testbenches run on the
+klayout-pex extraction of the layout (``make pex``, with R and C), which
+costs 10 to 40 times as much per transient step as the schematic. That
+netlist, not the schematic, sets the budget.
 
 
 On the extracted netlist
 ------------------------
 
 The times below are the wall time of each run of ``signoff run
-signoff/squarer.toml -j 6`` on the extracted squarer, from the time its deck
-was written to the time its last waveform was, on an 8-core machine that ran
-nothing else of ours, with one ngspice thread a run. They are close to CPU
-time, because six runs shared eight cores.
+signoff/squarer.toml -j 6``, from the time its deck was written to the time
+its last waveform was, on an 8-core machine with one ngspice thread a run.
+The kpex column is the run on the kpex netlist (Second extraction of the
+squarer), during which one pytest run of ours shared the machine. The Magic
+column is the earlier run on sign-off's own extraction, on a machine that
+ran nothing else of ours, with KLU in the decks where the table says so.
 
 .. list-table:: Time of each testbench per ci corner, extracted squarer
    :header-rows: 1
 
    * - Testbench
      - Steps per corner
-     - Time per corner
+     - kpex netlist
+     - Magic netlist
      - Solver
    * - ``cw``
      - 15,811
-     - 153 to 162 s (50 to 76 s with KLU)
+     - 74 to 86 s
+     - 50 to 76 s
      - KLU
    * - ``law``
      - 10,749
-     - 105 to 113 s (35 to 41 s with KLU)
+     - 51 to 56 s
+     - 35 to 41 s
      - KLU
    * - ``supply``
      - 5,688
-     - 64 to 69 s (19 to 28 s with KLU)
+     - 27 to 33 s
+     - 19 to 28 s
      - KLU
    * - ``burst``
      - 9,681
+     - 157 to 332 s
      - 88 to 91 s
      - sparse
    * - ``compression``
      - 23,888
+     - 124 to 134 s
      - 88 to 109 s
      - KLU
    * - ``noise``
      - about 10,140
+     - 126 to 240 s
      - 68 to 73 s
      - sparse
    * - ``offset``
      - operating points only
-     - 0.4 to 1.2 s a sample, 31 s for 40 samples at tt
+     - 1 to 3 s a sample, 40 samples at tt
+     - 0.4 to 1.2 s a sample
      - sparse
 
-The sparse solver takes 9.6 ms a step on this netlist (``cw`` at tt_27c_1v20,
-``python3 -m cupel.variants cw RUN OUT --variants steps``) and KLU 3.1 ms.
-KLU cannot be used for the whole configuration. It stops the extracted
+On the kpex netlist the longest ``burst`` runs were at the two -40 C corners
+(258 and 332 s) and the longest ``noise`` run at ff_m40c_1v32 (240 s). The
+six corners took 67 core-minutes in all, against 38 on Magic's netlist.
+
+``python3 -m cupel.variants cw RUN OUT --variants sparse,klu -j 3`` on the
+tt run of ``make pexshift`` (Second extraction of the squarer) gave 25.9 ms a
+step with the sparse solver and 9.2 ms with KLU, with the figures equal to six
+digits. That machine was loaded by a 2-core ``.ci/run`` and other runs, so
+these figures are about twice the sign-off run's 5 ms a step with KLU. Their
+ratio, 2.8, is the one to read.
+
+On Magic's netlist, before sign-off took the kpex one, the sparse solver
+took 9.6 ms a step (``cw`` at tt_27c_1v20, ``python3 -m cupel.variants cw RUN
+OUT --variants steps``) and KLU 3.1 ms. KLU cannot be used for the whole
+configuration. It stops the extracted
 ``burst`` run at 9 ns with "Timestep too small" at OUTP, where the sparse
 solver runs through, and ngspice runs no ``.noise`` under it. The decks of
 ``cw``, ``law``, ``supply`` and ``compression`` set it themselves, because
@@ -63,12 +85,17 @@ there it gave the sparse solver's figures: ``cw``, ``law`` and ``supply`` at
 all six ci corners to four or five digits (``signoff sim signoff/squarer.toml
 BENCH -j 3`` against the sparse sign-off run above), the load fault's ``cw``
 at all six corners, and ``compression`` at tt_27c_1v20 (-15.2001 dBm with
-both). The first column gives the sparse times of the sign-off run above.
+both). With KLU in those four decks the six corners took about 6.3
+core-minutes each on Magic's netlist, 38 in all.
 
-With KLU in those four decks the six corners take about 6.3 core-minutes
-each, 38 in all, the load fault's ``cw`` at six corners about 6 more, and the
-``ook`` runs of ``make signoff`` (``signoff sim``, about 2,000 steps a corner)
-about 2.
+On the kpex netlist KLU was tried once more on ``burst``. A copy of the
+tt_27c_1v20 ``burst`` deck of a sign-off run, run by hand with ``.option
+klu``, had not finished after 7 minutes, where the sparse solver took 150 s,
+so ``burst`` and ``noise`` stay on the sparse solver. On the kpex netlist the
+six corners take about 11 core-minutes each, 67 in all, the load fault's
+``cw`` at six corners about 8 more, the ``ook`` runs of ``make signoff``
+(``signoff sim``, about 2,000 steps a corner) about 2, and each kpex
+extraction about 1.1 (one in the main run, one in the load fault).
 
 
 Steps per testbench

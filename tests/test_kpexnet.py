@@ -171,3 +171,55 @@ def test_command_line_failures(tmp_path):
         result = run(*arguments, "--out", out)
         assert result.returncode == 1 and word in result.stderr, result.stderr
         assert not out.exists()
+
+
+# Capacitors under the threshold go to ground at both ends
+
+def lumped(text):
+    return {line.split()[1]: line.split()[3] for line in text.splitlines() if line.startswith("Clumped_")}
+
+
+def test_threshold_just_under_and_just_over():
+    body = BODY + "Cred_2 GP.P2.Metal2 GN.P2.Metal2 0.00999f\nCred_3 GP.P3.Metal2 GN.P3.Metal2 0.01001f\n"
+    text = kpexnet.adapt(netlist(body=body), PORTS, threshold=0.01e-15)
+    assert "Cred_2" not in text and "Cred_3 GP.P3.Metal2 GN.P3.Metal2 0.01001f" in text
+    assert lumped(text) == {"GN.P2.Metal2": "0.00999f", "GP.P2.Metal2": "0.00999f"}
+    assert "* 1 capacitors under 0.01 fF moved to VSS at both ends, as 2 capacitors" in text
+
+
+def test_threshold_keeps_the_capacitance_of_every_node():
+    body = BODY + ("Cred_2 OUTP.P1.Metal1 TAIL.P1.Metal1 4e-18\nCred_3 TAIL.P1.Metal1 OUTP.P1.Metal1 0.003f\n"
+                   "Cred_4 OUTP.P1.Metal1 VSS 0.002f\nCred_5 OUTP.P1.Metal1 OUTP.P1.Metal1 0.001f\n")
+    text = kpexnet.adapt(netlist(body=body), PORTS, threshold=0.01e-15)
+    assert lumped(text) == {"OUTP.P1.Metal1": "0.009f", "TAIL.P1.Metal1": "0.007f"}
+    # the same capacitors in the other order give the same sums
+    swapped = BODY + ("Cred_4 OUTP.P1.Metal1 VSS 0.002f\nCred_3 TAIL.P1.Metal1 OUTP.P1.Metal1 0.003f\n"
+                      "Cred_2 OUTP.P1.Metal1 TAIL.P1.Metal1 4e-18\n")
+    assert lumped(kpexnet.adapt(netlist(body=swapped), PORTS, threshold=0.01e-15)) == lumped(text)
+
+
+def test_no_threshold_keeps_every_capacitor():
+    body = BODY + "Cred_2 GP.P2.Metal2 GN.P2.Metal2 1e-21\n"
+    text = kpexnet.adapt(netlist(body=body), PORTS)
+    assert "Cred_2 GP.P2.Metal2 GN.P2.Metal2 1e-21" in text and not lumped(text)
+    assert "moved to VSS" not in text
+
+
+def test_threshold_on_a_garbled_value():
+    with pytest.raises(AdaptError, match="capacitance '1.2x' is not a number"):
+        kpexnet.adapt(netlist(body=BODY + "Cred_2 GP GN 1.2x\n"), PORTS, threshold=0.01e-15)
+
+
+def test_command_line_threshold(tmp_path):
+    schematic = tmp_path / "squarer.cdl"
+    schematic.write_text(".subckt squarer INP INN OUTP OUTN IBIAS VDD VSS\n.ends\n")
+    out = tmp_path / "squarer.spice"
+    result = run(EXCERPT, "--schematic", schematic, "--out", out, "--cthresh", "0.01f")
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    # the excerpt's GN-GP coupling of 0.00036512 fF goes to ground, its 1.13493 fF to VSS stays
+    assert "Cred_311" not in text and "Cred_5909 OUTP.$366.Metal2 VSS 1.13493f" in text
+    assert lumped(text) == {"GN.$1000.Metal2": "0.00036512f", "GP.$1039.Metal2": "0.00036512f"}
+    for value, word in (("-1f", "is negative"), ("small", "'small' is not a number")):
+        result = run(EXCERPT, "--schematic", schematic, "--out", tmp_path / "bad.spice", f"--cthresh={value}")
+        assert result.returncode == 1 and word in result.stderr, result.stderr

@@ -26,8 +26,8 @@ Other targets:
 | `make klvs` | the kit's KLayout LVS deck on every test cell and on the squarer |
 | `make pex` | the squarer extracted by klayout-pex (`build/pex/squarer.spice`), the netlist that sign-off simulates (`make kpex-venv` first) |
 | `make pexshift` | `cw` at tt on the schematic, on sign-off's own extraction and on three forms of the kpex netlist (outside CI, about 10 CPU-minutes) |
-| `make wiring` | wiring capacitance of GP, GN, GR, OUTP and OUTN in sign-off's extracted squarer, against the layout plan |
-| `make pexcompare` | wiring capacitance of the kpex netlist against sign-off's extraction (`signoff extract signoff/squarer.toml squarer` first), net by net and by net pair (`doc/pex_compare.rst`) |
+| `make wiring` | wiring capacitance of GP, GN, GR, OUTP and OUTN in sign-off's own extraction of the squarer (Magic), against the layout plan |
+| `make pexcompare` | wiring capacitance of the kpex netlist against sign-off's own extraction, net by net and by net pair (`doc/pex_compare.rst`) |
 | `make rulecheck` | ring and row-end dummies of every declared matched group (also run by `make test`) |
 | `make gmid` | regenerate the gm/ID table `cupel/data/gmid.csv` (committed) |
 | `make size` | rerun the squarer's sizing, which rewrites its sizes, schematic and report |
@@ -48,6 +48,7 @@ The project needs these on PATH, with the ihp-sg13g2 kit under `PDK_ROOT`
 | xschem 3.4 | schematics and netlists |
 | ngspice 45 | benches |
 | Magic, Netgen | used by `signoff` |
+| klayout-pex 0.6.12 | the squarer's extraction (`make pex`), in its own Python 3.12 venv |
 
 Python packages are listed in `requirements.txt`. Every package that was
 asked for was served.
@@ -71,5 +72,6 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off.
 | `cells/` | test cells, each with a layout script and an xschem schematic, and the squarer with its layout script, schematic, symbol and sizes |
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tools/` | the script that makes the klayout-pex venv |
 | `tests/` | pytest suite, own cases in `tests/cases/`, outside files in `tests/fixtures/` |
 | `doc/` | design notes in reStructuredText |
