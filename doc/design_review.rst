@@ -134,7 +134,7 @@ A second review ran every check of ours against planted inputs, repeated the squ
      - The extracted squarer costs far more per transient step than the schematic, so the benches at the six ci corners, the load fault and the rest of CI may not fit in 60 minutes on 2 cores.
      - High
      - 10 um fingers (56 RF cards), tones of 60 ns read from 40 to 60 ns in ``cw``, ``law`` and ``supply``, 50 ns tones at 10 points a period in ``compression``, one ``ook`` pulse and a 4.58 us ``noise`` record. KLU in the ``cw``, ``law``, ``supply`` and ``compression`` decks, where it gave the sparse solver's figures, and not in ``burst`` and ``noise``, because it stops the extracted ``burst`` run and runs no ``.noise``.
-     - Simulation time of the squarer's sign-off gives the steps and the time of every testbench per corner on the extracted netlist, and the 2-core time of ``.ci/run``.
+     - Simulation time of the squarer's sign-off gives the steps and the time of every testbench per corner on the extracted netlist, and the 2-core time of ``.ci/run``. On the klayout-pex netlist, with its capacitors under 0.01 fF moved to ground, ``.ci/run`` on a clean clone took 31.8 minutes on two cores (61.1 minutes before that threshold).
    * - 22
      - klayout-pex gives an unlabelled net a generated name (``$7``), so the rfmode check and the capacitance report would find no GP, GN or GR.
      - High
@@ -149,4 +149,4 @@ A second review ran every check of ours against planted inputs, repeated the squ
      - Both extractors write one RF card per finger, and the kit's RF card changes with the finger count, so the extracted quad loses shift against the schematic.
      - High
      - The sizing code predicts the shift on per-finger RF cards with the finger width as a variable, and chose 10 um fingers. The rows are held on the extracted netlist.
-     - ``signoff run signoff/squarer.toml`` on sign-off's extracted netlist (Magic, with R and C) at the six ci corners: shift_4g2 1.449 to 3.787 mV, hf_ratio 0.710 to 0.725, law ratio 3.977 to 3.991, 84.7 to 92.4 uA and a rise of 9.90 to 11.82 ns, so every binding row holds. The weakest shift is 28 % under the sizing code's per-finger prediction (2.012 mV at ss_85c_1v08_rcbcs), because that prediction has no wiring. Sign-off now simulates the klayout-pex netlist, and there the same rows read shift_4g2 1.579 to 4.117 mV, hf_ratio 0.744 to 0.760, law ratio 3.975 to 3.990, 84.6 to 92.4 uA and a rise of 9.82 to 11.73 ns (Second extraction of the squarer).
+     - ``signoff run signoff/squarer.toml`` on sign-off's extracted netlist (Magic, with R and C) at the six ci corners: shift_4g2 1.449 to 3.787 mV, hf_ratio 0.710 to 0.725, law ratio 3.977 to 3.991, 84.7 to 92.4 uA and a rise of 9.90 to 11.82 ns, so every binding row holds. The weakest shift is 28 % under the sizing code's per-finger prediction (2.012 mV at ss_85c_1v08_rcbcs), because that prediction has no wiring. Sign-off now simulates the klayout-pex netlist, and there the same rows read shift_4g2 1.580 to 4.119 mV, hf_ratio 0.744 to 0.760, law ratio 3.975 to 3.990, 84.6 to 92.4 uA and a rise of 9.82 to 11.73 ns in the sign-off of ``.ci/run`` (Second extraction of the squarer).

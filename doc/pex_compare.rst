@@ -34,6 +34,11 @@ README). ``make pex`` runs it with these options:
      - kpex reads the xschem SPICE netlist as empty
    * - ``--threads 1``
      - one core, as every run of ours
+   * - ``--cthresh 0.01f`` of the adapter
+     - moves each of the 4,552 capacitors under 0.01 fF (8.8 fF of 593 fF)
+       to ground at both of its ends, which leaves 2,839 capacitors. The
+       capacitance of every node stays, and only those couplings are lost.
+       0.01 fF is the threshold that kpex gives Magic by default.
 
 kpex runs the LVS deck that it ships for the kit, with device merging off, to
 find the nets. On the clean squarer that LVS ends with "Netlists don't match"
@@ -56,18 +61,18 @@ Sign-off's Magic netlist carries both switches too. Last, ``make pex`` runs
 the ``rfnmos`` ring (48 on GP, GN and GR, and 8 dummies) and to no other
 device.
 
-The kpex run takes about 65 s on one core. In sign-off, a testbench that runs
-with KLU takes 1.1 to 1.5 times as long on the kpex netlist as on Magic's,
-and one with the sparse solver (``burst`` and ``noise``) 1.8 to 3.7 times
+The kpex run takes about 65 s on one core. With the threshold, the six ci
+corners of sign-off take about as long on the kpex netlist as on Magic's
 (Simulation time of the squarer's sign-off).
 
 
 The binding rows on both netlists
 ---------------------------------
 
-Both runs are ``signoff run signoff/squarer.toml -j 6`` at the six ci corners.
-The Magic column comes from the run recorded in commit d8fb128, before
-sign-off took the kpex netlist, and the kpex column from the run at this page's commit.
+Both are sign-off runs at the six ci corners. The Magic column comes from
+``signoff run signoff/squarer.toml -j 6``, recorded in commit d8fb128 before
+sign-off took the kpex netlist. The kpex column comes from the sign-off of
+``.ci/run`` on a clean clone of commit e4fd67c, on the netlist as signed off.
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +85,7 @@ sign-off took the kpex netlist, and the kpex column from the run at this page's 
    * - shift_4g2 (mV)
      - at least 1
      - 1.449 to 3.787
-     - 1.579 to 4.117
+     - 1.580 to 4.119
      - ss_85c_1v08_rcbcs
    * - square_law_ratio
      - 3.3 to 4.7
@@ -106,19 +111,23 @@ sign-off took the kpex netlist, and the kpex column from the run at this page's 
 Every binding row holds on the kpex netlist. Its shift is 9 % above Magic's at
 the weakest corner and its hf ratio 0.03 higher, because kpex puts less
 capacitance on GP and GN (next section). The stretch rows on kpex were offset
--4.975 mV (3 sigma of 40 samples at tt), noise_psd 0.056 to 0.426 dB and the
-1 dB deviation -17.74 to -13.74 dBm, all met.
+-4.975 mV (3 sigma of 40 samples at tt), noise_psd 0.009 to 0.527 dB and the
+1 dB deviation -17.74 to -13.74 dBm, all met. The ``ook`` peak of ``make
+signoff`` was 0.325 to 0.779 mV. The noise figure moves from run to run,
+because the trnoise record does (0.056 to 0.426 dB in the same run on the
+netlist with every capacitor).
 
 The load fault (every load strip at a quarter of its length) fails
 ``shift_4g2`` on the kpex netlist at tt and at the three 85 C corners (0.821,
 0.512, 0.518 and 0.642 mV) and meets it at ss_m40c_1v08_rcwcs and
-ff_m40c_1v32 (1.348 and 1.313 mV), as it did on Magic's.
+ff_m40c_1v32 (1.349 and 1.314 mV), as it did on Magic's. All five faults of
+``signoff/squarer.toml`` were caught.
 
 
 Capacitance, kpex against Magic
 -------------------------------
 
-Three netlists are compared.
+Four netlists are compared.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +136,10 @@ Three netlists are compared.
      - Made by
      - Capacitors
    * - ``build/pex/squarer.spice``
-     - ``make pex`` (kpex, reduced by TICER)
+     - ``make pex`` (kpex, reduced by TICER, under 0.01 fF to ground)
+     - 2839
+   * - ``build/pex/squarer_allcaps.spice``
+     - the same kpex run, reduced by TICER, with every capacitor
      - 6995
    * - ``build/pex/run/squarer__squarer/squarer_k25d_pex_netlist.spice``
      - the same kpex run, before TICER
@@ -137,7 +149,11 @@ Three netlists are compared.
      - 486
 
 ``make pexcompare`` runs ``python3 -m cupel.pexcompare build/pex/squarer.spice
---against build/pex/squarer_magic.spice --pairs 16``. It reads both netlists
+--against build/pex/squarer_magic.spice --pairs 16``. The figures of this
+section come from that command on the netlist with every capacitor
+(``build/pex/squarer_allcaps.spice`` in place of ``build/pex/squarer.spice``),
+which is what ``make pex`` wrote before the threshold. The five nets read the
+same in both to the last digit. It reads both netlists
 with the reader of ``make wiring``, so a node counts for the net before its
 first dot or double underscore (``GP.$3.TopMetal2`` and ``gp__label1xn4`` are
 both GP), and a coupling capacitor counts in full on both of its nets. The
@@ -177,6 +193,10 @@ too.
      - 391.869
      - 536.635
      - 0.730
+   * - all nets, as signed off
+     - 397.073
+     - 536.635
+     - 0.740
 
 The command fails when one of the five nets has no capacitor in one of the
 netlists, when a netlist is missing or cannot be read, or when the kpex total
@@ -184,11 +204,15 @@ is under half of Magic's. Sign-off asks the same of a netlist given to it with
 ``extracted``, and sign-off stays the judge of that. Our sum leaves out the
 capacitors within one net, and Magic's netlist has none, so our check is never
 looser than a sum over every capacitor would be. Sign-off simulates the kpex
-netlist (it is given as ``extracted`` in ``signoff/squarer.toml``).
+netlist (it is given as ``extracted`` in ``signoff/squarer.toml``). The
+signed-off netlist holds 5.2 fF more between nets than the one with every
+capacitor, because the small capacitors between two pieces of one net now go
+to ground at both ends. A coupling pair loses what went to ground, GN to GP
+from 22.126 to 21.767 fF.
 
 TICER keeps the capacitance. The same command on the netlist before reduction
 gives every figure above to the last digit. ``python3 -m cupel.pexcompare
-build/pex/squarer.spice --against
+build/pex/squarer_allcaps.spice --against
 build/pex/run/squarer__squarer/squarer_k25d_pex_netlist.spice --labels
 ticer,full`` gives a ratio of 1.0000 for every net and the total, and the
 capacitance within VSS falls from 204.69 to 201.35 fF as nodes are merged.
@@ -335,7 +359,8 @@ field figure would say little about it. Its coupling to GN is checked below.
 Where the two differ
 --------------------
 
-The pairs that differ most, from ``make pexcompare``:
+The pairs that differ most, from ``make pexcompare`` on the netlist with every
+capacitor:
 
 .. list-table::
    :header-rows: 1
@@ -490,10 +515,11 @@ Shift on the three netlists
 ---------------------------
 
 ``make pexshift`` runs ``cw`` at tt_27c_1v20 with ``signoff sim`` on the
-schematic, on Magic's netlist and on three forms of the kpex netlist, with
+schematic, on Magic's netlist and on four forms of the kpex netlist, with
 ``-D pex=`` choosing the netlist. The times are the wall time of each run of
-four transients (15,812 steps with KLU), on a machine that was running other
-jobs of ours at the same time, so only their ratios mean much.
+four transients (15,812 steps with KLU), one run at a time on one core of a
+machine that was running two ``.ci/run`` at the same time, so only their
+ratios mean much.
 
 .. list-table::
    :header-rows: 1
@@ -508,40 +534,50 @@ jobs of ours at the same time, so only their ratios mean much.
      - 3.3527
      - 3.1974
      - 3.0529
-     - 0.911
-     - 6
+     - 0.9106
+     - 7
    * - Magic
-     - 2.7472
-     - 2.3432
-     - 1.9757
-     - 0.719
-     - 103
+     - 2.7477
+     - 2.3435
+     - 1.9756
+     - 0.7190
+     - 69
    * - kpex, as signed off
+     - 2.9213
+     - 2.5511
+     - 2.2017
+     - 0.7537
+     - 57
+   * - kpex with every capacitor
      - 2.9201
      - 2.5497
      - 2.2003
-     - 0.754
-     - 110
-   * - kpex before TICER
+     - 0.7535
+     - 84
+   * - kpex before TICER, every capacitor
      - 2.9200
      - 2.5496
      - 2.2001
-     - 0.753
-     - 674
-   * - kpex without ``pre_layout=0`` and ``postsim=1``
-     - 2.7485
-     - 2.3573
-     - 2.0001
-     - 0.728
-     - 122
+     - 0.7535
+     - 551
+   * - kpex as signed off, without ``pre_layout=0`` and ``postsim=1``
+     - 2.7496
+     - 2.3586
+     - 2.0014
+     - 0.7279
+     - 62
 
-The kpex netlist gives 8.8 % more shift at 4.2 GHz than Magic's, and both
+The kpex netlist gives 8.9 % more shift at 4.2 GHz than Magic's, and both
 stay well below the schematic (20 % and 27 % less), where the quad has one RF
 card per device and no wiring (Squarer layout, Shift on the extracted netlist).
 Most of the gap between the two extractions is the capacitance on GP and GN,
 26 fF less per net in kpex, which the sidewall count explains above.
 
-TICER moves no figure by more than 0.01 % and cuts the time of the run by a
-factor of six. Without the post-layout switches the kit's models add their
-own overlap and fringe estimate on top of the extracted wiring, and the shift
-falls by 7.5 %, which happens to land near Magic's figure.
+TICER moves no figure by more than 0.01 % and the threshold none by more than
+0.07 %, and together they cut the time of the run by a factor of ten. Without
+the post-layout switches the kit's models add their own overlap and fringe
+estimate on top of the extracted wiring, and the shift falls by 7.5 %, which
+happens to land near Magic's figure. In ``burst`` at tt_27c_1v20 the
+threshold moved the rise from 10.8784 to 10.8776 ns and took the run from
+about 160 s to 59 s (``signoff sim signoff/squarer.toml burst --corner
+tt_27c_1v20`` with each netlist).

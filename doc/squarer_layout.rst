@@ -240,8 +240,8 @@ Planted faults
 Each is a ``[[fault]]`` entry of ``signoff/squarer.toml``, a patch of the
 layout script (or of the group generator) applied to a copy of the project.
 All five faults of ``signoff/squarer.toml`` (these four and the load fault)
-were caught in the ``signoff run signoff/squarer.toml -j 6`` that Second
-extraction of the squarer reports.
+were caught in both sign-off runs on the kpex netlist that Second extraction
+of the squarer reports.
 
 .. list-table::
    :header-rows: 1

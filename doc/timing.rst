@@ -4,20 +4,20 @@ Simulation time of the squarer's sign-off
 CI must finish within 60 minutes on a 2-core machine, so everything that
 ``.ci/run`` does shares 120 core-minutes. The squarer's testbenches run on the
 klayout-pex extraction of the layout (``make pex``, with R and C), which
-costs 10 to 40 times as much per transient step as the schematic. That
+costs 10 to 20 times as much per transient step as the schematic. That
 netlist, not the schematic, sets the budget.
 
 
 On the extracted netlist
 ------------------------
 
-The times below are the wall time of each run of ``signoff run
-signoff/squarer.toml -j 6``, from the time its deck was written to the time
-its last waveform was, on an 8-core machine with one ngspice thread a run.
-The kpex column is the run on the kpex netlist (Second extraction of the
-squarer), during which one pytest run of ours shared the machine. The Magic
-column is the earlier run on sign-off's own extraction, on a machine that
-ran nothing else of ours, with KLU in the decks where the table says so.
+The kpex column gives the wall time of each run in the squarer's sign-off of
+``.ci/run`` on a clean clone of commit e4fd67c, pinned to two cores of an
+8-core machine (``taskset -c 2,3``), from the time its deck was written to the
+time its last waveform was. Sign-off ran two runs at a time there, one a
+core, so the times are close to CPU time. The Magic column is the earlier
+``signoff run signoff/squarer.toml -j 6`` on sign-off's own extraction, on a
+machine that ran nothing else of ours.
 
 .. list-table:: Time of each testbench per ci corner, extracted squarer
    :header-rows: 1
@@ -29,50 +29,54 @@ ran nothing else of ours, with KLU in the decks where the table says so.
      - Solver
    * - ``cw``
      - 15,811
-     - 74 to 86 s
+     - 55 to 71 s
      - 50 to 76 s
      - KLU
    * - ``law``
      - 10,749
-     - 51 to 56 s
+     - 37 to 44 s
      - 35 to 41 s
      - KLU
    * - ``supply``
      - 5,688
-     - 27 to 33 s
+     - 19 to 26 s
      - 19 to 28 s
      - KLU
    * - ``burst``
      - 9,681
-     - 157 to 332 s
+     - 55 to 117 s
      - 88 to 91 s
      - sparse
    * - ``compression``
      - 23,888
-     - 124 to 134 s
+     - 80 to 84 s
      - 88 to 109 s
      - KLU
    * - ``noise``
      - about 10,140
-     - 126 to 240 s
+     - 58 to 93 s
      - 68 to 73 s
      - sparse
    * - ``offset``
      - operating points only
-     - 1 to 3 s a sample, 40 samples at tt
+     - about 1 s a sample, 40 samples at tt
      - 0.4 to 1.2 s a sample
      - sparse
 
-On the kpex netlist the longest ``burst`` runs were at the two -40 C corners
-(258 and 332 s) and the longest ``noise`` run at ff_m40c_1v32 (240 s). The
-six corners took 67 core-minutes in all, against 38 on Magic's netlist.
+The longest ``burst`` and ``noise`` runs were at ff_m40c_1v32 (117 and 93 s).
+The six corners took about 37 core-minutes, as on Magic's netlist.
 
-``python3 -m cupel.variants cw RUN OUT --variants sparse,klu -j 3`` on the
-tt run of ``make pexshift`` (Second extraction of the squarer) gave 25.9 ms a
-step with the sparse solver and 9.2 ms with KLU, with the figures equal to six
-digits. That machine was loaded by a 2-core ``.ci/run`` and other runs, so
-these figures are about twice the sign-off run's 5 ms a step with KLU. Their
-ratio, 2.8, is the one to read.
+The kpex netlist got there in two steps. kpex couples every pair of shapes
+within its 8 um halo, and the netlist that TICER left still had 6,995
+capacitors on about 400 nodes, 4,552 of them under 0.01 fF. On that netlist
+the same six corners took about 67 core-minutes (``signoff run
+signoff/squarer.toml -j 6``, with ``burst`` 157 to 332 s and ``noise`` 126 to
+240 s a corner), and ``.ci/run`` on a clean clone of commit 49994fb, pinned to
+two cores the same way, took 61.1 minutes, over the limit. The adapter of
+``make pex`` now moves every capacitor under 0.01 fF to ground at both ends,
+which keeps the capacitance of every node. It moved ``cw`` at tt_27c_1v20 by
+at most 0.07 % and the ``burst`` rise by 0.01 % (Second extraction of the
+squarer, Shift on the three netlists).
 
 On Magic's netlist, before sign-off took the kpex one, the sparse solver
 took 9.6 ms a step (``cw`` at tt_27c_1v20, ``python3 -m cupel.variants cw RUN
@@ -88,14 +92,12 @@ at all six corners, and ``compression`` at tt_27c_1v20 (-15.2001 dBm with
 both). With KLU in those four decks the six corners took about 6.3
 core-minutes each on Magic's netlist, 38 in all.
 
-On the kpex netlist KLU was tried once more on ``burst``. A copy of the
-tt_27c_1v20 ``burst`` deck of a sign-off run, run by hand with ``.option
-klu``, had not finished after 7 minutes, where the sparse solver took 150 s,
-so ``burst`` and ``noise`` stay on the sparse solver. On the kpex netlist the
-six corners take about 11 core-minutes each, 67 in all, the load fault's
-``cw`` at six corners about 8 more, the ``ook`` runs of ``make signoff``
-(``signoff sim``, about 2,000 steps a corner) about 2, and each kpex
-extraction about 1.1 (one in the main run, one in the load fault).
+On the kpex netlist with every capacitor, KLU was tried once more on
+``burst``. A copy of the tt_27c_1v20 ``burst`` deck of a sign-off run, run by
+hand with ``.option klu``, had not finished after 7 minutes, where the sparse
+solver took 150 s, so ``burst`` and ``noise`` stay on the sparse solver. An
+``option klu`` in the ``noise`` control block before its transient did not
+change the solver (ngspice still reported Sparse 1.3).
 
 
 Steps per testbench
@@ -267,12 +269,18 @@ Budget
 Before the layout existed, the cupel-blocks architecture (Verification and CI)
 budgeted an extracted step at about 40 times a schematic step, 20 ms, and the
 step counts above would then have needed 188 core-minutes. The extracted
-squarer came in at about 20 times, 9.6 ms with the sparse solver and 3.1 ms
-with KLU, so the squarer's simulations take about 46 core-minutes: 38 for the
-seven testbenches at six corners, 6 for the load fault and 2 for ``ook``. The
-rest of ``.ci/run`` (tests, layouts, DRC, LVS, extraction, the primitives'
-sign-off and the layout faults) took about 12 core-minutes before the squarer
-was extracted.
+squarer came in at 10 to 20 times, so the squarer's simulations take about
+47 core-minutes on the kpex netlist: 37 for the seven testbenches at six
+corners, about 6 for the load fault's ``cw``, about 2 for ``ook`` and about
+1.1 for each of the two kpex extractions (one in the main run, one in the
+load fault).
+
+``.ci/run`` on a clean clone of commit e4fd67c, with an empty HOME and pinned
+to two cores of an 8-core machine (``taskset -c 2,3``), passed in 31.8
+minutes. The tests with their builds and the primitives' sign-off took about
+6 minutes, the squarer's testbenches 18.4, its faults 6.5 and ``ook`` under
+1. Another
+``.ci/run`` and other runs of ours used the other cores at the same time.
 
 
 What must shrink
@@ -300,8 +308,9 @@ architecture:
 Not run
 -------
 
-The times on the extracted netlist come from one sign-off run at ``-j 6``, not
-from CPU counters, except for ``cw`` at tt_27c_1v20. ``.ci/run`` with the
-extracted squarer was not timed for this note. KLU was checked against
-the sparse solver on the extracted netlist for ``compression`` at tt_27c_1v20
-only. No testbench but ``cw`` was timed on the per-finger netlist.
+The times on the extracted netlist come from file times of single sign-off
+runs, not from CPU counters, except for ``cw`` at tt_27c_1v20. ``.ci/run`` was
+timed on two cores of a shared 8-core machine, not on a 2-core machine. KLU
+was checked against the sparse solver on the extracted netlist for
+``compression`` at tt_27c_1v20 only. No testbench but ``cw`` was timed on the
+per-finger netlist.
