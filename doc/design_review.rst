@@ -33,7 +33,7 @@ Where a covering test or run is not written yet, the row says so.
      - RLP against RLN and CCP against CCN are matched pairs, yet the rppd and cap_cmim arrays had no ring and a dummy was defined only as a gate. Declared as matched, the clean squarer fails its own rule check and the ring-deleted fault has no clean baseline. Left undeclared, a resistor pair with no ring passes.
      - Medium
      - The rppd and cap_cmim arrays take a ring parameter. The rule check reads the dummy by the group's kind: a gate for MOS, a strip for rppd and a unit for MIM.
-     - ``make rulecheck`` (also run by ``make test``) reads the groups declared in the schematics and checks the ring and the row-end dummies of each in the GDS. ``tests/test_rulecheck.py`` plants, for each kind, a removed ring, a ring with a gap and one dummy removed at each end, all of which fail, and the clean ``pair_id_test``, ``pair_cc_test``, ``quad_test``, ``mirror_test``, ``resarray_test`` and ``caparray_test`` pass. The ``ring_deleted`` and ``ring_spacing_cut`` faults run in every sign-off. The squarer's schematic declares its four groups, and the check prints that they are not judged while the squarer has no layout and its layout row stands in ``signoff/pending``.
+     - ``make rulecheck`` (also run by ``make test``) reads the groups declared in the schematics and checks the ring and the row-end dummies of each in the GDS. ``tests/test_rulecheck.py`` plants, for each kind, a removed ring, a ring with a gap and one dummy removed at each end, all of which fail, and the clean ``pair_id_test``, ``pair_cc_test``, ``quad_test``, ``mirror_test``, ``resarray_test`` and ``caparray_test`` pass. The ``ring_deleted`` and ``ring_spacing_cut`` faults run in every sign-off of the primitives, and on the squarer's quad ring in every sign-off of the squarer. The squarer's schematic declares its four groups, which the check judges in the squarer's layout.
    * - 5
      - At ss, -40 C, 1.08 V with res and cap wcs and RB CC = 100 ns, the step at OUTN returns to GP and GN through Cgd (0.013 to 0.018 of it), a loop gain of 0.08 to 0.14. The fast part settles at 0.88 to 0.93 of the final value and the rest follows RB CC, which gives a 10-90 % rise of 32 to 44 ns against 30 ns.
      - High

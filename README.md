@@ -29,6 +29,7 @@ Other targets:
 | `make wiring` | wiring capacitance of GP, GN, GR, OUTP and OUTN in sign-off's own extraction of the squarer (Magic), against the layout plan |
 | `make pexcompare` | wiring capacitance of the kpex netlist against sign-off's own extraction, net by net and by net pair (`doc/pex_compare.rst`) |
 | `make rulecheck` | ring and row-end dummies of every declared matched group (also run by `make test`) |
+| `make rulecheck-CELL` | the same for one cell, on a fresh run of the kit's LVS deck whose verdict it ignores (the command of the `ring_deleted` faults) |
 | `make gmid` | regenerate the gm/ID table `cupel/data/gmid.csv` (committed) |
 | `make size` | rerun the squarer's sizing, which rewrites its sizes, schematic and report |
 | `make fingers` | the squarer's binding benches at the ci corners on its netlist split into one MOS card per finger, as the extractors write it (outside CI, 13 CPU-minutes) |
