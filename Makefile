@@ -133,7 +133,7 @@ pexshift: build/pex/squarer_allcaps.spice build/pex/squarer_full.spice build/pex
 # Wiring capacitance of the squarer's gate and output nets in sign-off's own
 # extraction (Magic), against the layout plan
 wiring: build/pex/squarer_magic.spice
-	$(PYTHON) -m cupel.wiring build/pex/squarer_magic.spice
+	$(PYTHON) -m cupel.wiring
 
 # The kpex netlist of make pex against sign-off's own extraction
 pexcompare: build/pex/squarer.spice build/pex/squarer_magic.spice

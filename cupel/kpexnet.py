@@ -24,6 +24,8 @@ import re
 import sys
 from pathlib import Path
 
+from cupel import wiring
+
 CELL = "squarer"
 LABELLED = ("GP", "GN", "GR", "TAIL", "REF")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
@@ -32,19 +34,15 @@ POST_LAYOUT = {model: ("pre_layout", "0") for model in MOS_MODELS}
 POST_LAYOUT.update({model: ("postsim", "1") for model in RESISTOR_MODELS})
 
 
-SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([afpnum])?f?$", re.I)
-
-
 class AdaptError(RuntimeError):
     pass
 
 
 def farad(text, where="value"):
-    match = VALUE.fullmatch(text.strip())
+    match = wiring.VALUE.fullmatch(text.strip())
     if not match:
         raise AdaptError(f"{where}: capacitance '{text}' is not a number")
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    return float(match.group(1)) * wiring.SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
 def _lines(text):

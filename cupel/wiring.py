@@ -13,7 +13,7 @@ NETS = ("GP", "GN", "GR", "OUTP", "OUTN")
 GATE_MAX_FF = 150.0
 GATE_BALANCE = 0.02
 OUTPUT_MAX_FF = 100.0
-DEFAULT = "build/signoff/squarer-ci/netlists/squarer.spice"
+DEFAULT = "build/pex/squarer_magic.spice"
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([afpnum])?f?$", re.I)
