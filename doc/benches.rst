@@ -496,11 +496,14 @@ The ``offset`` testbench keeps the source, loads and bias rail of the others,
 with both source halves at 0 V. Its ``.control`` block takes the operating
 point and prints ``offset_mv``, V(OUTP) - V(OUTN) in mV. Sign-off runs it
 with the kit's mismatch sections for MOS, rppd and cap_cmim, one sample per
-run with a fixed seed, and the locked ``offset`` row takes |mean| + 3 sigma of
-40 samples at tt_27c_1v20. The row is a stretch row and gates nothing.
+run with a fixed seed, and the locked ``offset`` row takes \|mean\| + 3 sigma of
+40 samples at tt_27c_1v20. The row is a stretch row and gates nothing. It is
+met at tt_27c_1v20. At -40 C it fails, at 1.32 V for every process corner and
+at ff with 1.08 V as well, because the quad runs in weak inversion and its
+gm/ID, and with it the output offset, rises in the cold.
 
 ``make mc`` runs the same deck for 500 samples and writes Offset Monte Carlo,
-the committed report with the mean, sigma, |mean| + 3 sigma and a histogram.
+the committed report with the mean, sigma, \|mean\| + 3 sigma and a histogram.
 It also runs 200 samples with the mismatch on the MOS devices only and 200
 with it on the passives only. For those it switches the kit's mismatch off on
 the other kind by appending ``mm_ok=0`` to their instance lines, in the

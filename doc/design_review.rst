@@ -150,3 +150,8 @@ A second review ran every check of ours against planted inputs, repeated the squ
      - High
      - The sizing code predicts the shift on per-finger RF cards with the finger width as a variable, and chose 10 um fingers. The rows are held on the extracted netlist.
      - ``signoff run signoff/squarer.toml`` on sign-off's extracted netlist (Magic, with R and C) at the six ci corners: shift_4g2 1.449 to 3.787 mV, hf_ratio 0.710 to 0.725, law ratio 3.977 to 3.991, 84.7 to 92.4 uA and a rise of 9.90 to 11.82 ns, so every binding row holds. The weakest shift is 28 % under the sizing code's per-finger prediction (2.012 mV at ss_85c_1v08_rcbcs), because that prediction has no wiring. Sign-off now simulates the klayout-pex netlist, and there the same rows read shift_4g2 1.580 to 4.119 mV, hf_ratio 0.744 to 0.760, law ratio 3.975 to 3.990, 84.6 to 92.4 uA and a rise of 9.82 to 11.73 ns in the sign-off of ``.ci/run`` (Second extraction of the squarer).
+   * - 25
+     - The offset documents called the stretch row met, from tt_27c_1v20 runs only. It fails at -40 C.
+     - Low
+     - The documents say where the row holds. The circuit is unchanged.
+     - Not covered. Sign-off and ``make mc`` sample tt_27c_1v20 only.

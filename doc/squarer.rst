@@ -442,10 +442,11 @@ The chosen point (W = 120 um in 12 fingers of 10 um, L = 1 um, RL = 4.5 kohm,
 CC = 2.0 pF, 1:8) meets every rule on the split quad. Its weakest shift is
 2.01 mV predicted for the split quad, and 1.91 mV predicted and 2.01 mV on the
 testbench for the schematic, all at ss_85c_1v08_rcbcs. That sits inside the
-window of 1.5 to 3 mV on the schematic. Its offset estimate of 4.77 mV meets
-the 6 mV stretch row, with the threshold term the largest part of it. The
-quad and its dummies are 56 RF cards when extracted, where the 2 um fingers of
-the earlier sizes gave 248.
+window of 1.5 to 3 mV on the schematic. Its offset estimate of 4.77 mV, with
+the threshold term the largest part of it, meets the 6 mV stretch row at the
+typical corner. The row fails at -40 C (Testbenches of the squarer, Offset).
+The quad and its dummies are 56 RF cards when extracted, where the 2 um
+fingers of the earlier sizes gave 248.
 
 The point sits at the widest W of the grid and at its widest finger, which
 are also the limits of the RF input figures. A wider quad or a wider finger
